@@ -1,0 +1,46 @@
+* Kotix S-parameters, 0.1 to 10 GHz, and common-mode impedance of the supply and bias nodes
+
+.include ../circuit/kotix.sp
+
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd_feed 0.2
+lvdd vdd_feed vdd 1n
+vvddd vddd_src 0 {vddd}
+rvddd vddd_src vddd 1
+iiref vdd iref 50u
+vsel sel_src 0 0
+rsel0 sel_src sel0 1k
+rsel1 sel_src sel1 1k
+rsel2 sel_src sel2 1k
+rsel3 sel_src sel3 1k
+rsel4 sel_src sel4 1k
+rsel5 sel_src sel5 1k
+ctest test 0 2p
+
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+* 1 A probes for the impedance of each node; off during the S-parameter run
+iprobe_vdd 0 vdd dc 0 ac 0
+iprobe_vbmain 0 xkotix.vb_main dc 0 ac 0
+iprobe_vcas 0 xkotix.vcas dc 0 ac 0
+
+xkotix rfin rfout vdd vddd 0 iref test sel0 sel1 sel2 sel3 sel4 sel5 kotix
+
+.control
+sp dec 40 0.1g 10g
+wrdata sparam.txt s_1_1 s_1_2 s_2_1 s_2_2
+alter vport1 ac=0
+alter iprobe_vdd ac=1
+ac dec 40 0.1g 10g
+wrdata z_vdd.txt v(vdd)
+alter iprobe_vdd ac=0
+alter iprobe_vbmain ac=1
+ac dec 40 0.1g 10g
+wrdata z_vbmain.txt v(xkotix.vb_main)
+alter iprobe_vbmain ac=0
+alter iprobe_vcas ac=1
+ac dec 40 0.1g 10g
+wrdata z_vcas.txt v(xkotix.vcas)
+.endc
+.end

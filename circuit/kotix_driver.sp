@@ -1,0 +1,22 @@
+* Kotix driver: differential cascode with RC shunt feedback
+
+.subckt kotix_driver inp inn outp outn vcasd vss
+
+* common source, class A at 5 mA a side
+xcs_p mid_p inp vss vss sg13_lv_nmos w=160u l=0.13u ng=32 $ 31 uA/um: moderate inversion for gm at 5 mA
+xcs_n mid_n inn vss vss sg13_lv_nmos w=160u l=0.13u ng=32
+
+* cascode on its own bias
+* 400 um keeps the CS out of triode at ss_hot with VCASD below 1.65 V; L = 0.6 um
+* since the drain swings more than 1.65 V above its source at P1dB
+xcg_p outp vcasd mid_p vss sg13_hv_nmos w=400u l=0.6u ng=40
+xcg_n outn vcasd mid_n vss sg13_hv_nmos w=400u l=0.6u ng=40
+
+* shunt feedback, drain to gate
+* sets the input match with the balun and damps the loop
+xrf_p outp fb_p vss rsil w=2u l=231u $ 810 ohm
+xrf_n outn fb_n vss rsil w=2u l=231u
+* 1.67 pF blocks the drain's DC
+xcf_p fb_p inp cap_cmim w=33.4u l=33.4u
+xcf_n fb_n inn cap_cmim w=33.4u l=33.4u
+.ends kotix_driver

@@ -1,0 +1,65 @@
+* Kotix lumped passives, outside the drawn core
+* Each winding is a lumped inductor with series R = 2*pi*2.05G*L/10 (Q of 10 at
+* 2.05 GHz). A centre-tapped winding is two halves coupled by 0.5, and each half
+* couples to the other winding by 0.606, so the whole winding sees k = 0.7.
+* Tuning capacitors are the kit's cap_cmim, repeated rather than multiplied.
+
+.param kx_q = 10
+.param kx_w0 = '2*3.14159265*2.05e9'
+.param kx_k = 0.7
+.param kx_khalf = 0.5
+.param kx_kct = 'kx_k*sqrt(2 + 2*kx_khalf)/2'
+
+* winding values
+.param balun_l = 2.44n
+.param l1_l = 13.2n
+.param l2_l = 3.9n
+.param xfmr_l = 2.4n
+
+.subckt kotix_passives rfin drv_inp drv_inn vb_drv drvp drvn tap_drv mainp mainn vb_main
++ outp outn tap_out rfout vss
+
+* input balun: single-ended primary, centre-tapped secondary
+lbal_p rfin bal_p1 'balun_l'
+rbal_p bal_p1 vss 'kx_w0*balun_l/kx_q'
+lbal_a drv_inp bal_a1 'balun_l/3'
+rbal_a bal_a1 vb_drv 'kx_w0*balun_l/kx_q/2'
+lbal_b vb_drv bal_b1 'balun_l/3'
+rbal_b bal_b1 drv_inn 'kx_w0*balun_l/kx_q/2'
+kbal_ab lbal_a lbal_b 'kx_khalf'
+kbal_pa lbal_p lbal_a 'kx_kct'
+kbal_pb lbal_p lbal_b 'kx_kct'
+* 1.1 pF shunt on the 50 ohm side
+xcbal_p rfin vss cap_cmim w=27.2u l=27.2u
+* 2.4 pF across the driver gates
+xcbal_s drv_inp drv_inn cap_cmim w=39.9u l=39.9u
+
+* driver load L1, centre tap at VDD
+ll1_a drvp l1_a1 'l1_l/3'
+rl1_a l1_a1 tap_drv 'kx_w0*l1_l/kx_q/2'
+ll1_b tap_drv l1_b1 'l1_l/3'
+rl1_b l1_b1 drvn 'kx_w0*l1_l/kx_q/2'
+kl1 ll1_a ll1_b 'kx_khalf'
+
+* main gate inductor L2, centre tap at VB_MAIN
+ll2_a mainp l2_a1 'l2_l/3'
+rl2_a l2_a1 vb_main 'kx_w0*l2_l/kx_q/2'
+ll2_b vb_main l2_b1 'l2_l/3'
+rl2_b l2_b1 mainn 'kx_w0*l2_l/kx_q/2'
+kl2 ll2_a ll2_b 'kx_khalf'
+
+* 1:1 output transformer, centre-tapped primary at the drains
+lxf_a outp xf_a1 'xfmr_l/3'
+rxf_a xf_a1 tap_out 'kx_w0*xfmr_l/kx_q/2'
+lxf_b tap_out xf_b1 'xfmr_l/3'
+rxf_b xf_b1 outn 'kx_w0*xfmr_l/kx_q/2'
+lxf_s rfout xf_s1 'xfmr_l'
+rxf_s xf_s1 vss 'kx_w0*xfmr_l/kx_q'
+kxf_ab lxf_a lxf_b 'kx_khalf'
+kxf_as lxf_a lxf_s 'kx_kct'
+kxf_bs lxf_b lxf_s 'kx_kct'
+* 1.2 pF shunt at RFOUT
+xcxf_s rfout vss cap_cmim w=28.3u l=28.3u
+* 1.33 pF across the drains, which add their own
+xcxf_p outp outn cap_cmim w=29.8u l=29.8u
+.ends kotix_passives

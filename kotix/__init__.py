@@ -1,0 +1,1 @@
+"""Kotix measurement code and behavioural model."""

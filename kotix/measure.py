@@ -1,0 +1,324 @@
+"""Measurements on Kotix simulation results: P1dB, PAE, IMD3, stability, stress, detector error."""
+
+import math
+import re
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """Input that a measurement cannot use: missing, empty, garbled or out of range."""
+
+
+def _array(values, name, minimum=1):
+    try:
+        data = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not numbers ({error})") from None
+    if data.ndim != 1 or data.size < minimum:
+        raise MeasureError(f"{name}: needs at least {minimum} values, got {data.size}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{name}: holds nan or inf")
+    return data
+
+
+def db10(ratio):
+    return 10 * math.log10(ratio)
+
+
+def dbm(watts):
+    if watts <= 0:
+        raise MeasureError(f"power must be positive, got {watts}")
+    return 10 * math.log10(watts / 1e-3)
+
+
+# Envelope
+
+def cycle_phasors(time, signal, frequency, cycles_per_window=1, points=64):
+    """Complex amplitude of signal at frequency over consecutive whole-cycle windows.
+
+    Returns (window centre times, phasors). The waveform is first put on a uniform
+    grid, since ngspice's time steps are not.
+    """
+    time = _array(time, "time", 16)
+    signal = _array(signal, "signal", 16)
+    if time.size != signal.size:
+        raise MeasureError("time and signal differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    period = cycles_per_window / frequency
+    count = int((time[-1] - time[0]) / period)
+    if count < 1:
+        raise MeasureError("the record is shorter than one window")
+    grid_step = period / points
+    centres, phasors = [], []
+    offsets = (np.arange(points) + 0.5) * grid_step
+    for index in range(count):
+        start = time[0] + index * period
+        grid = start + offsets
+        values = np.interp(grid, time, signal)
+        phasors.append(2 * np.mean(values * np.exp(-2j * np.pi * frequency * grid)))
+        centres.append(start + period / 2)
+    return np.array(centres), np.array(phasors)
+
+
+def window_means(time, signal, period):
+    """Mean of signal over consecutive windows of one period (DC current, say)."""
+    time = _array(time, "time", 2)
+    signal = _array(signal, "signal", 2)
+    if time.size != signal.size:
+        raise MeasureError("time and signal differ in length")
+    count = int((time[-1] - time[0]) / period)
+    if count < 1:
+        raise MeasureError("the record is shorter than one window")
+    means = []
+    for index in range(count):
+        start = time[0] + index * period
+        grid = np.linspace(start, start + period, 65)
+        values = np.interp(grid, time, signal)
+        means.append(np.trapezoid(values, grid) / period)
+    return np.array(means)
+
+
+# Compression
+
+def p1db(input_dbm, output_dbm, small_signal_points=5):
+    """Output power at 1 dB gain compression, from a sweep ordered by input power.
+
+    The small-signal gain is the mean of the first points. Returns
+    (output P1dB in dBm, input P1dB in dBm, small-signal gain in dB).
+    """
+    pin = _array(input_dbm, "input power", small_signal_points + 2)
+    pout = _array(output_dbm, "output power", small_signal_points + 2)
+    if pin.size != pout.size:
+        raise MeasureError("input and output powers differ in length")
+    if np.any(np.diff(pin) <= 0):
+        raise MeasureError("input power must rise strictly")
+    gain = pout - pin
+    linear = float(np.mean(gain[:small_signal_points]))
+    compression = linear - gain
+    beyond = np.nonzero(compression >= 1.0)[0]
+    beyond = beyond[beyond >= small_signal_points]
+    if beyond.size == 0:
+        raise MeasureError(f"the sweep never compresses by 1 dB (at most {compression.max():.2f} dB)")
+    upper = int(beyond[0])
+    lower = upper - 1
+    share = (1.0 - compression[lower]) / (compression[upper] - compression[lower])
+    input_point = pin[lower] + share * (pin[upper] - pin[lower])
+    output_point = pout[lower] + share * (pout[upper] - pout[lower])
+    return float(output_point), float(input_point), linear
+
+
+def pae_percent(output_w, input_w, supply_w):
+    """Power-added efficiency in percent."""
+    if supply_w <= 0:
+        raise MeasureError(f"supply power must be positive, got {supply_w}")
+    if output_w < 0 or input_w < 0:
+        raise MeasureError("RF powers must not be negative")
+    return 100 * (output_w - input_w) / supply_w
+
+
+def hysteresis_db(up_input_dbm, up_gain_db, down_input_dbm, down_gain_db, low, high):
+    """Largest gain difference, down-ramp against up-ramp, at equal input from low to high dBm."""
+    up_x, up_y = _array(up_input_dbm, "up input"), _array(up_gain_db, "up gain")
+    down_x, down_y = _array(down_input_dbm, "down input"), _array(down_gain_db, "down gain")
+    if up_x.size != up_y.size or down_x.size != down_y.size:
+        raise MeasureError("ramp inputs and gains differ in length")
+    order_up, order_down = np.argsort(up_x), np.argsort(down_x)
+    grid = np.linspace(low, high, 41)
+    for x in (up_x, down_x):
+        if x.min() > low or x.max() < high:
+            raise MeasureError(f"a ramp does not span {low} to {high} dBm")
+    up = np.interp(grid, up_x[order_up], up_y[order_up])
+    down = np.interp(grid, down_x[order_down], down_y[order_down])
+    return float(np.max(np.abs(down - up)))
+
+
+# Two-tone
+
+def tone_power(time, signal, frequency):
+    """Power of one tone into 1 ohm peak-referred (|A|^2/2), by projection over the record."""
+    time = _array(time, "time", 16)
+    signal = _array(signal, "signal", 16)
+    if time.size != signal.size:
+        raise MeasureError("time and signal differ in length")
+    return abs(2 * np.mean(signal * np.exp(-2j * np.pi * frequency * time))) ** 2 / 2
+
+
+def imd3_dbc(time, signal, low, high):
+    """Worse of the two third-order products against the weaker tone, in dBc.
+
+    time must be uniform and span a whole number of periods of the tone spacing.
+    """
+    time = _array(time, "time", 64)
+    steps = np.diff(time)
+    if np.max(np.abs(steps - steps.mean())) > 1e-6 * steps.mean():
+        raise MeasureError("imd3 needs a uniform time grid")
+    if not 0 < low < high:
+        raise MeasureError("tones must be positive and given low then high")
+    span = time[-1] - time[0] + steps.mean()
+    cycles = span * (high - low)
+    if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
+        raise MeasureError("the record must hold whole periods of the tone spacing")
+    powers = {f: tone_power(time, signal, f) for f in (low, high, 2 * low - high, 2 * high - low)}
+    carrier = min(powers[low], powers[high])
+    product = max(powers[2 * low - high], powers[2 * high - low])
+    if carrier <= 0:
+        raise MeasureError("no tone in the record")
+    return db10(max(product, 1e-30) / carrier)
+
+
+# Stability
+
+def rollett(s11, s12, s21, s22):
+    """Rollett K and |Delta| for each frequency."""
+    parts = []
+    for name, values in (("s11", s11), ("s12", s12), ("s21", s21), ("s22", s22)):
+        data = np.asarray(values, dtype=complex)
+        if data.ndim != 1 or data.size == 0 or not np.all(np.isfinite(data)):
+            raise MeasureError(f"{name}: needs finite complex values")
+        parts.append(data)
+    if len({part.size for part in parts}) != 1:
+        raise MeasureError("S-parameters differ in length")
+    s11, s12, s21, s22 = parts
+    delta = s11 * s22 - s12 * s21
+    product = np.abs(s12 * s21)
+    if np.any(product == 0):
+        raise MeasureError("S12*S21 is zero, so K is undefined")
+    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * product)
+    return k, np.abs(delta)
+
+
+# Stress
+
+RATINGS = {"thin": 1.65, "thick": 3.3, "junction": 12.0}
+
+
+def device_rating(model, length):
+    """Rated voltage of a MOS device's oxide pairs (gate, drain, source) and of its junctions.
+
+    Thick-oxide devices keep 3.3 V only at L of 0.6 um or more (nmos) or 0.5 um
+    (pmos); shorter ones are held to the thin-oxide rating.
+    """
+    kind = model.lower()
+    if "_lv_" in kind:
+        oxide = RATINGS["thin"]
+    elif "_hv_" in kind:
+        minimum = 0.6e-6 if "nmos" in kind else 0.5e-6
+        oxide = RATINGS["thick"] if length >= minimum - 1e-12 else RATINGS["thin"]
+    else:
+        raise MeasureError(f"no rating for model {model}")
+    return oxide, RATINGS["junction"]
+
+
+def stress_ratios(devices, voltage):
+    """Worst terminal-pair voltage over its rating, for each device.
+
+    devices: {name: (model, length, (drain, gate, source, bulk))}; voltage(node)
+    returns that node's waveform (0 for ground). Gate-drain, gate-source,
+    drain-source and gate-bulk are oxide pairs; drain-bulk and source-bulk are
+    junctions.
+    """
+    if not devices:
+        raise MeasureError("no devices to rate")
+    ratios = {}
+    for name, (model, length, nodes) in devices.items():
+        if len(nodes) != 4:
+            raise MeasureError(f"{name}: needs drain, gate, source and bulk")
+        oxide, junction = device_rating(model, length)
+        drain, gate, source, bulk = (np.asarray(voltage(node), dtype=float) for node in nodes)
+        pairs = [(gate - drain, oxide), (gate - source, oxide), (drain - source, oxide), (gate - bulk, oxide),
+                 (drain - bulk, junction), (source - bulk, junction)]
+        ratios[name] = max(float(np.max(np.abs(difference))) / rating for difference, rating in pairs)
+    return ratios
+
+
+_MOS_LINE = re.compile(r"^\s*(n\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", re.I)
+
+
+def mos_devices(listing):
+    """The MOS devices of an expanded ngspice listing: {name: (model, L, (d, g, s, b))}."""
+    found = {}
+    for line in listing.splitlines():
+        match = _MOS_LINE.match(re.sub(r"^\s*\d+\s*:\s*", "", line))
+        if not match or "psp" not in match[6].lower():
+            continue
+        length = re.search(r"\bl\s*=\s*([0-9.eE+-]+)", match[7])
+        if not length:
+            raise MeasureError(f"no L on the device line: {line.strip()[:120]}")
+        found[match[1].lower()] = (match[6].lower(), float(length[1]), tuple(node.lower() for node in match.group(2, 3, 4, 5)))
+    return found
+
+
+# Detector
+
+def detector_error_db(true_dbm, difference_v, k_w_per_v):
+    """Largest absolute error in dB of the detected power k*(VDET - VDREF) against the true power."""
+    true = _array(true_dbm, "true power")
+    difference = _array(difference_v, "detector difference")
+    if true.size != difference.size:
+        raise MeasureError("true powers and detector readings differ in length")
+    if k_w_per_v == 0 or not math.isfinite(k_w_per_v):
+        raise MeasureError(f"bad detector gain {k_w_per_v}")
+    detected = k_w_per_v * difference
+    if np.any(detected <= 0):
+        raise MeasureError("the detector reads zero or negative power")
+    errors = 10 * np.log10(detected / 1e-3) - true
+    return float(np.max(np.abs(errors)))
+
+
+# ngspice output
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file (x, y pairs for each vector) as {name: array}, with 'x' the sweep."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns, got {data.shape[1] if data.ndim == 2 else 0}")
+    columns = {"x": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns
+
+
+def read_raw(path):
+    """An ngspice binary raw file of real data, as {vector name: array}. Node names lose their v( )."""
+    try:
+        blob = open(path, "rb").read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    header = blob[:marker].decode(errors="replace")
+    fields = dict(re.findall(r"(?m)^(No\. Variables|No\. Points|Flags):\s*(.*)$", header))
+    if "complex" in fields.get("Flags", ""):
+        raise MeasureError(f"{path} holds complex data")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path} has no variable or point count") from None
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+", header.split("Variables:", 2)[-1])
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variable names for {count} variables")
+    body = blob[marker + 8:]
+    if len(body) < 8 * count * points:
+        raise MeasureError(f"{path} is cut short")
+    data = np.frombuffer(body[:8 * count * points], dtype="<f8")
+    if data.size < count * points:
+        raise MeasureError(f"{path} is cut short")
+    table = data[:count * points].reshape(points, count)
+    vectors = {}
+    for index, name in enumerate(names):
+        plain = re.sub(r"^v\((.*)\)$", r"\1", name.lower())
+        vectors[plain] = table[:, index]
+    return vectors
