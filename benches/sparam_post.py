@@ -12,9 +12,8 @@ BAND = {"gain_1800_db": 1.8e9, "gain_2050_db": 2.05e9, "gain_2300_db": 2.3e9}
 
 
 def complex_columns(path, names):
-    """wrdata of complex vectors: x, then real and imaginary parts of each."""
-    columns = measure.read_wrdata(path, [part for name in names for part in (name + "_re", name + "_im")])
-    return columns["x"], {name: columns[name + "_re"] + 1j * columns[name + "_im"] for name in names}
+    columns = measure.read_wrdata_complex(path, names)
+    return columns.pop("x"), columns
 
 
 def main(folder):

@@ -5,9 +5,10 @@
 * Each channel is a ratioed level shifter, two inverters and a switch, all thick oxide on VDD.
 * The shifter has no latch: its weak pull-up holds the switch open whenever SEL is low or VDDD
 * is missing, so VDD alone keeps the bias nodes apart and VDDD is not needed here.
-* Each switch is an nmos beside two series pmos whose shared well follows the signal while
-* closed. A plain TG is near 2 Mohm at 0.9 V from 1.65 V at ss, -40 C; without the body
-* effect the pmos pair brings that to about 1.5 kohm. The well goes to VDD while open.
+* Each switch is an nmos beside two series pmos in their own well, which follows the signal
+* while closed and goes to VDD while open. A plain TG of the same size reaches 130 kohm at
+* 0.9 V from 1.65 V at ss, -40 C; free of the body effect, the pmos pair keeps the switch
+* under 1.6 kohm from 0 V to VDD.
 
 * IQ_DRV
 xkeep0 sel0 vdd vss vss sg13_hv_nmos w=1u l=10u ng=1 $ holds SEL low without VDDD, 12 uA at ff, -40 C

@@ -290,6 +290,27 @@ def read_wrdata(path, names):
     return columns
 
 
+def read_wrdata_complex(path, names):
+    """An ngspice wrdata file of complex vectors (x, real, imaginary for each) as {name: array}, with 'x'."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != 3 * len(names):
+        raise MeasureError(f"{path}: expected {3 * len(names)} columns, got {data.shape[1] if data.ndim == 2 else 0}")
+    columns = {"x": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]
+    return columns
+
+
 def read_raw(path):
     """An ngspice binary raw file of real data, as {vector name: array}. Node names lose their v( )."""
     try:

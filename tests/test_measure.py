@@ -214,6 +214,16 @@ def test_read_wrdata(tmp_path):
         measure.read_wrdata(tmp_path / "absent.txt", ["a"])
 
 
+def test_read_wrdata_complex(tmp_path):
+    path = tmp_path / "s.txt"
+    path.write_text(" 1e9 0.5 -0.25 1e9 2.0 1.0\n 2e9 0.4 0.1 2e9 1.5 -1.0\n")
+    columns = measure.read_wrdata_complex(path, ["s11", "s21"])
+    assert columns["s21"][1] == 1.5 - 1.0j
+    assert columns["s11"][0] == 0.5 - 0.25j
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata_complex(path, ["s11"])
+
+
 def test_read_raw(tmp_path):
     header = ("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3\n"
               "Variables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\nBinary:\n")

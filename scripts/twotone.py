@@ -1,0 +1,217 @@
+"""Whole-circuit runs at typical for the radio team's scripts: decks, ngspice, two-tone IMD3 and PAE."""
+
+import glob
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, ROOT)
+from kotix import measure  # noqa: E402
+
+CIRCUIT = os.path.join(ROOT, "circuit", "kotix.sp")
+LOW, HIGH = 1.9e9, 2.0e9
+CENTRE = 1.95e9
+TARGET_DBM = 6.0
+TOLERANCE_DB = 0.5
+LOAD = 50.0
+
+# The cascode gate settles through 5 kohm and 8 pF (40 ns), so we wait three
+# tone-spacing periods and measure over the next two.
+SPACING_PERIOD = 1 / (HIGH - LOW)
+SETTLE = 3 * SPACING_PERIOD
+PERIODS = 2
+TIME_STEP = 10e-12
+GRID_STEP = 5e-12
+
+SPICE_OPTIONS = ".option reltol=1e-4 method=gear"
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that stopped, failed or left no usable output."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return root
+
+
+def write_spiceinit(folder):
+    osdi = sorted(glob.glob(os.path.join(pdk_root(), "ihp-sg13g2", "libs.tech", "ngspice", "osdi", "*.osdi")))
+    if not osdi:
+        raise SimulationError("no OSDI models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
+def write_typical_header(folder):
+    models = os.path.join(pdk_root(), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    lines = ["* corner tt: tt, vdd 1.8 V, 27 C, passives typ"]
+    for library, section in (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
+                             ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
+                             ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")):
+        lines.append(f".lib {os.path.join(models, library)} {section}")
+    lines.append(f".include {os.path.join(models, 'sg13g2_bondpad.lib')}")
+    lines += [".temp 27", ".param vdd=1.8 vddd=1.2"]
+    path = os.path.join(folder, "tt.lib")
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    return path
+
+
+def prepare(folder):
+    """Build folder with its own .spiceinit and typical header; returns the header's path."""
+    os.makedirs(folder, exist_ok=True)
+    write_spiceinit(folder)
+    return write_typical_header(folder)
+
+
+def run_ngspice(folder, name, deck):
+    """Run deck in batch mode inside folder; returns the CPU seconds of the run."""
+    deck_path = os.path.join(folder, name + ".sp")
+    with open(deck_path, "w") as stream:
+        stream.write(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_path], cwd=folder, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(os.path.join(folder, name + ".log")) as log:
+        text = log.read()
+    for marker in ("simulation(s) aborted", "Timestep too small", "No such file", "Error on line",
+                   "could not find a valid modelname", "Unable to find definition"):
+        if marker.lower() in text.lower():
+            raise SimulationError(f"{name}: ngspice reports '{marker}', see {folder}/{name}.log")
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {process.returncode}, see {folder}/{name}.log")
+    return usage.ru_utime + usage.ru_stime
+
+
+# Bench around the whole circuit
+
+def bench(header, parameters=None):
+    """Supplies, bias reference, selects and the circuit, in the style of the project's benches."""
+    lines = [f".include {header}", f".include {CIRCUIT}"]
+    if parameters:
+        lines.append(".param " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items()))
+    lines += [
+        "",
+        "vvdd vdd_src 0 {vdd}",
+        "rvdd vdd_src vdd_feed 0.2",
+        "lvdd vdd_feed vdd 1n",
+        "vvddd vddd_src 0 {vddd}",
+        "rvddd vddd_src vddd 1",
+        "iiref vdd iref 50u",
+        "vsel sel_src 0 0",
+    ]
+    lines += [f"rsel{index} sel_src sel{index} 1k" for index in range(6)]
+    lines += [
+        "ctest test 0 2p",
+        "rload rfout 0 50",
+        "xkotix rfin rfout vdd vddd 0 iref test sel0 sel1 sel2 sel3 sel4 sel5 kotix",
+        SPICE_OPTIONS,
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def amplitude(available_dbm):
+    """Open-circuit peak voltage of a 50 ohm source with this available power."""
+    return 2 * math.sqrt(2 * LOAD * 1e-3 * 10 ** (available_dbm / 10))
+
+
+def small_signal_gain(folder, name, header, parameters=None, frequency=CENTRE):
+    """Transducer gain in dB of the whole circuit from an AC run; returns (gain, CPU seconds)."""
+    deck = "* Kotix small-signal gain\n" + bench(header, parameters) + f"""
+vrf rf_src 0 dc 0 ac 1
+rrf rf_src rfin 50
+
+.control
+ac lin 1 {frequency:.6g} {frequency:.6g}
+let gain_re = real(2*v(rfout))
+let gain_im = imag(2*v(rfout))
+wrdata {name}.txt gain_re gain_im
+.endc
+.end
+"""
+    seconds = run_ngspice(folder, name, deck)
+    columns = measure.read_wrdata(os.path.join(folder, name + ".txt"), ["re", "im"])
+    gain = abs(complex(columns["re"][0], columns["im"][0])) ** 2
+    return measure.db10(gain), seconds
+
+
+def two_tone(folder, name, header, pin_dbm, parameters=None):
+    """Two-tone transient at pin_dbm available per tone; returns figures and CPU seconds."""
+    tone = amplitude(pin_dbm)
+    stop = SETTLE + PERIODS * SPACING_PERIOD
+    deck = "* Kotix two-tone at 1.9 and 2.0 GHz\n" + bench(header, parameters) + f"""
+vtone_low rf_src tone_mid dc 0 sin(0 {tone:.6g} {LOW:.6g})
+vtone_high tone_mid 0 dc 0 sin(0 {tone:.6g} {HIGH:.6g})
+rrf rf_src rfin 50
+
+.save v(rfout) v(vdd_src) i(vvdd) v(vddd_src) i(vvddd)
+.tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g}
+
+.control
+run
+write {name}.raw
+.endc
+.end
+"""
+    seconds = run_ngspice(folder, name, deck)
+    vectors = measure.read_raw(os.path.join(folder, name + ".raw"))
+    for vector in ("time", "rfout", "vdd_src", "i(vvdd)", "vddd_src", "i(vvddd)"):
+        if vector not in vectors:
+            raise SimulationError(f"{name}: {vector} is not in the raw file")
+    time = vectors["time"]
+    if time[-1] < stop * (1 - 1e-9):
+        raise SimulationError(f"{name}: the transient stopped at {time[-1]:.4g} s")
+    supply = -(vectors["vdd_src"] * vectors["i(vvdd)"] + vectors["vddd_src"] * vectors["i(vvddd)"])
+    figures = measure_two_tone(time, vectors["rfout"], supply, pin_dbm)
+    return figures, seconds
+
+
+def measure_two_tone(time, output, supply_power, pin_dbm):
+    """IMD3, output per tone and PAE over whole tone-spacing periods after settling."""
+    count = int(round(PERIODS * SPACING_PERIOD / GRID_STEP))
+    grid = SETTLE + np.arange(count) * GRID_STEP
+    signal = np.interp(grid, time, output)
+    imd3 = measure.imd3_dbc(grid, signal, LOW, HIGH)
+
+    # each period alone, to show that the record has settled
+    per_period = int(round(SPACING_PERIOD / GRID_STEP))
+    windows = [measure.imd3_dbc(grid[k:k + per_period], signal[k:k + per_period], LOW, HIGH)
+               for k in range(0, count, per_period)]
+
+    tones = [measure.tone_power(grid, signal, frequency) / LOAD for frequency in (LOW, HIGH)]
+    available = 2 * 1e-3 * 10 ** (pin_dbm / 10)
+    supply = float(np.mean(np.interp(grid, time, supply_power)))
+    return {
+        "imd3_dbc": imd3,
+        "imd3_drift_db": max(windows) - min(windows),
+        "pin_dbm_per_tone": pin_dbm,
+        "pout_dbm_per_tone": measure.dbm(sum(tones) / 2),
+        "pae_pct": measure.pae_percent(sum(tones), available, supply),
+        "supply_mw": 1e3 * supply,
+    }
+
+
+def two_tone_at_target(folder, name, header, gain_db, parameters=None):
+    """Two-tone run aimed at TARGET_DBM per tone, with one correction run if it misses."""
+    pin = TARGET_DBM - gain_db
+    figures, seconds = two_tone(folder, name, header, pin, parameters)
+    runs = 1
+    miss = TARGET_DBM - figures["pout_dbm_per_tone"]
+    if abs(miss) > TOLERANCE_DB:
+        figures, more = two_tone(folder, name + "_corrected", header, pin + miss, parameters)
+        seconds += more
+        runs += 1
+    figures["runs"] = runs
+    return figures, seconds
