@@ -18,8 +18,8 @@ SWEEP_DBM = list(range(3, 15))
 # Timing in RF cycles. The first powered step starts from zero power and
 # gets longer to settle; every step averages its last AVERAGE_CYCLES whole
 # cycles so that f0 and 2f0 ripple drop out of the mean.
-FIRST_CYCLES = 160
-STEP_CYCLES = 96
+FIRST_CYCLES = 128
+STEP_CYCLES = 72
 AVERAGE_CYCLES = 32
 RAMP_S = 0.5e-9
 

@@ -8,7 +8,7 @@ xmsense dsense gsense vss vss sg13_lv_nmos w=60u l=5u ng=6
 xmreplica dreplica greplica vss vss sg13_lv_nmos w=60u l=5u ng=6
 
 * cascodes
-* gates on vdd hold the thin-oxide drains near 1.2 V at 1.95 V, and below 1.65 V with no IBDET at all
+* gates on vdd hold the thin-oxide drains near 1 V at 1.95 V, so only the hv devices see the supply
 xmcsense vdet vdd dsense vss sg13_hv_nmos w=40u l=0.6u ng=4
 xmcreplica vdref vdd dreplica vss sg13_hv_nmos w=40u l=0.6u ng=4
 * 1 pF returns the f0 drain current locally; without it the node between the pair swings over the rails
@@ -25,7 +25,7 @@ xrgsense ibdet gsense vss rsil w=1u l=143u
 xrgreplica ibdet greplica vss rsil w=1u l=143u
 
 * tap divider
-* 0.54 pF into about 3.3 pF of gate and shunt: 0.22 V at the gate for 14 dBm at RFOUT
+* 0.54 pF into about 3.3 pF of gate and shunt: 0.22 to 0.25 V at the gate for 14 dBm at RFOUT
 xctap rfout gsense cap_cmim w=19u l=19u
 * 1 pF shunt holds the ratio steady against the gate capacitance
 xcshunt gsense vss cap_cmim w=26u l=26u
@@ -34,7 +34,7 @@ xctapreplica vss greplica cap_cmim w=19u l=19u
 xcshuntreplica greplica vss cap_cmim w=26u l=26u
 
 * loads
-* 3.3 kohm drops about 0.55 V, leaving the sense drain in saturation at 1.65 V and 14 dBm
+* 3.3 kohm drops about 0.55 V; at 1.65 V, 105 C and 14 dBm the sense drain nears triode on the RF peaks
 xrlsense vdd vdet vss rsil w=1u l=471u
 xrlreplica vdd vdref vss rsil w=1u l=471u
 

@@ -1,0 +1,109 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what we changed. Figures are from the
+schematic at tt unless a corner is named.
+
+Core and passives
+-----------------
+
+First core lost 3 dB instead of gaining
+   The first cut (driver CS 40 um at 5 mA, cascode-gate divider of 2 pF
+   against 1 pF) gave |S21| of -3 dB. The main cascode's own Cgs (2.8 pF) is
+   larger than the divider, so its gate followed its source at RF and the
+   cascode stopped isolating the CS drain, and the 40 um driver CS ran at
+   125 uA/um with only 35 mS of gm. We moved the driver CS to 160 um in
+   moderate inversion, put 6 pF under the cascode gate and re-tuned the balun,
+   L1, C1, L2 and the transformer capacitors for |S21| across the band.
+
+A strong in-phase cascode drive costs the interstage its gain
+   With the cascode gate driven hard from its CS gate (6 pF against 1 pF, or
+   10 pF against 0.5 pF) the main stage alone saturates 6 to 7 dB higher, but
+   the extra 2 to 4 pF on each main gate pulls the best whole-circuit |S21|
+   down to 16.3 to 18.1 dB and 13.7 to 14.9 dB across the band. We kept the
+   2 pF against 6 pF divider, which gives 17.3 to 20.1 dB, and P1dB stays
+   open (next note).
+
+P1dB far below the specification's 14 dBm
+   The ramp at tt compresses by 1 dB at -3.3 dBm out. A DC sweep of one main
+   side (drain at 0.6 V, cascode gate at the bias block's 1.139 V) saturates at
+   38.5 mA at tt and 36.5 mA at ss_cold, against 84 mA needed: the 2 mm cascode
+   with its gate below 1.2 V cannot carry the class-AB peak, and the CS drain
+   rests at only 0.18 V. The cascode-gate drive at a fifth of the CS gate swing
+   is too weak to make up for it. Raising VCAS to 1.4 V (outside the
+   specification, as a diagnostic only) gained 2 dB of gain and little P1dB.
+   Not fixed yet; the row stays open with its figure.
+
+ngspice has no pi in .param
+   ``.param kx_w0 = '2*pi*2.05e9'`` stopped the run with a formula error.
+   We write the number.
+
+wrdata writes three columns per complex vector
+   The sparam post read two columns per vector and refused the file. The
+   reader now takes the sweep, real and imaginary part of each vector.
+
+Bias block
+----------
+
+Clamp reference collapsed
+   A ladder of seven pmos diodes as the VCAS clamp reference ran deep below
+   threshold at ss_cold, so the reference sat at 1.02 V and pulled VCAS down
+   at tt. Replaced by an rsil ladder at 20 uA.
+
+Replica currents read low
+   Single narrow replica fingers carry 11 to 15 % less per micron than the
+   stage fingers, so the IQ readings came out at 0.84 to 0.90 of the stage's
+   current over its ratio. The replica CS widths are set from simulation over
+   the four corners.
+
+Branch currents low at ss
+   The pmos master needed 1.29 V of VSG at ss_cold and left its nmos sink in
+   triode, so every branch ran 7 % low. The pmos is 2.5 times and the nmos
+   reference 4 times wider.
+
+Main CS drain too low at ff_cold
+   With a 150 um top resistor in the VCAS divider the main CS drain sat at
+   0.129 V. The top resistor is 180 um.
+
+Clamp offset
+   With an exact 5/7 tap the clamp amplifier's offset put VCAS at 1.1801 V at
+   ss_cold. The top two ladder segments are 1.3 % longer.
+
+VCASD short at ss_hot
+   A 50 uA VCASD source ran into triode and left the driver CS drain at
+   0.27 V. A 200 uA source and a smaller bottom diode helped but did not fix it
+   with a 240 um driver cascode, so the driver cascode is now 400 um.
+
+IBDET slope too weak
+   An lv diode with an 860 um rsil gave a hot-to-cold ratio of 1.29. An hv
+   diode with a 1400 um rsil gives 1.54.
+
+Clamp impedance peaking
+   With 0.15 pF of compensation the VCAS impedance peaked at 1.7 kohm near
+   18 MHz. The compensation is 2.4 pF.
+
+Driver replica 19 % high after the driver grew
+   When the driver CS went from 40 to 160 um, the 7.2 um replica read 17 to
+   20 % above the driver current over 50, and IQ_DRV left its limit at
+   ff_cold. The replica is 6.05 um.
+
+ngspice hides a node behind a measure of the same name
+   A measure named ``vcas`` hid ``v(vcas)`` in later expressions. Measures and
+   nodes get different names.
+
+Test mux and sequencer
+----------------------
+
+A plain thick-oxide TG barely conducts at 0.9 V
+   From 1.65 V at ss, -40 C, a TG of 10 um devices is 1.9 Mohm at 0.9 V
+   because of thresholds and body effect. Each switch is an nmos beside two
+   series pmos in their own well, which follows the signal while closed.
+
+vlnggen names its library after the first .v source
+   With .sv sources it wrote a hidden library. The build script hands it .v
+   links.
+
+A stale include next to the deck
+   ngspice resolved ``.include kotix_mux.sp`` in the folder it was started
+   from before the including file's own folder, so an old scratch copy was
+   simulated. Runs start in an empty folder.
