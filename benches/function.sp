@@ -33,7 +33,7 @@ ctest test 0 2p
 
 xkotix rfin rfout vdd vddd 0 iref test sel0 sel1 sel2 sel3 sel4 sel5 kotix
 
-.option method=gear
+.option method=gear acct
 .tran 1n 3.2u
 
 * quiescent current, every supply

@@ -35,7 +35,7 @@ rload rfout 0 50
 
 xkotix rfin rfout vdd vddd 0 iref test sel0 sel1 sel2 sel3 sel4 sel5 kotix
 
-.option method=gear
+.option method=gear acct
 .tran 20p 320n 0 20p
 
 .control

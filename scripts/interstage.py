@@ -186,7 +186,7 @@ def write_map(rows, fine_l1, fine_c1, fine_distance, conjugate, gate):
 
     figure, axes = plt.subplots(figsize=(6.4, 4.6), dpi=90)
     filled = axes.contourf(L1_NH, C1_PF, imd3, levels=14, cmap="viridis")
-    figure.colorbar(filled, ax=axes, label="IMD3 at 6 dBm per tone (dBc)")
+    figure.colorbar(filled, ax=axes, label="IMD3 (dBc), 6 dBm per tone aimed")
     absent = []
     for level, style in ((-25, "--"), (-30, "-")):
         if not np.nanmin(imd3) <= level <= np.nanmax(imd3):
@@ -202,7 +202,11 @@ def write_map(rows, fine_l1, fine_c1, fine_distance, conjugate, gate):
     axes.plot(*DESIGN, "ws", markeredgecolor="k", markersize=8, label="current design")
     axes.set_xlabel("L1 (nH)")
     axes.set_ylabel("C1 (pF)")
-    axes.set_title("IMD3 over L1 and C1, schematic at tt", fontsize=10)
+    title = "IMD3 over L1 and C1, schematic at tt"
+    outputs = [row["pout_dbm_per_tone"] for row in rows if row.get("pout_dbm_per_tone") is not None]
+    if outputs and max(abs(value - twotone.TARGET_DBM) for value in outputs) > twotone.TOLERANCE_DB:
+        title += f"\noutput reached {min(outputs):.1f} to {max(outputs):.1f} dBm per tone, not 6 dBm"
+    axes.set_title(title, fontsize=9)
     if absent:
         axes.text(0.02, 0.96, "no contour at " + " or ".join(absent) + " within the map", transform=axes.transAxes,
                   fontsize=7, color="white", va="top")
