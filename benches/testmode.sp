@@ -3,7 +3,7 @@ Kotix testmode: co-simulated sequencer steps the mux, tester reads each state on
 * Production limits for the datasheet, held at every corner with margin. Currents in uA at
 * 0.9 V forced, voltages in V through 10 Mohm || 50 pF. VDET and VDREF hang a load drop
 * below VDD, which alone moves them 0.3 V between corners, so their limits are on that drop.
-.param iq_drv_min=150 iq_drv_max=250
+.param iq_drv_min=240 iq_drv_max=400
 .param iq_main_min=105 iq_main_max=180
 .param vcas_min=0.95 vcas_max=1.22
 .param vb_main_min=0.45 vb_main_max=0.80

@@ -8,7 +8,7 @@ xn_pm pbias iref vss vss sg13_hv_nmos w=40u l=1u ng=4
 xp_pm pbias pbias vdd vdd sg13_hv_pmos w=50u l=2u ng=5
 
 * branch sources, ratios to the 50 uA master
-xp_drv vb_drv pbias vdd vdd sg13_hv_pmos w=156.25u l=2u ng=16 $ 3.125x, 156 uA
+xp_drv vb_drv pbias vdd vdd sg13_hv_pmos w=250u l=2u ng=25 $ 5x, 250 uA
 xp_main vb_main pbias vdd vdd sg13_hv_pmos w=218.75u l=2u ng=22 $ 4.375x, 219 uA
 xp_cas vcas pbias vdd vdd sg13_hv_pmos w=240u l=2u ng=24 $ 4.8x, 240 uA
 xp_casd vcasd pbias vdd vdd sg13_hv_pmos w=200u l=2u ng=20 $ 4x, 200 uA, runs in triode at 1.65 V
@@ -20,7 +20,7 @@ xn_drv_cs drv_mid vb_drv vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ 1/32 of the dr
 xn_drv_cg vb_drv vcasd drv_mid vss sg13_hv_nmos w=12.5u l=0.6u ng=1 $ 1/32 of the driver CG
 
 * driver cascode bias
-xn_casd_cg vcasd vcasd casd_mid vss sg13_hv_nmos w=16u l=0.6u ng=2 $ driver CG density at 200 uA
+xn_casd_cg vcasd vcasd casd_mid vss sg13_hv_nmos w=10u l=0.6u ng=1 $ driver CG density at 200 uA
 xn_casd_bot casd_mid casd_mid vss vss sg13_lv_nmos w=20u l=0.13u ng=2 $ about 0.45 V, the driver CS's drain
 
 * main gate bias

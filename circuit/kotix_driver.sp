@@ -2,8 +2,8 @@
 
 .subckt kotix_driver inp inn outp outn vcasd vss
 
-* common source, class A at 5 mA a side
-xcs_p mid_p inp vss vss sg13_lv_nmos w=160u l=0.13u ng=32 $ 31 uA/um: moderate inversion for gm at 5 mA
+* common source, class A at 8 mA a side
+xcs_p mid_p inp vss vss sg13_lv_nmos w=160u l=0.13u ng=32 $ 50 uA/um: moderate inversion; 8 mA buys 1.5 dB at ss_hot
 xcs_n mid_n inn vss vss sg13_lv_nmos w=160u l=0.13u ng=32
 
 * cascode on its own bias

@@ -33,12 +33,14 @@ schematic.
      - An 80 um driver cascode at VCAS leaves the driver CS in deep triode
      - Blocks gain, function
      - Driver cascode on its own bias VCASD; 400 um after the first cut
-     - Bias block alone at the four corners with stage stand-ins: driver CS
-       drain against its saturation voltage 0.450/0.328 V (tt), 0.381/0.302 V
-       (ss_cold), 0.315/0.353 V (ss_hot, 38 mV short with a 240 um cascode,
-       which led to 400 um). ``function`` gain 17.8 dB at ss_cold. IQ_DRV
-       tracks the driver within 2.2 % at tt (``testmode``). Open at ss_hot
-       until the operating point is listed again with the 400 um cascode
+     - ``python3 scripts/review.py``, whole circuit at rest: driver CS drain
+       against its saturation voltage 0.482/0.210 V (tt), 0.438/0.190 V
+       (ss_cold), 0.385/0.226 V (ss_hot), 0.488/0.200 V (ff_cold). With the
+       first 240 um cascode the bias block alone gave 0.315/0.353 V at ss_hot,
+       which led to 400 um. ``function`` gain 17.8 dB at ss_cold. IQ_DRV tracks
+       the driver within 2.2 % at tt (``testmode``). The main CS sits at the
+       edge of saturation at rest, 0.195/0.200 V (tt) to 0.162/0.192 V
+       (ff_cold)
    * - DR3
      - Balun and transformer without tuning capacitors lose about 4.7 dB
      - Blocks gain, P1dB

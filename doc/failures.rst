@@ -25,14 +25,35 @@ A strong in-phase cascode drive costs the interstage its gain
    open (next note).
 
 P1dB far below the specification's 14 dBm
-   The ramp at tt compresses by 1 dB at -3.3 dBm out. A DC sweep of one main
-   side (drain at 0.6 V, cascode gate at the bias block's 1.139 V) saturates at
-   38.5 mA at tt and 36.5 mA at ss_cold, against 84 mA needed: the 2 mm cascode
-   with its gate below 1.2 V cannot carry the class-AB peak, and the CS drain
-   rests at only 0.18 V. The cascode-gate drive at a fifth of the CS gate swing
-   is too weak to make up for it. Raising VCAS to 1.4 V (outside the
-   specification, as a diagnostic only) gained 2 dB of gain and little P1dB.
-   Not fixed yet; the row stays open with its figure.
+   The ramp compresses by 1 dB at -3.3 dBm out at tt and -5.1 dBm at ss_hot.
+   A DC sweep of one main side (drain at 0.6 V, cascode gate at the bias
+   block's 1.139 V) saturates at 38.5 mA at tt and 36.5 mA at ss_cold, against
+   the 84 mA needed. The hv cascode at L = 0.6 um passes about 22 to 26 uA/um
+   at a VGS of 1.1 V, so with its gate below 1.2 V a 2 mm device cannot carry
+   the class-AB peak, and at the peak the CS drain collapses to 0.04 V. Three
+   attempts are recorded, none of which reaches the row:
+
+   1. The cut as it stands (cascode-gate divider 2 pF against 6 pF, a fifth of
+      the CS gate swing): P1dB -3.26 dBm and PAE 0.66 % at tt, whole circuit,
+      ``signoff run signoff/kotix.toml``.
+   2. A strong in-phase drive (6 pF against 1 pF) with the interstage re-tuned
+      for |S21|: P1dB -0.27 dBm, PAE 1.3 %, small-signal gain 17.1 dB and
+      ``function`` gain 16.8 dB at tt, whole circuit, ``signoff sim
+      signoff/kotix.toml function ramp --corner tt`` on a copy. At the current
+      peak the cascode's gate is high while its drain is low, so it enters
+      triode, and the 2 to 4 pF more on each main gate costs 2 to 3 dB of gain.
+   3. A wider cascode with a quiet gate (main stage alone from an ideal gate
+      source, transformer and 50 ohm load, tt): the output at 0.7 V of gate
+      drive falls from 5.6 dBm (2 mm) to 2.6 dBm (4 mm) and -3.4 dBm (8 mm).
+      In class AB the cascode's source floats up while the CS is off, and the
+      CS must then discharge the source node's capacitance (12 pF at 8 mm,
+      swinging 0.63 V) before current reaches the load. A wider device's drain
+      conductance also rises (4.9 mS at 2 mm, 19 mS at 8 mm at 1.95 GHz).
+
+   For comparison, the CS alone driving the transformer reaches 17 dBm at
+   1 dB compression. Lower drain loads (35 ohm instead of 51 ohm across the
+   drains) and a cascode body tied to its source made no useful difference.
+   Not fixed; the row stays open with its figure.
 
 ngspice has no pi in .param
    ``.param kx_w0 = '2*pi*2.05e9'`` stopped the run with a formula error.
@@ -90,6 +111,36 @@ Driver replica 19 % high after the driver grew
 ngspice hides a node behind a measure of the same name
    A measure named ``vcas`` hid ``v(vcas)`` in later expressions. Measures and
    nodes get different names.
+
+Detector
+--------
+
+Detector bias in weak inversion
+   The first sizing (W/L of 12 at a diode ratio of 6) sat at a VGS of 0.42 V
+   against a threshold near 0.17 V for the long lv devices, so it was not in
+   clean strong inversion. A narrower diode gives about 0.25 V of overdrive.
+
+RF on the shared diode node
+   RF leaked back through the sense gate's resistor onto the diode node
+   shared with the replica, about 0.46 of the gate swing. 1 pF on that node.
+
+Replica drain near the thin-oxide rating
+   Without cascodes the replica drain sat at 1.54 V at ff_cold, 0.93 of the
+   thin-oxide rating. Each branch has an hv cascode with its gate on VDD.
+
+Cascode source swinging to 5 V
+   With the cascodes alone, the node between cascode and sense device swung
+   0.1 to 5 V and VDET collapsed to 0.5 V at ss_cold and 14 dBm. 1 pF from
+   that node to VSS.
+
+A rising IBDET makes the temperature error worse
+   The plan expected an IBDET rising with temperature to cancel the load's
+   coefficient. In this strong-inversion detector the sense gain goes as
+   mobility times R, and more current lowers the effective mobility, so the
+   error at ss_hot grows from 1.20 dB with a flat IBDET to 1.41 dB at +0.3 %/K
+   and 1.83 dB at +0.6 %/K (ideal IBDET, nominal sample). The bias block still
+   gives +0.3 %/K and the bench meets the row with 2.12 dB at worst; a flat or
+   falling IBDET is the better choice and is not made yet.
 
 Test mux and sequencer
 ----------------------

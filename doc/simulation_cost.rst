@@ -3,7 +3,7 @@ Simulation cost
 
 CPU time of each bench at tt on the schematic, one ngspice thread. The first
 column was measured with ``time signoff sim signoff/kotix.toml BENCH --corner
-tt`` on an otherwise quiet 8-core machine; the second is ngspice's own
+tt`` on the 8-core design machine while other simulations shared it; the second is ngspice's own
 "Total analysis time" from the logs of one whole ``signoff run
 signoff/kotix.toml``, where up to eight runs share the cores.
 

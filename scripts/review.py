@@ -89,12 +89,46 @@ meas ac tap_z_max max z
     return values(kit.run("* DR4 centre tap\n" + deck, BUILD, f"dr4_{corner}"))["tap_z_max"]
 
 
+def dr2_stacks(corner):
+    """Every stack's inner node against its CS's saturation voltage, whole circuit at rest."""
+    devices = {"driver": "xdriver", "main": "xmain"}
+    probes = []
+    for stage, instance in devices.items():
+        probes.append(f"print v(xkotix.xcore.{instance}.mid_p) @n.xkotix.xcore.{instance}.xcs_p.nsg13_lv_nmos[vdss]")
+    deck = kit.corner_header(corner) + f"""
+.include {CIRCUIT}/kotix.sp
+vvdd vdd_src 0 {{vdd}}
+rvdd vdd_src vdd_feed 0.2
+lvdd vdd_feed vdd 1n
+vvddd vddd 0 {{vddd}}
+iiref vdd iref 50u
+rin rfin 0 50
+rout rfout 0 50
+xkotix rfin rfout vdd vddd 0 iref test 0 0 0 0 0 0 kotix
+.control
+op
+""" + "\n".join(probes) + """
+.endc
+.end
+"""
+    log = kit.run("* DR2 stacks\n" + deck, BUILD, f"dr2_{corner}")
+    numbers = re.findall(r"(?m)^\S+\s*=\s*([-+0-9.eE]+)", log)
+    if len(numbers) != 4:
+        raise RuntimeError(f"dr2: expected four readings at {corner}, got {len(numbers)}")
+    drain_driver, saturation_driver, drain_main, saturation_main = map(float, numbers)
+    return {"driver": (drain_driver, saturation_driver), "main": (drain_main, saturation_main)}
+
+
 def main():
     # one main side's peak against 1.2 times the 70 mA need, VCAS from the bias block
     for corner, vcas in (("tt", 1.139), ("ss_cold", 1.175)):
         peak, rest = dr1_main_side(corner, vcas)
         print(f"dr1_{corner}_peak_ma = {peak:.2f}")
         print(f"dr1_{corner}_rest_mid_v = {rest:.3f}")
+    for corner in kit.CORNERS:
+        for stage, (drain, saturation) in dr2_stacks(corner).items():
+            print(f"dr2_{corner}_{stage}_cs_drain_v = {drain:.3f}")
+            print(f"dr2_{corner}_{stage}_cs_vdsat_v = {saturation:.3f}")
     for network in ("balun", "transformer"):
         for cap in ("wcs", "bcs"):
             for frequency in (1.8e9, 2.05e9, 2.3e9):

@@ -47,8 +47,8 @@ sp lin 3 {BAND_GHZ[0]}g {BAND_GHZ[-1]}g
 
     sweep_frequency, sweep = load("sweep.txt")
     band_frequency, band = load("band.txt")
-    if sweep_frequency.size < 100 or abs(sweep_frequency[-1] - 10e9) > 1e6:
-        raise twotone.SimulationError("sparam: the sweep does not reach 10 GHz")
+    if abs(sweep_frequency[0] - 0.1e9) > 1e3 or abs(sweep_frequency[-1] - 10e9) > 1e3:
+        raise twotone.SimulationError("sparam: the sweep does not span 0.1 to 10 GHz")
     if not np.allclose(band_frequency, np.array(BAND_GHZ) * 1e9, rtol=1e-6):
         raise twotone.SimulationError("sparam: the band points are not at 1.8, 2.05 and 2.3 GHz")
     return sweep_frequency, sweep, band, seconds
@@ -128,7 +128,7 @@ def main():
                                  ("p1db_dbm", "output P1dB at 1.95 GHz", "dBm"),
                                  ("p1db_in_dbm", "input P1dB (available)", "dBm"),
                                  ("pae_p1db_pct", "PAE at P1dB", "%"),
-                                 ("stress_ratio", f"worst terminal voltage over rating ({worst})", ""),
+                                 ("stress_ratio", "worst terminal voltage over rating", ""),
                                  ("hysteresis_db", "envelope hysteresis, down against up", "dB")):
             if key in figures:
                 rows.append((label, figures[key], unit))
@@ -145,6 +145,8 @@ def main():
     print(f"{'figure':58s} {'value':>9s} {'unit':5s} source")
     for label, value, unit in rows:
         print(f"{label:58s} {value:9.3f} {unit:5s} {SOURCE}")
+    if "ramp" in results:
+        print(f"note: the worst-stressed device is {results['ramp'][1]}")
     if "twotone" in results:
         miss = results["twotone"][0]["pout_dbm_per_tone"] - twotone.TARGET_DBM
         if abs(miss) > twotone.TOLERANCE_DB:
