@@ -65,6 +65,10 @@ def main(folder):
     print(f"stress_ratio = {ratios[worst]:.4f}")
     print(f"hysteresis_db = {hysteresis:.3f}")
     print(f"devices_rated = {len(ratios)}")
+    detector = [ratio for name, ratio in ratios.items() if ".xdetector." in name]
+    if not detector:
+        raise measure.MeasureError("no detector device among the rated ones")
+    print(f"stress_detector = {max(detector):.4f}")
     print(f"* worst stress: {worst}")
 
 

@@ -14,9 +14,9 @@ xcg_n outn vcasd mid_n vss sg13_hv_nmos w=400u l=0.6u ng=40
 
 * shunt feedback, drain to gate
 * sets the input match with the balun and damps the loop
-xrf_p outp fb_p vss rsil w=2u l=231u $ 810 ohm
-xrf_n outn fb_n vss rsil w=2u l=231u
-* 1.67 pF blocks the drain's DC
-xcf_p fb_p inp cap_cmim w=33.4u l=33.4u
-xcf_n fb_n inn cap_cmim w=33.4u l=33.4u
+xrf_p outp fb_p vss rsil w=2u l=196.7u $ 690 ohm
+xrf_n outn fb_n vss rsil w=2u l=196.7u
+* 1.7 pF blocks the drain's DC
+xcf_p fb_p inp cap_cmim w=33.8u l=33.8u
+xcf_n fb_n inn cap_cmim w=33.8u l=33.8u
 .ends kotix_driver

@@ -11,9 +11,9 @@
 .param kx_kct = 'kx_k*sqrt(2 + 2*kx_khalf)/2'
 
 * winding values
-.param balun_l = 2.44n
-.param l1_l = 13.2n
-.param l2_l = 3.9n
+.param balun_l = 2.21n
+.param l1_l = 12.2n
+.param l2_l = 3.95n
 .param xfmr_l = 2.4n
 
 .subckt kotix_passives rfin drv_inp drv_inn vb_drv drvp drvn tap_drv mainp mainn vb_main
@@ -31,8 +31,8 @@ kbal_pa lbal_p lbal_a 'kx_kct'
 kbal_pb lbal_p lbal_b 'kx_kct'
 * 1.1 pF shunt on the 50 ohm side
 xcbal_p rfin vss cap_cmim w=27.2u l=27.2u
-* 2.4 pF across the driver gates
-xcbal_s drv_inp drv_inn cap_cmim w=39.9u l=39.9u
+* 2.3 pF across the driver gates
+xcbal_s drv_inp drv_inn cap_cmim w=38.9u l=38.9u
 
 * driver load L1, centre tap at VDD
 ll1_a drvp l1_a1 'l1_l/3'
@@ -60,6 +60,6 @@ kxf_as lxf_a lxf_s 'kx_kct'
 kxf_bs lxf_b lxf_s 'kx_kct'
 * 1.2 pF shunt at RFOUT
 xcxf_s rfout vss cap_cmim w=28.3u l=28.3u
-* 1.33 pF across the drains, which add their own
-xcxf_p outp outn cap_cmim w=29.8u l=29.8u
+* 1.35 pF across the drains, which add their own
+xcxf_p outp outn cap_cmim w=30u l=30u
 .ends kotix_passives

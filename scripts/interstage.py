@@ -3,6 +3,7 @@
 import concurrent.futures
 import math
 import os
+import re
 import resource
 import sys
 
@@ -16,8 +17,7 @@ FOLDER = os.path.join(twotone.ROOT, "build", "interstage")
 CSV = os.path.join(twotone.ROOT, "results", "interstage.csv")
 PNG = os.path.join(twotone.ROOT, "results", "interstage.png")
 
-DESIGN = (13.2, 1.0)
-L1_NH = [6.0, 8.4, 10.8, 13.2, 15.6, 18.0, 20.4]
+L1_NH = [6.2, 8.2, 10.2, 12.2, 14.2, 17.2, 20.2]
 C1_PF = [0.4, 0.6, 1.0, 1.4, 1.9, 2.5]
 FINE_POINTS = 29
 WORKERS = 4
@@ -31,6 +31,18 @@ def c1_side(capacitance_pf):
     femtofarads = 1e3 * capacitance_pf
     side_um = (-0.16 + math.sqrt(0.16 ** 2 + 4 * 1.5 * femtofarads)) / (2 * 1.5)
     return 1e-6 * side_um
+
+
+def design_point():
+    """L1 in nH and C1 in pF as the circuit files give them."""
+    with open(os.path.join(twotone.ROOT, "circuit", "kotix_passives.sp")) as stream:
+        l1 = re.search(r"(?m)^\.param l1_l = ([0-9.]+)n\s*$", stream.read())
+    with open(os.path.join(twotone.ROOT, "circuit", "kotix_core.sp")) as stream:
+        side = re.search(r"(?m)^\.param c1_side = ([0-9.]+)u\s*$", stream.read())
+    if not l1 or not side:
+        raise twotone.SimulationError("L1 or C1 is not where the interstage map expects it")
+    side_um = float(side[1])
+    return float(l1[1]), 1e-3 * (1.5 * side_um ** 2 + 0.16 * side_um)
 
 
 def parameters(l1_nh, c1_pf):
@@ -199,7 +211,7 @@ def write_map(rows, fine_l1, fine_c1, fine_distance, conjugate, gate):
     grid_l1, grid_c1 = np.meshgrid(L1_NH, C1_PF)
     axes.plot(grid_l1, grid_c1, "k.", markersize=3)
     axes.plot(conjugate[0], conjugate[1], "r*", markersize=13, clip_on=False, label=rf"conjugate point ($|\Gamma|$ = {conjugate[2]:.2f})")
-    axes.plot(*DESIGN, "ws", markeredgecolor="k", markersize=8, label="current design")
+    axes.plot(*design_point(), "ws", markeredgecolor="k", markersize=8, label="current design")
     axes.set_xlabel("L1 (nH)")
     axes.set_ylabel("C1 (pF)")
     title = "IMD3 over L1 and C1, schematic at tt"

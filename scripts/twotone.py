@@ -1,6 +1,5 @@
 """Whole-circuit runs at typical for the radio team's scripts: decks, ngspice, two-tone IMD3 and PAE."""
 
-import glob
 import math
 import os
 import subprocess
@@ -10,7 +9,7 @@ import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
-from kotix import measure  # noqa: E402
+from kotix import kit, measure  # noqa: E402
 
 CIRCUIT = os.path.join(ROOT, "circuit", "kotix.sp")
 LOW, HIGH = 1.9e9, 2.0e9
@@ -34,43 +33,13 @@ class SimulationError(RuntimeError):
     """An ngspice run that stopped, failed or left no usable output."""
 
 
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    return root
-
-
-def write_spiceinit(folder):
-    osdi = sorted(glob.glob(os.path.join(pdk_root(), "ihp-sg13g2", "libs.tech", "ngspice", "osdi", "*.osdi")))
-    if not osdi:
-        raise SimulationError("no OSDI models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in osdi]
-    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
-        stream.write("\n".join(lines) + "\n")
-
-
-def write_typical_header(folder):
-    models = os.path.join(pdk_root(), "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    lines = ["* corner tt: tt, vdd 1.8 V, 27 C, passives typ"]
-    for library, section in (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
-                             ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
-                             ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")):
-        lines.append(f".lib {os.path.join(models, library)} {section}")
-    lines.append(f".include {os.path.join(models, 'sg13g2_bondpad.lib')}")
-    lines += [".temp 27", ".param vdd=1.8 vddd=1.2"]
-    path = os.path.join(folder, "tt.lib")
-    with open(path, "w") as stream:
-        stream.write("\n".join(lines) + "\n")
-    return path
-
-
 def prepare(folder):
     """Build folder with its own .spiceinit and typical header; returns the header's path."""
-    os.makedirs(folder, exist_ok=True)
-    write_spiceinit(folder)
-    return write_typical_header(folder)
+    kit.spiceinit(folder)
+    path = os.path.join(folder, "tt.lib")
+    with open(path, "w") as stream:
+        stream.write(kit.corner_header("tt"))
+    return path
 
 
 def run_ngspice(folder, name, deck):

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import twotone  # noqa: E402
-from twotone import measure  # noqa: E402
+from twotone import kit, measure  # noqa: E402
 
 FOLDER = os.path.join(twotone.ROOT, "build", "typ")
 SOURCE = "schematic, tt"
@@ -69,7 +69,7 @@ def write_touchstone(frequency, s):
 def ramp(header):
     folder = os.path.join(FOLDER, "ramp")
     os.makedirs(folder, exist_ok=True)
-    twotone.write_spiceinit(folder)
+    kit.spiceinit(folder)
     with open(os.path.join(twotone.ROOT, "benches", "ramp.sp")) as stream:
         title, body = stream.read().split("\n", 1)
     if ".include ../circuit/kotix.sp" not in body:
