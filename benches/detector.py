@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kotix import measure  # noqa: E402
+
 FREQUENCY = 1.95e9
 LOAD_OHM = 50.0
 TRIM_DBM = 10.0
@@ -22,20 +25,6 @@ FIRST_CYCLES = 128
 STEP_CYCLES = 72
 AVERAGE_CYCLES = 32
 RAMP_S = 0.5e-9
-
-
-def error_db(true_dbm, vdet_minus_vdref, k):
-    """Detector error in dB for each point, with P = k (VDET - VDREF) in mW."""
-    true_dbm = np.atleast_1d(np.asarray(true_dbm, dtype=float))
-    difference = np.atleast_1d(np.asarray(vdet_minus_vdref, dtype=float))
-    detected_mw = k * difference
-    true_mw = 10.0 ** (true_dbm / 10.0)
-
-    # A reading on the wrong side of zero has no power to compare; we call it
-    # a 99 dB miss so that it cannot pass.
-    with np.errstate(divide="ignore", invalid="ignore"):
-        error = 10.0 * np.log10(detected_mw / true_mw)
-    return np.where(detected_mw > 0, error, 99.0)
 
 
 def segments(powers_dbm):
@@ -162,17 +151,22 @@ def main():
         return 1
 
     _, trim_dbm, trim_difference = trim[1]
+    # VDET falls below VDREF as power rises, so k is negative
     if trim_difference == 0.0:
         print("trim reading is zero", file=sys.stderr)
         return 1
-    k = 10.0 ** (trim_dbm / 10.0) / trim_difference
+    k = 1e-3 * 10.0 ** (trim_dbm / 10.0) / trim_difference
 
     zero_difference = sweep[0][2]
     delivered = np.array([row[1] for row in sweep[1:]])
     differences = np.array([row[2] for row in sweep[1:]])
-    errors = error_db(delivered, differences, k)
+    try:
+        errors = measure.detector_errors_db(delivered, differences, k)
+    except measure.MeasureError as error:
+        print(f"detector: {error}", file=sys.stderr)
+        return 1
 
-    print(f"k_mw_per_v = {k:.6g}")
+    print(f"k_mw_per_v = {1e3 * k:.6g}")
     print(f"trim_zero_mv = {1e3 * trim[0][2]:.4f}")
     print(f"zero_mv = {1e3 * zero_difference:.4f}")
     for power, error in zip(SWEEP_DBM, errors):

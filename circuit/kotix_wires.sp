@@ -1,7 +1,9 @@
 * Kotix wire-load estimates for the schematic
 * Dropped net by net once the core is drawn and extracted. RF nets carry the
 * wide top-metal runs to the lumped inductors; each cap_cmim adds its bottom
-* plate (about 0.5 % of its value) on the net that holds its MINUS pin.
+* plate (about 0.5 % of its value) on the net that holds its MINUS pin. The
+* bottom plates of the capacitors inside the bias, detector and mux blocks, and
+* of the centre-tap decoupling, are not estimated yet.
 
 .subckt kotix_wires drv_inp drv_inn drvp drvn mainp mainn outp outn tap_drv tap_out vdd rfin rfout vss
 

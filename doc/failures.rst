@@ -25,7 +25,7 @@ A strong in-phase cascode drive costs the interstage its gain
    open (next note).
 
 P1dB far below the specification's 14 dBm
-   The ramp compresses by 1 dB at -3.3 dBm out at tt and -5.1 dBm at ss_hot.
+   The ramp compresses by 1 dB at -2.8 dBm out at tt and -4.7 dBm at ss_hot.
    A DC sweep of one main side (drain at 0.6 V, cascode gate at the bias
    block's 1.139 V) saturates at 38.5 mA at tt and 36.5 mA at ss_cold, against
    the 84 mA needed. The hv cascode at L = 0.6 um passes about 22 to 26 uA/um
@@ -33,9 +33,10 @@ P1dB far below the specification's 14 dBm
    the class-AB peak, and at the peak the CS drain collapses to 0.04 V. Three
    attempts are recorded, none of which reaches the row:
 
-   1. The cut as it stands (cascode-gate divider 2 pF against 6 pF, a fifth of
-      the CS gate swing): P1dB -3.26 dBm and PAE 0.66 % at tt, whole circuit,
-      ``signoff run signoff/kotix.toml``.
+   1. The first cut (cascode-gate divider 2 pF against 6 pF, a fifth of the CS
+      gate swing, driver at 5 mA a side): P1dB -3.26 dBm and PAE 0.66 % at tt,
+      whole circuit, ``signoff run signoff/kotix.toml``. With the driver at
+      8 mA and the band re-tuned it is -2.76 dBm.
    2. A strong in-phase drive (6 pF against 1 pF) with the interstage re-tuned
       for |S21|: P1dB -0.27 dBm, PAE 1.3 %, small-signal gain 17.1 dB and
       ``function`` gain 16.8 dB at tt, whole circuit, ``signoff sim
@@ -54,6 +55,15 @@ P1dB far below the specification's 14 dBm
    1 dB compression. Lower drain loads (35 ohm instead of 51 ohm across the
    drains) and a cascode body tied to its source made no useful difference.
    Not fixed; the row stays open with its figure.
+
+Gain below 16 dB at ss_hot
+   The first whole-circuit run gave 15.4 dB of transient gain at ss_hot and
+   12.8 dB of |S21| at 2.3 GHz there, against 18.2 dB and 17.3 dB at tt: the
+   stages' gm falls with temperature at constant current. We raised the
+   driver from 5 to 8 mA a side (6 mA more at rest, 46.5 mA in all) and
+   re-tuned L1, L2, the balun and the feedback for the worse of tt and ss_hot
+   across the band. That gives 16.4 dB at ss_hot; 2.3 GHz there is still
+   15.1 dB and stays open.
 
 ngspice has no pi in .param
    ``.param kx_w0 = '2*pi*2.05e9'`` stopped the run with a formula error.

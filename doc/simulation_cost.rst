@@ -1,10 +1,11 @@
 Simulation cost
 ===============
 
-CPU time of each bench at tt on the schematic, one ngspice thread. The first
-column was measured with ``time signoff sim signoff/kotix.toml BENCH --corner
-tt`` on the 8-core design machine while other simulations shared it; the second is ngspice's own
-"Total analysis time" from the logs of one whole ``signoff run
+CPU time of each bench at tt on the schematic, one ngspice thread. "Alone"
+was measured with ``time signoff sim signoff/kotix.toml BENCH --corner tt`` on
+the 8-core design machine while other simulations shared it, on the first
+cut with the driver at 5 mA a side. "In the whole
+run" is ngspice's own analysis time from the logs of one ``signoff run
 signoff/kotix.toml``, where up to eight runs share the cores.
 
 .. list-table::
@@ -23,8 +24,8 @@ signoff/kotix.toml``, where up to eight runs share the cores.
    * - function
      - 120 s
      - 101
-     - 199 to 246
-     - over its target when the cores are shared
+     - 113 to 141
+     - over its target at ss_cold and ss_hot when the cores are shared
    * - ramp
      - 240 s
      - 247
@@ -41,9 +42,9 @@ signoff/kotix.toml``, where up to eight runs share the cores.
      - not printed
      -
 
-The whole ``signoff run signoff/kotix.toml`` took 11 min 42 s of wall time
-and 56 min 40 s of CPU on 8 cores, with 32 detector samples (8 at each corner).
+The whole ``signoff run signoff/kotix.toml`` took 9 min 54 s of wall time and
+53 min 11 s of CPU on 8 cores, with 32 detector samples (8 at each corner).
 The circuit has 108 MOS devices (counted by the ramp's stress check from
-ngspice's expanded listing). The testmode deck takes 8.2k to 8.4k transient
-time points a corner with its 10 ns TSTEP. The function and ramp decks now
-print their time points (``.option acct``); those counts are not recorded yet.
+ngspice's expanded listing). ``function`` takes 25.5k to 26.9k transient time
+points a corner and ``testmode`` 8.2k to 8.4k. The ramp runs its transient
+from a control block, where ngspice prints no count.

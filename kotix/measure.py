@@ -252,8 +252,8 @@ def mos_devices(listing):
 
 # Detector
 
-def detector_error_db(true_dbm, difference_v, k_w_per_v):
-    """Largest absolute error in dB of the detected power k*(VDET - VDREF) against the true power."""
+def detector_errors_db(true_dbm, difference_v, k_w_per_v):
+    """Error in dB of the detected power k*(VDET - VDREF) against the true power, point by point."""
     true = _array(true_dbm, "true power")
     difference = _array(difference_v, "detector difference")
     if true.size != difference.size:
@@ -263,8 +263,12 @@ def detector_error_db(true_dbm, difference_v, k_w_per_v):
     detected = k_w_per_v * difference
     if np.any(detected <= 0):
         raise MeasureError("the detector reads zero or negative power")
-    errors = 10 * np.log10(detected / 1e-3) - true
-    return float(np.max(np.abs(errors)))
+    return 10 * np.log10(detected / 1e-3) - true
+
+
+def detector_error_db(true_dbm, difference_v, k_w_per_v):
+    """Largest absolute detector error in dB over the points."""
+    return float(np.max(np.abs(detector_errors_db(true_dbm, difference_v, k_w_per_v))))
 
 
 # ngspice output

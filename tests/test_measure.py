@@ -185,6 +185,13 @@ def test_detector_error_known_answer():
     assert measure.detector_error_db(true, off, k) == pytest.approx(3.0103, abs=1e-3)
 
 
+def test_detector_errors_keep_their_sign():
+    true = np.array([3.0, 14.0])
+    readings = 0.01 * 10 ** (true / 10) * np.array([2.0, 0.5])
+    errors = measure.detector_errors_db(true, readings, 1e-3 / 0.01)
+    assert errors == pytest.approx([3.0103, -3.0103], abs=1e-3)
+
+
 def test_detector_error_garbled_fails():
     with pytest.raises(measure.MeasureError):
         measure.detector_error_db([3.0], [-0.01], 0.1)

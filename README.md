@@ -26,7 +26,37 @@ reason.
 
 ## Results
 
-RESULTS_TABLE
+All figures are on the schematic, from `signoff run signoff/kotix.toml` on
+2026-12-21 at 19:03 UTC (build/signoff/kotix/report.json and
+spec/values.csv), on the tree that carries this README. "Worst" is the worst
+corner of tt, ss_cold (1.65 V, -40 C), ss_hot (1.65 V, 105 C) and ff_cold
+(1.95 V, -40 C); the detector row has 8 mismatch samples at each corner.
+
+| Row | Specification | tt | Worst (corner) | Status |
+|---|---|---|---|---|
+| Whole circuit gain, 1.95 GHz CW at -20 dBm (function) | at least 16 dB | 19.09 dB | 16.36 dB (ss_hot) | met |
+| Gain at 1.8 GHz | at least 16 dB | 20.67 dB | 17.56 dB (ss_hot) | met |
+| Gain at 2.05 GHz | at least 16 dB | 21.22 dB | 17.88 dB (ss_hot) | met |
+| Gain at 2.3 GHz | at least 16 dB | 19.58 dB | 15.13 dB (ss_hot) | open |
+| Output P1dB at 1.95 GHz | at least 14 dBm | -2.76 dBm | -4.68 dBm (ss_hot) | open |
+| PAE at P1dB | at least 15 % | 0.64 % | 0.46 % (ss_hot) | open |
+| Rollett K, 0.1 to 10 GHz | above 1 | 5.61 | 5.61 (tt) | met |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.982 | 0.985 (ss_cold) | met |
+| Worst terminal voltage over rating at P1dB | at most 1 | 0.54 | 0.60 (ff_cold) | met |
+| Detector error, 3 to 14 dBm after one trim | at most 3 dB | 0.71 dB | 2.13 dB (ss_hot) | met |
+| Quiescent current, every supply | at most 65 mA at tt | 46.5 mA | | met |
+| Test states outside their production limits | 0 | 0 | 0 | met |
+| IMD3 at 6 dBm per tone (model) | at most -25 dBc | | | open, no model yet |
+| Model P1dB against the transistors' | within 1 dB | | | open, no model yet |
+
+The last line of that run is SIGNOFF OPEN: every failing item is on the
+pending list. The P1dB shortfall is the main open design problem. One side of
+the main stage can carry only about 38 mA through its 2 mm cascode while the
+cascode's gate stays below 1.2 V, so the stage compresses at a few dBm, and
+three recorded attempts have not moved it past 0 dBm (Design failures,
+"P1dB far below the specification's 14 dBm"). The
+two-tone map from `make interstage` shows the same saturation: no pair of L1
+and C1 reaches 6 dBm per tone.
 
 ## Use
 
