@@ -273,8 +273,8 @@ def detector_error_db(true_dbm, difference_v, k_w_per_v):
 
 # ngspice output
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file (x, y pairs for each vector) as {name: array}, with 'x' the sweep."""
+def _wrdata_table(path, width, names):
+    """The numbers of an ngspice wrdata file, checked to hold width columns for each name."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -286,8 +286,14 @@ def read_wrdata(path, names):
         data = np.array([[float(word) for word in row] for row in rows])
     except ValueError:
         raise MeasureError(f"{path} holds a line that is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != 2 * len(names):
-        raise MeasureError(f"{path}: expected {2 * len(names)} columns, got {data.shape[1] if data.ndim == 2 else 0}")
+    if data.ndim != 2 or data.shape[1] != width * len(names):
+        raise MeasureError(f"{path}: expected {width * len(names)} columns, got {data.shape[1] if data.ndim == 2 else 0}")
+    return data
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file (x, y pairs for each vector) as {name: array}, with 'x' the sweep."""
+    data = _wrdata_table(path, 2, names)
     columns = {"x": data[:, 0]}
     for index, name in enumerate(names):
         columns[name] = data[:, 2 * index + 1]
@@ -296,19 +302,7 @@ def read_wrdata(path, names):
 
 def read_wrdata_complex(path, names):
     """An ngspice wrdata file of complex vectors (x, real, imaginary for each) as {name: array}, with 'x'."""
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if not rows:
-        raise MeasureError(f"{path} is empty")
-    try:
-        data = np.array([[float(word) for word in row] for row in rows])
-    except ValueError:
-        raise MeasureError(f"{path} holds a line that is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != 3 * len(names):
-        raise MeasureError(f"{path}: expected {3 * len(names)} columns, got {data.shape[1] if data.ndim == 2 else 0}")
+    data = _wrdata_table(path, 3, names)
     columns = {"x": data[:, 0]}
     for index, name in enumerate(names):
         columns[name] = data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]

@@ -305,16 +305,8 @@ def main():
     print(f"CPU: ngspice {seconds:.0f} s, python {own.ru_utime + own.ru_stime:.0f} s")
     print(f"wrote {os.path.relpath(CSV, twotone.ROOT)} and {os.path.relpath(PNG, twotone.ROOT)}")
 
-    if failures:
-        for failure in failures:
-            print("failed: " + failure, file=sys.stderr)
-        return 1
-    return 0
+    return twotone.report_failures(failures)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (twotone.SimulationError, measure.MeasureError) as error:
-        print(f"interstage: {error}", file=sys.stderr)
-        sys.exit(1)
+    twotone.exit_with(main, "interstage")

@@ -14,6 +14,19 @@ BUILD = ROOT / "build" / "review"
 CIRCUIT = ROOT / "circuit"
 
 
+# the whole circuit at rest, supplies as in the sign-off benches
+WHOLE_CIRCUIT = f"""
+.include {CIRCUIT}/kotix.sp
+vvdd vdd_src 0 {{vdd}}
+rvdd vdd_src vdd_feed 0.2
+lvdd vdd_feed vdd 1n
+vvddd vddd 0 {{vddd}}
+iiref vdd iref 50u
+rin rfin 0 50
+rout rfout 0 50
+"""
+
+
 def values(log):
     return {match[1].lower(): float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
 
@@ -69,15 +82,7 @@ print loss_db
 def dr4_tap(corner="tt"):
     """Impedance at the output transformer's centre tap, 3.5 to 4.7 GHz, whole circuit."""
     deck = kit.corner_header(corner) + f"""
-.include {CIRCUIT}/kotix.sp
-vvdd vdd_src 0 {{vdd}}
-rvdd vdd_src vdd_feed 0.2
-lvdd vdd_feed vdd 1n
-vvddd vddd 0 {{vddd}}
-iiref vdd iref 50u
-rin rfin 0 50
-rout rfout 0 50
-iprobe 0 xkotix.tap_out dc 0 ac 1
+{WHOLE_CIRCUIT}iprobe 0 xkotix.tap_out dc 0 ac 1
 xkotix rfin rfout vdd vddd 0 iref test 0 0 0 0 0 0 kotix
 .control
 ac lin 25 3.5g 4.7g
@@ -96,15 +101,7 @@ def dr2_stacks(corner):
     for stage, instance in devices.items():
         probes.append(f"print v(xkotix.xcore.{instance}.mid_p) @n.xkotix.xcore.{instance}.xcs_p.nsg13_lv_nmos[vdss]")
     deck = kit.corner_header(corner) + f"""
-.include {CIRCUIT}/kotix.sp
-vvdd vdd_src 0 {{vdd}}
-rvdd vdd_src vdd_feed 0.2
-lvdd vdd_feed vdd 1n
-vvddd vddd 0 {{vddd}}
-iiref vdd iref 50u
-rin rfin 0 50
-rout rfout 0 50
-xkotix rfin rfout vdd vddd 0 iref test 0 0 0 0 0 0 kotix
+{WHOLE_CIRCUIT}xkotix rfin rfout vdd vddd 0 iref test 0 0 0 0 0 0 kotix
 .control
 op
 """ + "\n".join(probes) + """

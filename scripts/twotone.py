@@ -184,3 +184,19 @@ def two_tone_at_target(folder, name, header, gain_db, parameters=None):
         runs += 1
     figures["runs"] = runs
     return figures, seconds
+
+
+def report_failures(failures):
+    """Print each failed run and return the exit code."""
+    for failure in failures:
+        print("failed: " + failure, file=sys.stderr)
+    return 1 if failures else 0
+
+
+def exit_with(main, name):
+    """Run a script's main and exit with its code; a failed simulation or measurement exits 1."""
+    try:
+        sys.exit(main())
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

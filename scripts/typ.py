@@ -157,16 +157,8 @@ def main():
     print("CPU: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items())
           + f", all runs {children.ru_utime + children.ru_stime:.0f} s")
 
-    if failures:
-        for failure in failures:
-            print("failed: " + failure, file=sys.stderr)
-        return 1
-    return 0
+    return twotone.report_failures(failures)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (twotone.SimulationError, measure.MeasureError) as error:
-        print(f"typ: {error}", file=sys.stderr)
-        sys.exit(1)
+    twotone.exit_with(main, "typ")
