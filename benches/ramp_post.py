@@ -46,6 +46,10 @@ def main(folder):
     hysteresis = measure.hysteresis_db(pin[up], (pout - pin)[up], pin[down], (pout - pin)[down],
                                        max(pin[up].min(), pin[down].min()) + 1, p1db_in)
 
+    # 2f0 ripple on the output transformer's centre tap at P1dB
+    tap_centres, tap = measure.cycle_phasors(time, vectors["xkotix.tap_out"], 2 * FREQUENCY, 2 * WINDOW_CYCLES)
+    tap_2f0 = float(np.interp(at_p1db, tap_centres, np.abs(tap)))
+
     until = time <= at_p1db + period
 
     def voltage(node):
@@ -63,6 +67,7 @@ def main(folder):
     print(f"p1db_in_dbm = {p1db_in:.3f}")
     print(f"pae_p1db_pct = {pae:.3f}")
     print(f"stress_ratio = {ratios[worst]:.4f}")
+    print(f"tap_2f0_mv = {1e3 * tap_2f0:.3f}")
     print(f"hysteresis_db = {hysteresis:.3f}")
     print(f"devices_rated = {len(ratios)}")
     detector = [ratio for name, ratio in ratios.items() if ".xdetector." in name]

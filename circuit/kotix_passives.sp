@@ -58,8 +58,9 @@ rxf_s xf_s1 vss 'kx_w0*xfmr_l/kx_q'
 kxf_ab lxf_a lxf_b 'kx_khalf'
 kxf_as lxf_a lxf_s 'kx_kct'
 kxf_bs lxf_b lxf_s 'kx_kct'
-* 1.2 pF shunt at RFOUT
-xcxf_s rfout vss cap_cmim w=28.3u l=28.3u
+* 0.4 pF shunt at RFOUT: the detector's tap adds about 0.46 pF there, and the
+* 1.2 pF the transformer alone wants tipped the band down at 2.3 GHz
+xcxf_s rfout vss cap_cmim w=16.3u l=16.3u
 * 1.35 pF across the drains, which add their own
 xcxf_p outp outn cap_cmim w=30u l=30u
 .ends kotix_passives

@@ -56,8 +56,9 @@ scripts/review.py`` on the same tree.
      - Blocks stress
      - 148 pF of cap_cmim at each tap in series with 1.4 ohm of rsil
      - Review script: tap impedance at most 0.79 ohm from 3.5 to 4.7 GHz at
-       tt. ``ramp`` stress_ratio 0.60 at ff_cold. The tap's 2f0 amplitude in
-       the ramp at ff_cold is not printed yet (open)
+       tt. ``ramp`` at ff_cold: 2f0 on the tap 0.47 mV at P1dB and
+       stress_ratio 0.60. Both are small only because P1dB is -2.9 dBm there,
+       so the row stays open until the stage reaches its power
    * - DR5
      - A detector tap sized only by an upper bound overstresses the sense gate
      - Risk for stress and detector error

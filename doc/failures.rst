@@ -62,8 +62,15 @@ Gain below 16 dB at ss_hot
    stages' gm falls with temperature at constant current. We raised the
    driver from 5 to 8 mA a side (6 mA more at rest, 46.5 mA in all) and
    re-tuned L1, L2, the balun and the feedback for the worse of tt and ss_hot
-   across the band. That gives 16.4 dB at ss_hot; 2.3 GHz there is still
-   15.1 dB and stays open.
+   across the band. That gave 16.4 dB at ss_hot, but 2.3 GHz there was still
+   15.1 dB.
+
+The detector's tap detuned the output transformer
+   The transformer's shunt capacitor at RFOUT was sized (1.2 pF) before the
+   detector was added, and the detector's tap puts about 0.46 pF more on the
+   same node, which pulled the output tuning down and cost 2.3 GHz most. The
+   shunt capacitor is now 0.4 pF, and |S21| at 2.3 GHz and ss_hot went from
+   15.1 to 16.3 dB.
 
 ngspice has no pi in .param
    ``.param kx_w0 = '2*pi*2.05e9'`` stopped the run with a formula error.
