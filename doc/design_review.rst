@@ -29,7 +29,7 @@ scripts/review.py`` on the same tree.
      - Review script, one main side with its drain at 0.6 V and the CS gate
        swept: peak 38.5 mA at tt and 36.5 mA at ss_cold against the 84 mA
        needed, rest drain 0.179 V and 0.152 V. The rest current is carried and
-       the peak is not. ``ramp`` P1dB is -2.8 dBm at tt and -4.7 dBm at
+       the peak is not. ``ramp`` P1dB is -2.9 dBm at tt and -4.5 dBm at
        ss_hot. Open: the fix does not hold, and three attempts are in the
        failure notes
    * - DR2
@@ -39,7 +39,7 @@ scripts/review.py`` on the same tree.
      - Review script, whole circuit at rest, driver CS drain against its
        saturation voltage: 0.447/0.242 V (tt), 0.380/0.223 V (ss_cold),
        0.314/0.262 V (ss_hot), 0.489/0.233 V (ff_cold). ``function`` gain
-       18.7 dB at ss_cold. IQ_DRV tracks the driver within 2.5 to 4.0 % over
+       19.0 dB at ss_cold. IQ_DRV tracks the driver within 2.5 to 4.0 % over
        the corners (``testmode``). The main CS sits at the edge of saturation
        at rest, 0.195/0.200 V at tt and 0.162/0.192 V at ff_cold
    * - DR3
@@ -50,14 +50,14 @@ scripts/review.py`` on the same tree.
        1.8/2.05/2.3 GHz: balun 2.03/1.64/2.16 dB (wcs) and 2.76/1.67/1.46 dB
        (bcs), transformer 2.32/1.51/1.19 dB (wcs) and 2.94/1.96/1.38 dB (bcs).
        Over the 1.5 dB budget at the band edges; the gain rows still hold at
-       1.8 and 2.05 GHz at every corner
+       every corner
    * - DR4
      - The transformer tap sees the 1 nH supply at 2f0, near 1 V of ripple
      - Blocks stress
      - 148 pF of cap_cmim at each tap in series with 1.4 ohm of rsil
      - Review script: tap impedance at most 0.79 ohm from 3.5 to 4.7 GHz at
-       tt. ``ramp`` at ff_cold: 2f0 on the tap 0.47 mV at P1dB and
-       stress_ratio 0.60. Both are small only because P1dB is -2.9 dBm there,
+       tt. ``ramp`` at ff_cold: 2f0 on the tap 0.54 mV at P1dB and
+       stress_ratio 0.60. Both are small only because P1dB is -3.4 dBm there,
        so the row stays open until the stage reaches its power
    * - DR5
      - A detector tap sized only by an upper bound overstresses the sense gate
@@ -124,7 +124,7 @@ scripts/review.py`` on the same tree.
      - ngspice holds its largest step at TSTEP
      - Risk
      - TSTEP of 1 ns in ``function`` and 10 ns in ``testmode``
-     - ``function`` takes 25.5k to 26.9k transient time points a corner, most
+     - ``function`` takes 24.2k to 26.5k transient time points a corner, most
        of them in its 200 ns of RF, against about 10k expected; ``testmode``
        8.2k to 8.4k
    * - DR14
@@ -132,7 +132,7 @@ scripts/review.py`` on the same tree.
      - Stretch rows only
      - 19 dB at tt, 17 dB at the worst band edge, gain flattened through the
        bias
-     - ``sparam`` at 1.8/2.05/2.3 GHz: 20.7/21.2/19.6 dB (tt),
-       21.2/20.9/18.5 dB (ss_cold), 17.6/17.9/15.1 dB (ss_hot),
-       20.5/20.7/19.5 dB (ff_cold). Spread 6.1 dB. The model's gain rows are
+     - ``sparam`` at 1.8/2.05/2.3 GHz: 20.1/21.6/20.5 dB (tt),
+       20.9/21.6/19.6 dB (ss_cold), 17.2/18.7/16.3 dB (ss_hot),
+       19.9/20.7/20.1 dB (ff_cold). Spread 5.3 dB. The model's gain rows are
        open

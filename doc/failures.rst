@@ -25,7 +25,7 @@ A strong in-phase cascode drive costs the interstage its gain
    open (next note).
 
 P1dB far below the specification's 14 dBm
-   The ramp compresses by 1 dB at -2.8 dBm out at tt and -4.7 dBm at ss_hot.
+   The ramp compresses by 1 dB at -2.9 dBm out at tt and -4.5 dBm at ss_hot.
    A DC sweep of one main side (drain at 0.6 V, cascode gate at the bias
    block's 1.139 V) saturates at 38.5 mA at tt and 36.5 mA at ss_cold, against
    the 84 mA needed. The hv cascode at L = 0.6 um passes about 22 to 26 uA/um
@@ -36,7 +36,7 @@ P1dB far below the specification's 14 dBm
    1. The first cut (cascode-gate divider 2 pF against 6 pF, a fifth of the CS
       gate swing, driver at 5 mA a side): P1dB -3.26 dBm and PAE 0.66 % at tt,
       whole circuit, ``signoff run signoff/kotix.toml``. With the driver at
-      8 mA and the band re-tuned it is -2.76 dBm.
+      8 mA and the band re-tuned it is -2.93 dBm.
    2. A strong in-phase drive (6 pF against 1 pF) with the interstage re-tuned
       for |S21|: P1dB -0.27 dBm, PAE 1.3 %, small-signal gain 17.1 dB and
       ``function`` gain 16.8 dB at tt, whole circuit, ``signoff sim
@@ -124,6 +124,14 @@ Driver replica 19 % high after the driver grew
    When the driver CS went from 40 to 160 um, the 7.2 um replica read 17 to
    20 % above the driver current over 50, and IQ_DRV left its limit at
    ff_cold. The replica is 6.05 um.
+
+Operating point only through ngspice's fallbacks
+   Every whole-circuit run starts its operating point with a singular-matrix
+   warning at the VCAS divider's tap (cas_gate, a node held only by two rsil
+   and a gate) and needs gmin stepping, and at ff_cold the testmode deck needs
+   the transient fallback. The solution it reaches is the same bias that the
+   transients settle to, and every idle figure is read from a transient. Not
+   fixed yet.
 
 ngspice hides a node behind a measure of the same name
    A measure named ``vcas`` hid ``v(vcas)`` in later expressions. Measures and

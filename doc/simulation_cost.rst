@@ -24,8 +24,8 @@ signoff/kotix.toml``, where up to eight runs share the cores.
    * - function
      - 120 s
      - 101
-     - 113 to 141
-     - over its target at ss_cold and ss_hot when the cores are shared
+     - 130 to 140
+     - over its target when the cores are shared
    * - ramp
      - 240 s
      - 247
@@ -42,9 +42,9 @@ signoff/kotix.toml``, where up to eight runs share the cores.
      - not printed
      -
 
-The whole ``signoff run signoff/kotix.toml`` took 9 min 54 s of wall time and
-53 min 11 s of CPU on 8 cores, with 32 detector samples (8 at each corner).
+The whole ``signoff run signoff/kotix.toml`` took 10 min 10 s of wall time
+and 54 min 47 s of CPU on 8 cores, with 32 detector samples (8 at each corner).
 The circuit has 108 MOS devices (counted by the ramp's stress check from
-ngspice's expanded listing). ``function`` takes 25.5k to 26.9k transient time
+ngspice's expanded listing). ``function`` takes 24.2k to 26.5k transient time
 points a corner and ``testmode`` 8.2k to 8.4k. The ramp runs its transient
 from a control block, where ngspice prints no count.
