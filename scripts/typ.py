@@ -150,7 +150,8 @@ def main():
     if "twotone" in results:
         miss = results["twotone"][0]["pout_dbm_per_tone"] - twotone.TARGET_DBM
         if abs(miss) > twotone.TOLERANCE_DB:
-            print(f"note: the two-tone output misses 6 dBm per tone by {miss:+.2f} dB after its correction run")
+            side = "below" if miss < 0 else "above"
+            print(f"note: after its correction run the two-tone output is {abs(miss):.2f} dB {side} 6 dBm per tone")
     if "sparam" in results:
         print(f"wrote {os.path.relpath(touchstone, twotone.ROOT)}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
