@@ -3,7 +3,7 @@
 .subckt kotix_main inp inn outp outn vcas vss
 
 * common source, 14 mA a side at rest, about 70 mA at the peak
-xcs_p mid_p inp vss vss sg13_lv_nmos w=640u l=0.13u ng=64 $ knee near 0.15 V at the peak
+xcs_p mid_p inp vss vss sg13_lv_nmos w=640u l=0.13u ng=64 $ sized for a 0.15 V knee at 70 mA; the cascode limits the peak first
 xcs_n mid_n inn vss vss sg13_lv_nmos w=640u l=0.13u ng=64
 
 * cascode
