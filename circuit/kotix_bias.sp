@@ -67,7 +67,7 @@ xp_det_out ibdet pdet vdd vdd sg13_hv_pmos w=25u l=2u ng=3
 * replica stacks for the test pin
 * A single narrow finger carries about 12 % less per micron than the stages' fingers, so the replica CS
 * widths are set from simulation over the four corners rather than by the bare ratio.
-xn_rdrv_cs rdrv_mid vb_drv vss vss sg13_lv_nmos w=6.05u l=0.13u ng=1 $ 1/25 of a driver CS side, see above
+xn_rdrv_cs rdrv_mid vb_drv vss vss sg13_lv_nmos w=6.05u l=0.13u ng=1 $ 1/25 of a driver CS side is 6.4u; one 6u finger runs denser than the stage's 5u fingers
 xn_rdrv_cg rep_drv vcasd rdrv_mid vss sg13_hv_nmos w=16u l=0.6u ng=2 $ 1/25 of a driver CG side
 xn_rmain_cs rmain_mid vb_main vss vss sg13_lv_nmos w=7.2u l=0.13u ng=1 $ 1/100 of a main CS side, see above
 xn_rmain_cg rep_main vcas rmain_mid vss sg13_hv_nmos w=20u l=0.6u ng=2 $ 1/100 of a main CG side

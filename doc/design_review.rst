@@ -48,9 +48,12 @@ scripts/review.py`` on the same tree.
      - cap_cmim tuning on both windings of both
      - Review script, each network alone between its design impedances at
        1.8/2.05/2.3 GHz: balun 2.03/1.64/2.16 dB (wcs) and 2.76/1.67/1.46 dB
-       (bcs), transformer 2.32/1.51/1.19 dB (wcs) and 2.94/1.96/1.38 dB (bcs).
-       Over the 1.5 dB budget at the band edges; the gain rows still hold at
-       every corner
+       (bcs), transformer 3.39/2.36/1.69 dB (wcs) and 3.93/2.89/2.12 dB (bcs).
+       The transformer's RFOUT shunt (0.4 pF) is sized to go with the
+       detector's 0.46 pF tap, which this test of the network alone leaves out;
+       with the 1.2 pF it had before, it lost 2.32/1.51/1.19 dB (wcs). Over the
+       1.5 dB budget at the band edges; the gain rows still hold at every
+       corner
    * - DR4
      - The transformer tap sees the 1 nH supply at 2f0, near 1 V of ripple
      - Blocks stress

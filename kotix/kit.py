@@ -2,17 +2,28 @@
 
 import os
 import pathlib
+import re
 import subprocess
+import tomllib
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+LIMITS = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "kotix.limits.toml"
 
-# name: (process, passives, vdd, temp, vddd), as the locked corners
-CORNERS = {
-    "tt": ("tt", "typ", 1.8, 27, 1.2),
-    "ss_cold": ("ss", "wcs", 1.65, -40, 1.08),
-    "ss_hot": ("ss", "wcs", 1.65, 105, 1.08),
-    "ff_cold": ("ff", "bcs", 1.95, -40, 1.32),
-}
+# ngspice goes on after some of these, so the log is read as well as the exit code
+FAILURES = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small|no such file|"
+                      r"could not find a valid modelname|unable to find definition")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that stopped, failed or left no usable output."""
+
+
+def corners():
+    """The locked corners: {name: (process, passives, vdd, temp, vddd)}."""
+    with open(LIMITS, "rb") as stream:
+        entries = tomllib.load(stream)["corner"]
+    return {entry["name"]: (entry["process"], entry.get("res", "typ"), entry["vdd"], entry["temp"], entry["params"]["vddd"])
+            for entry in entries}
 
 
 def pdk_root():
@@ -34,7 +45,7 @@ def spiceinit(folder):
 
 def corner_header(name, temp=None, res=None, cap=None):
     """Model, temperature and supply lines of a locked corner; passives or temperature may be changed."""
-    process, passives, vdd, corner_temp, vddd = CORNERS[name]
+    process, passives, vdd, corner_temp, vddd = corners()[name]
     models = pdk_root() / MODELS
     lines = [f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerMOShv.lib mos_{process}",
              f".lib {models}/cornerRES.lib res_{res or passives}", f".lib {models}/cornerCAP.lib cap_{cap or passives}",
@@ -45,14 +56,18 @@ def corner_header(name, temp=None, res=None, cap=None):
 
 
 def run(deck_text, folder, name):
-    """Run one deck in folder and return its log; a failed run raises."""
+    """Run one deck in folder; returns its log and the CPU seconds it took. A failed run raises."""
     folder = spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or "rror" in log.replace("error control", ""):
-        raise RuntimeError(f"ngspice failed on {deck}; see {folder / (name + '.log')}")
-    return log
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+        _, status, usage = os.wait4(process.pid, 0)
+    text = log_path.read_text(errors="replace")
+    if found := FAILURES.search(text):
+        raise SimulationError(f"{name}: ngspice reports '{found[0].strip()}', see {log_path}")
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise SimulationError(f"{name}: ngspice exited with {os.waitstatus_to_exitcode(status)}, see {log_path}")
+    return text, usage.ru_utime + usage.ru_stime

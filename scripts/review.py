@@ -49,7 +49,7 @@ meas dc rest_mid find v(mid) when id=0.014
 .endc
 .end
 """
-    found = values(kit.run("* DR1 main side\n" + deck, BUILD, f"dr1_{corner}"))
+    found = values(kit.run("* DR1 main side\n" + deck, BUILD, f"dr1_{corner}")[0])
     return found["peak_ma"], found.get("rest_mid", float("nan"))
 
 
@@ -76,7 +76,7 @@ print loss_db
 .endc
 .end
 """
-    return values(kit.run(f"* DR3 {network}\n" + deck, BUILD, f"dr3_{network}_{cap}_{int(frequency / 1e6)}"))["loss_db"]
+    return values(kit.run(f"* DR3 {network}\n" + deck, BUILD, f"dr3_{network}_{cap}_{int(frequency / 1e6)}")[0])["loss_db"]
 
 
 def dr4_tap(corner="tt"):
@@ -91,7 +91,7 @@ meas ac tap_z_max max z
 .endc
 .end
 """
-    return values(kit.run("* DR4 centre tap\n" + deck, BUILD, f"dr4_{corner}"))["tap_z_max"]
+    return values(kit.run("* DR4 centre tap\n" + deck, BUILD, f"dr4_{corner}")[0])["tap_z_max"]
 
 
 def dr2_stacks(corner):
@@ -108,7 +108,7 @@ op
 .endc
 .end
 """
-    log = kit.run("* DR2 stacks\n" + deck, BUILD, f"dr2_{corner}")
+    log, _ = kit.run("* DR2 stacks\n" + deck, BUILD, f"dr2_{corner}")
     numbers = re.findall(r"(?m)^\S+\s*=\s*([-+0-9.eE]+)", log)
     if len(numbers) != 4:
         raise RuntimeError(f"dr2: expected four readings at {corner}, got {len(numbers)}")
@@ -122,7 +122,7 @@ def main():
         peak, rest = dr1_main_side(corner, vcas)
         print(f"dr1_{corner}_peak_ma = {peak:.2f}")
         print(f"dr1_{corner}_rest_mid_v = {rest:.3f}")
-    for corner in kit.CORNERS:
+    for corner in kit.corners():
         for stage, (drain, saturation) in dr2_stacks(corner).items():
             print(f"dr2_{corner}_{stage}_cs_drain_v = {drain:.3f}")
             print(f"dr2_{corner}_{stage}_cs_vdsat_v = {saturation:.3f}")

@@ -17,7 +17,7 @@ def main(corner="tt"):
         sys.exit("testmode: build/cosim/kotix_seq_cosim.so is missing; run make cosim")
     title, body = (ROOT / "benches/testmode.sp").read_text().split("\n", 1)
     deck = title + "\n" + kit.corner_header(corner) + body.replace("$ROOT", str(ROOT))
-    log = kit.run(deck, ROOT / "build/testmode", f"testmode_{corner}")
+    log, _ = kit.run(deck, ROOT / "build/testmode", f"testmode_{corner}")
     found = {match[1].lower(): float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
     limits = {match[1]: float(match[2]) for match in re.finditer(r"(\w+_(?:min|max))=([-+0-9.eE]+)", body)}
     print(f"Test mode at {corner}, schematic")

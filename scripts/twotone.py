@@ -2,7 +2,6 @@
 
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -29,8 +28,7 @@ GRID_STEP = 5e-12
 SPICE_OPTIONS = ".option reltol=1e-4 method=gear"
 
 
-class SimulationError(RuntimeError):
-    """An ngspice run that stopped, failed or left no usable output."""
+SimulationError = kit.SimulationError
 
 
 def prepare(folder):
@@ -44,24 +42,7 @@ def prepare(folder):
 
 def run_ngspice(folder, name, deck):
     """Run deck in batch mode inside folder; returns the CPU seconds of the run."""
-    deck_path = os.path.join(folder, name + ".sp")
-    with open(deck_path, "w") as stream:
-        stream.write(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
-    with open(os.path.join(folder, name + ".log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path], cwd=folder, env=environment,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    with open(os.path.join(folder, name + ".log")) as log:
-        text = log.read()
-    for marker in ("simulation(s) aborted", "Timestep too small", "No such file", "Error on line",
-                   "could not find a valid modelname", "Unable to find definition"):
-        if marker.lower() in text.lower():
-            raise SimulationError(f"{name}: ngspice reports '{marker}', see {folder}/{name}.log")
-    if process.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {process.returncode}, see {folder}/{name}.log")
-    return usage.ru_utime + usage.ru_stime
+    return kit.run(deck, folder, name)[1]
 
 
 # Bench around the whole circuit
