@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check deps cosim unit signoff typ interstage testmode aclr layout clean
+.PHONY: all check deps cosim unit signoff typ interstage testmode crossings aclr layout clean
 
 all: check
 
@@ -36,6 +36,9 @@ interstage: deps
 
 testmode: cosim
 	$(PYTHON) scripts/testmode.py
+
+crossings: deps cosim
+	$(PYTHON) scripts/crossings.py
 
 aclr layout:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

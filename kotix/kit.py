@@ -4,6 +4,8 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
+import time
 import tomllib
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
@@ -12,6 +14,8 @@ LIMITS = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "kotix.lim
 # ngspice goes on after some of these, so the log is read as well as the exit code
 FAILURES = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small|no such file|"
                       r"could not find a valid modelname|unable to find definition")
+
+_PRINTING = threading.Lock()
 
 
 class SimulationError(RuntimeError):
@@ -43,16 +47,36 @@ def spiceinit(folder):
     return folder
 
 
-def corner_header(name, temp=None, res=None, cap=None):
-    """Model, temperature and supply lines of a locked corner; passives or temperature may be changed."""
-    process, passives, vdd, corner_temp, vddd = corners()[name]
+def corner_header(name="tt", temp=None, res=None, cap=None, hbt=None, process=None, vdd=None, vddd=None):
+    """Model, temperature and supply lines of a locked corner; any of them may be changed."""
+    corner_process, passives, corner_vdd, corner_temp, corner_vddd = corners()[name]
+    process = process or corner_process
     models = pdk_root() / MODELS
     lines = [f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerMOShv.lib mos_{process}",
              f".lib {models}/cornerRES.lib res_{res or passives}", f".lib {models}/cornerCAP.lib cap_{cap or passives}",
-             f".lib {models}/cornerHBT.lib hbt_{passives}", f".lib {models}/cornerDIO.lib dio_{process}",
+             f".lib {models}/cornerHBT.lib hbt_{hbt or passives}", f".lib {models}/cornerDIO.lib dio_{process}",
              f".include {models}/sg13g2_bondpad.lib",
-             f".temp {corner_temp if temp is None else temp}", f".param vdd={vdd} vddd={vddd}"]
+             f".temp {corner_temp if temp is None else temp}",
+             f".param vdd={corner_vdd if vdd is None else vdd} vddd={corner_vddd if vddd is None else vddd}"]
     return "\n".join(lines) + "\n"
+
+
+def timed(label, function, *args, **kwargs):
+    """Call function, printing a line as it starts and as it ends with its wall time."""
+    announce(f"{label} started")
+    start = time.monotonic()
+    try:
+        result = function(*args, **kwargs)
+    except Exception:
+        announce(f"{label} failed after {time.monotonic() - start:.0f} s")
+        raise
+    announce(f"{label} done in {time.monotonic() - start:.0f} s")
+    return result
+
+
+def announce(line):
+    with _PRINTING:
+        print(line, flush=True)
 
 
 def run(deck_text, folder, name):

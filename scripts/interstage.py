@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import twotone  # noqa: E402
-from twotone import measure  # noqa: E402
+from twotone import kit, measure  # noqa: E402
 
 FOLDER = os.path.join(twotone.ROOT, "build", "interstage")
 CSV = os.path.join(twotone.ROOT, "results", "interstage.csv")
@@ -234,16 +234,17 @@ def main():
     header = twotone.prepare(FOLDER)
     seconds = 0.0
 
-    bias, spent = bias_point(header)
+    bias, spent = kit.timed("interstage: bias at tt", bias_point, header)
     seconds += spent
-    gate, spent = gate_impedance(header, bias)
+    gate, spent = kit.timed("interstage: gate impedance at tt", gate_impedance, header, bias)
     seconds += spent
 
     pairs = [(l1, c1) for l1 in L1_NH for c1 in C1_PF]
     fine_l1 = np.linspace(min(L1_NH), max(L1_NH), FINE_POINTS)
     fine_c1 = np.linspace(min(C1_PF), max(C1_PF), FINE_POINTS)
     fine_pairs = [(l1, c1) for l1 in fine_l1 for c1 in fine_c1]
-    impedances, spent = source_impedances(header, bias, pairs + fine_pairs)
+    impedances, spent = kit.timed("interstage: source impedances at tt", source_impedances, header, bias,
+                                  pairs + fine_pairs)
     seconds += spent
     distances = conjugate_distance(impedances, gate)
     fine_distance = distances[len(pairs):].reshape(FINE_POINTS, FINE_POINTS)
@@ -252,7 +253,8 @@ def main():
 
     rows, failures = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {pool.submit(run_pair, header, l1, c1): (l1, c1) for l1, c1 in pairs}
+        jobs = {pool.submit(kit.timed, f"interstage: L1 {l1:.1f} nH, C1 {c1:.2f} pF at tt", run_pair,
+                            header, l1, c1): (l1, c1) for l1, c1 in pairs}
         results = {}
         for job in concurrent.futures.as_completed(jobs):
             pair = jobs[job]

@@ -102,8 +102,8 @@ def main():
     header = twotone.prepare(FOLDER)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {"sparam": pool.submit(sparameters, header), "ramp": pool.submit(ramp, header),
-                "twotone": pool.submit(two_tone, header)}
+        jobs = {name: pool.submit(kit.timed, f"typ: {name} at tt", function, header)
+                for name, function in (("sparam", sparameters), ("ramp", ramp), ("twotone", two_tone))}
         results, failures = {}, []
         for name, job in jobs.items():
             try:
