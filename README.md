@@ -65,6 +65,7 @@ and C1 reaches 6 dBm per tone.
 | `make typ` | the whole circuit at typical: S-parameters (build/typ/kotix_tt.s2p), gain, the ramped-envelope transient at 1.95 GHz and the two-tone run at 1.9 and 2.0 GHz |
 | `make interstage` | sweeps L1 and C1 at typical, marks the conjugate point, writes results/interstage.csv and results/interstage.png |
 | `make testmode` | steps the tester sequence with the co-simulated sequencer and prints each state's reading |
+| `make crossings` | runs the sparam, function, detector and testmode benches once at each corner crossing (doc/crossings.rst), writes results/crossings.md |
 | `make check` | the test command: builds the Verilator model of the sequencer, runs the unit tests of the measurement code, and runs `signoff run` on every configuration in signoff/ |
 
 `make aclr` and `make layout` are not built yet.
