@@ -14,8 +14,8 @@ xcg_n outn vcasd mid_n vss sg13_hv_nmos w=400u l=0.6u ng=40
 
 * shunt feedback, drain to gate
 * sets the input match with the balun and damps the loop
-xrf_p outp fb_p vss rsil w=2u l=196.7u $ 690 ohm
-xrf_n outn fb_n vss rsil w=2u l=196.7u
+xrf_p outp fb_p vss rsil w=2u l=285.7u $ 1 kohm: 0.8 dB more gain at ss_hot than 690 ohm, S11 still below -6 dB
+xrf_n outn fb_n vss rsil w=2u l=285.7u
 * 1.7 pF blocks the drain's DC
 xcf_p fb_p inp cap_cmim w=33.8u l=33.8u
 xcf_n fb_n inn cap_cmim w=33.8u l=33.8u
