@@ -1,4 +1,4 @@
-"""Figures of the ramp bench: P1dB, PAE at P1dB, stress and envelope hysteresis."""
+"""Figures of the ramp bench: reference gain, P1dB, PAE, stress, hysteresis, and the kick in the high hold."""
 
 import os
 import sys
@@ -8,21 +8,28 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from kotix import measure  # noqa: E402
 
-FREQUENCY = 1.95e9
-T_ON, T_UP, T_DOWN = 10e-9, 200e-9, 100e-9
 WINDOW_CYCLES = 2
 LOAD = 50.0
+SETTLED = 10e-9
+KICK_WINDOW_CYCLES = 8
+SPUR_DELAY = 8e-9
+HIGHEST = 10e9
+TIMING = ("fc", "p_low", "p_high", "t_rf", "t_rise", "t_low", "t_up", "t_high", "t_down", "t_kick", "kick_edge",
+          "kick_width", "i_kick")
 
 
 def main(folder):
+    plan = measure.read_printed(os.path.join(folder, "timing.txt"), TIMING)
     vectors = measure.read_raw(os.path.join(folder, "ramp.raw"))
     with open(os.path.join(folder, "listing.txt")) as stream:
         devices = measure.mos_devices(stream.read())
     time = vectors["time"]
+    frequency = plan["fc"]
+    fall = plan["t_low"] + plan["t_up"] + plan["t_high"]
 
-    centres, source = measure.cycle_phasors(time, vectors["rf_src"], FREQUENCY, WINDOW_CYCLES)
-    _, output = measure.cycle_phasors(time, vectors["rfout"], FREQUENCY, WINDOW_CYCLES)
-    period = WINDOW_CYCLES / FREQUENCY
+    centres, source = measure.cycle_phasors(time, vectors["rf_src"], frequency, WINDOW_CYCLES)
+    _, output = measure.cycle_phasors(time, vectors["rfout"], frequency, WINDOW_CYCLES)
+    period = WINDOW_CYCLES / frequency
     supply = -(measure.window_means(time, vectors["vdd_src"] * vectors["i(vvdd)"], period)
                + measure.window_means(time, vectors["vddd_src"] * vectors["i(vvddd)"], period))
     count = min(len(centres), len(supply))
@@ -30,24 +37,36 @@ def main(folder):
 
     available = np.abs(source) ** 2 / (8 * LOAD)
     delivered = np.abs(output) ** 2 / (2 * LOAD)
-    pin = 10 * np.log10(available / 1e-3)
+    pin = 10 * np.log10(np.maximum(available, 1e-30) / 1e-3)
     pout = 10 * np.log10(np.maximum(delivered, 1e-30) / 1e-3)
 
-    # skip the first windows after the source starts
-    up = (centres > T_ON + 2 * period) & (centres < T_ON + T_UP - period)
-    down = (centres > T_ON + T_UP + period) & (centres < T_ON + T_UP + T_DOWN - period)
-    p1db_out, p1db_in, gain = measure.p1db(pin[up], pout[up])
+    # reference gain and envelope delay from the low hold
+    hold = centres + period / 2 <= plan["t_low"]
+    settled = hold & (centres > plan["t_low"] - SETTLED)
+    if settled.sum() < 4:
+        raise measure.MeasureError("the low hold is too short for a reference")
+    reference = float(np.mean((pout - pin)[settled]))
+    settle = float(np.ptp((pout - pin)[settled]))
+    delay = measure.envelope_delay(centres[hold], source[hold], output[hold], int(settled.sum()))
 
-    up_times = centres[up]
-    at_p1db = float(np.interp(p1db_in, pin[up], up_times))
+    # Each output window answers the input one envelope delay earlier. Without
+    # this the up-ramp reads low by the ramp's slope times the delay.
+    aligned = np.interp(centres - delay, centres, pin)
+    lag = centres - delay
+    up = (lag > plan["t_low"] + period) & (lag < plan["t_low"] + plan["t_up"] - period)
+    down = (lag > fall + period) & (lag < fall + plan["t_down"] - period)
+    p1db_out, p1db_in, _ = measure.p1db(aligned[up], pout[up], reference_gain_db=reference)
+
+    at_p1db = float(np.interp(p1db_in, aligned[up], centres[up]))
     pae = measure.pae_percent(1e-3 * 10 ** (p1db_out / 10), 1e-3 * 10 ** (p1db_in / 10),
-                              float(np.interp(p1db_in, pin[up], supply[up])))
+                              float(np.interp(p1db_in, aligned[up], supply[up])))
 
-    hysteresis = measure.hysteresis_db(pin[up], (pout - pin)[up], pin[down], (pout - pin)[down],
-                                       max(pin[up].min(), pin[down].min()) + 1, p1db_in)
+    gain = pout - aligned
+    hysteresis = measure.hysteresis_db(aligned[up], gain[up], aligned[down], gain[down],
+                                       max(aligned[up].min(), aligned[down].min()) + 1, p1db_in)
 
     # 2f0 ripple on the output transformer's centre tap at P1dB
-    tap_centres, tap = measure.cycle_phasors(time, vectors["xkotix.tap_out"], 2 * FREQUENCY, 2 * WINDOW_CYCLES)
+    tap_centres, tap = measure.cycle_phasors(time, vectors["xkotix.tap_out"], 2 * frequency, 2 * WINDOW_CYCLES)
     tap_2f0 = float(np.interp(at_p1db, tap_centres, np.abs(tap)))
 
     until = time <= at_p1db + period
@@ -62,7 +81,9 @@ def main(folder):
     ratios = measure.stress_ratios(devices, voltage)
     worst = max(ratios, key=ratios.get)
 
-    print(f"gain_ss_db = {gain:.3f}")
+    print(f"gain_ss_db = {reference:.3f}")
+    print(f"ref_settle_db = {settle:.4f}")
+    print(f"envelope_delay_ns = {1e9 * delay:.3f}")
     print(f"p1db_dbm = {p1db_out:.3f}")
     print(f"p1db_in_dbm = {p1db_in:.3f}")
     print(f"pae_p1db_pct = {pae:.3f}")
@@ -75,6 +96,30 @@ def main(folder):
         raise measure.MeasureError("no detector device among the rated ones")
     print(f"stress_detector = {max(detector):.4f}")
     print(f"* worst stress: {worst}")
+
+    if plan["i_kick"] == 0:
+        return
+    # the kick, against the drive's harmonics on the drains' common mode
+    kick = plan["t_low"] + plan["t_up"] + plan["t_kick"]
+    kick_end = kick + 2 * plan["kick_edge"] + plan["kick_width"]
+    span = KICK_WINDOW_CYCLES / frequency
+    if kick - span < plan["t_low"] + plan["t_up"] or kick_end + 1 / frequency + span + SPUR_DELAY > fall - span:
+        raise measure.MeasureError("the high hold is too short for the kick's windows")
+    common = (vectors["xkotix.outp"] + vectors["xkotix.outn"]) / 2
+    before = (time >= kick - span) & (time <= kick)
+    drive = float(np.ptp(common[before])) / 2
+    # the early window starts a period after the kick, so that the residual looks back past it
+    early = (kick_end + 1 / frequency, kick_end + 1 / frequency + span)
+    ratio = measure.decay_ratio(time, common, early, (fall - span, fall), 1 / frequency)
+    times, residual = measure.period_residual(time, common, 1 / frequency)
+    kicked = float(np.max(np.abs(residual[(times >= kick) & (times <= early[1])])))
+    spur, spur_at = measure.spur_dbc(time, vectors["rfout"], frequency, kick_end + SPUR_DELAY, fall, HIGHEST)
+
+    print(f"drive_cm_mv = {1e3 * drive:.3f}")
+    print(f"kick_cm_mv = {1e3 * kicked:.3f}")
+    print(f"kick_decay_ratio = {ratio:.4g}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"spur_ghz = {spur_at / 1e9:.3f}")
 
 
 if __name__ == "__main__":

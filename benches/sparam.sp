@@ -8,6 +8,17 @@ lvdd vdd_feed vdd 1n
 vvddd vddd_src 0 {vddd}
 rvddd vddd_src vddd 1
 iiref vdd iref 50u
+
+* VSS through four bond wires
+lvss1 vss vss_1 0.8n
+rvss1 vss_1 0 0.1
+lvss2 vss vss_2 0.8n
+rvss2 vss_2 0 0.1
+lvss3 vss vss_3 0.8n
+rvss3 vss_3 0 0.1
+lvss4 vss vss_4 0.8n
+rvss4 vss_4 0 0.1
+
 vsel sel_src 0 0
 rsel0 sel_src sel0 1k
 rsel1 sel_src sel1 1k
@@ -25,7 +36,7 @@ iprobe_vdd 0 vdd dc 0 ac 0
 iprobe_vbmain 0 xkotix.vb_main dc 0 ac 0
 iprobe_vcas 0 xkotix.vcas dc 0 ac 0
 
-xkotix rfin rfout vdd vddd 0 iref test sel0 sel1 sel2 sel3 sel4 sel5 kotix
+xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 kotix
 
 .control
 sp dec 40 0.1g 10g

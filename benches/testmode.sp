@@ -28,17 +28,26 @@ vsupply supply 0 {vdd}
 lsupply supply supply_r 1n
 rsupply supply_r vdd 0.2
 vlogic vddd 0 {vddd}
-vground vss 0 0
 iiref vdd iref 50u
-rrfin rfin vss 50
-rrfout rfout vss 50
+rrfin rfin 0 50
+rrfout rfout 0 50
+
+* VSS through four bond wires
+lvss1 vss vss_1 0.8n
+rvss1 vss_1 0 0.1
+lvss2 vss vss_2 0.8n
+rvss2 vss_2 0 0.1
+lvss3 vss vss_3 0.8n
+rvss3 vss_3 0 0.1
+lvss4 vss vss_4 0.8n
+rvss4 vss_4 0 0.1
 
 xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 kotix
 
 * Sequencer
 * d_cosim lists each vector from its top bit: inputs [ten tck], outputs [sel5 .. sel0].
-vtck tck vss pulse(0 {vddd} {first_edge} 1n 1n {tck_period/2 - 1n} {tck_period})
-vten ten vss pwl(0 0 2u 0 2.01u {vddd})
+vtck tck 0 pulse(0 {vddd} {first_edge} 1n 1n {tck_period/2 - 1n} {tck_period})
+vten ten 0 pwl(0 0 2u 0 2.01u {vddd})
 ain [ten tck] [ten_d tck_d] logic_in
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
 aseq [ten_d tck_d] [sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] sequencer
@@ -47,14 +56,14 @@ aout [sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d] [sel0 sel1 sel2 sel3 sel4 sel5]
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=150p t_fall=150p
 
 * Tester on TEST: a 0.9 V force for the IQ states, then a 10 Mohm || 50 pF voltmeter
-cpad test vss 2p
-vforce force vss 0.9
-sforce test force force_relay vss relay
-vforce_relay force_relay vss pwl(0 0 {first_edge} 0 {first_edge + 0.1u} 1 {force_end} 1 {force_end + 0.1u} 0)
-ssense test meter sense_relay vss relay
-vsense_relay sense_relay vss pwl(0 0 {force_end + 0.1u} 0 {force_end + 0.2u} 1)
-rmeter meter vss 10meg
-cmeter meter vss 50p
+cpad test 0 2p
+vforce force 0 0.9
+sforce test force force_relay 0 relay
+vforce_relay force_relay 0 pwl(0 0 {first_edge} 0 {first_edge + 0.1u} 1 {force_end} 1 {force_end + 0.1u} 0)
+ssense test meter sense_relay 0 relay
+vsense_relay sense_relay 0 pwl(0 0 {force_end + 0.1u} 0 {force_end + 0.2u} 1)
+rmeter meter 0 10meg
+cmeter meter 0 50p
 .model relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .control

@@ -1,4 +1,4 @@
-"""Measurements on Kotix simulation results: P1dB, PAE, IMD3, stability, stress, detector error."""
+"""Measurements on Kotix simulation results: P1dB, PAE, IMD3, stability, kicks and spurs, stress, detector error."""
 
 import math
 import re
@@ -80,14 +80,41 @@ def window_means(time, signal, period):
     return np.array(means)
 
 
+def envelope_delay(centres, source, output, final_windows):
+    """Group delay of the envelope from source to output, from the response to the source's start.
+
+    centres are equally spaced window times, source and output the phasors from
+    the start of the record into a flat hold; the last final_windows give the
+    settled values. The delay is the real part of the area above each
+    normalised step response, output less source.
+    """
+    centres = _array(centres, "window centres", final_windows + 2)
+    steps = np.diff(centres)
+    if np.any(steps <= 0) or np.max(np.abs(steps - steps.mean())) > 1e-6 * steps.mean():
+        raise MeasureError("window centres must be equally spaced")
+    areas = []
+    for name, values in (("source", source), ("output", output)):
+        data = np.asarray(values, dtype=complex)
+        if data.shape != centres.shape or not np.all(np.isfinite(data)):
+            raise MeasureError(f"{name}: needs one finite phasor for each window")
+        settled = np.mean(data[-final_windows:])
+        if abs(settled) == 0:
+            raise MeasureError(f"{name}: no signal in the settled windows")
+        areas.append(np.sum(1 - data / settled) * steps.mean())
+    return float(np.real(areas[1] - areas[0]))
+
+
 # Compression
 
-def p1db(input_dbm, output_dbm, small_signal_points=5):
+def p1db(input_dbm, output_dbm, small_signal_points=5, reference_gain_db=None):
     """Output power at 1 dB gain compression, from a sweep ordered by input power.
 
-    The small-signal gain is the mean of the first points. Returns
-    (output P1dB in dBm, input P1dB in dBm, small-signal gain in dB).
+    The small-signal gain is reference_gain_db if given, else the mean of the
+    first points. Returns (output P1dB in dBm, input P1dB in dBm, small-signal
+    gain in dB).
     """
+    if reference_gain_db is not None:
+        small_signal_points = 1
     pin = _array(input_dbm, "input power", small_signal_points + 2)
     pout = _array(output_dbm, "output power", small_signal_points + 2)
     if pin.size != pout.size:
@@ -95,8 +122,13 @@ def p1db(input_dbm, output_dbm, small_signal_points=5):
     if np.any(np.diff(pin) <= 0):
         raise MeasureError("input power must rise strictly")
     gain = pout - pin
-    linear = float(np.mean(gain[:small_signal_points]))
+    if reference_gain_db is None:
+        linear = float(np.mean(gain[:small_signal_points]))
+    else:
+        linear = float(_array([reference_gain_db], "reference gain")[0])
     compression = linear - gain
+    if compression[0] >= 1.0:
+        raise MeasureError(f"the sweep starts {compression[0]:.2f} dB below the reference gain")
     beyond = np.nonzero(compression >= 1.0)[0]
     beyond = beyond[beyond >= small_signal_points]
     if beyond.size == 0:
@@ -187,6 +219,158 @@ def rollett(s11, s12, s21, s22):
         raise MeasureError("S12*S21 is zero, so K is undefined")
     k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * product)
     return k, np.abs(delta)
+
+
+# Kicks and spurs
+
+def _span(time, signal, start, stop, minimum):
+    time = _array(time, "time", minimum)
+    signal = _array(signal, "signal", minimum)
+    if time.size != signal.size:
+        raise MeasureError("time and signal differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the record")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < minimum:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds {inside.sum()} points, {minimum} needed")
+    return time[inside], signal[inside]
+
+
+def _weights(time):
+    """Trapezoid weights, so that sums over uneven time steps approximate integrals."""
+    steps = np.diff(time)
+    weights = np.zeros(time.size)
+    weights[:-1] += steps / 2
+    weights[1:] += steps / 2
+    return weights
+
+
+def harmonic_residual(time, signal, start, stop, frequency=None, highest=10e9, drift=False):
+    """What is left of signal from start to stop after a least-squares fit of an offset, a slope
+    and every harmonic of frequency up to highest.
+
+    With drift, each harmonic may also change linearly in amplitude over the
+    window. Returns (times, residual, weights, fitted harmonic phasors with the
+    fundamental first; empty without a frequency).
+    """
+    count = 0
+    if frequency is not None:
+        if not frequency > 0 or not highest >= frequency:
+            raise MeasureError(f"bad drive frequency {frequency} or highest harmonic {highest}")
+        count = int(highest / frequency + 1e-9)
+    columns_each = 4 if drift else 2
+    time, signal = _span(time, signal, start, stop, 4 * (2 + columns_each * count) + 8)
+    centre = (time[0] + time[-1]) / 2
+    ramp = (time - centre) / (time[-1] - time[0])
+    columns = [np.ones(time.size), ramp]
+    for order in range(1, count + 1):
+        phase = 2 * np.pi * order * frequency * time
+        columns += [np.cos(phase), np.sin(phase)]
+        if drift:
+            columns += [ramp * np.cos(phase), ramp * np.sin(phase)]
+    basis = np.column_stack(columns)
+    weights = _weights(time)
+    root = np.sqrt(weights)
+    coefficients, *_ = np.linalg.lstsq(basis * root[:, None], signal * root, rcond=None)
+    residual = signal - basis @ coefficients
+    phasors = np.array([coefficients[2 + columns_each * index] - 1j * coefficients[3 + columns_each * index]
+                        for index in range(count)])
+    return time, residual, weights, phasors
+
+
+def cubic_at(time, signal, points):
+    """signal at points by the cubic through the four nearest samples.
+
+    Linear interpolation on ngspice's 20 ps steps misses a 1.95 GHz drive by
+    0.75 %, which would swamp a small residual; the cubic's error is below 0.01 %.
+    """
+    index = np.clip(np.searchsorted(time, points) - 2, 0, time.size - 4)
+    nodes = index[:, None] + np.arange(4)[None, :]
+    x, y = time[nodes], signal[nodes]
+    result = np.zeros(len(points))
+    for one in range(4):
+        term = y[:, one].copy()
+        for other in range(4):
+            if other != one:
+                term *= (points - x[:, other]) / (x[:, one] - x[:, other])
+        result += term
+    return result
+
+
+def period_residual(time, signal, period):
+    """signal less itself one period earlier, which cancels the drive and every harmonic of it.
+
+    Returns (times, residual) from one period into the record. A tone at f is
+    scaled by 2|sin(pi f period)|.
+    """
+    time = _array(time, "time", 16)
+    signal = _array(signal, "signal", 16)
+    if time.size != signal.size:
+        raise MeasureError("time and signal differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    if not period > 0 or time[-1] - time[0] <= period:
+        raise MeasureError(f"bad period {period} for a record of {time[-1] - time[0]:.4g} s")
+    later = time >= time[0] + period
+    return time[later], signal[later] - cubic_at(time, signal, time[later] - period)
+
+
+def residual_rms(time, signal, start, stop, period=None):
+    """RMS over the window of what is not the drive: the one-period residual with a drive's
+    period, else what an offset and a slope leave."""
+    if period is None:
+        time, residual, weights, _ = harmonic_residual(time, signal, start, stop)
+    else:
+        time, residual = _span(*period_residual(time, signal, period), start, stop, 16)
+        weights = _weights(time)
+    return float(np.sqrt(np.sum(weights * residual ** 2) / np.sum(weights)))
+
+
+def decay_ratio(time, signal, early, late, period=None):
+    """RMS residual in the late window over that in the early one, each a (start, stop) pair.
+
+    Windows of equal length see a steady ring scaled alike, so it reads 1.
+    With a period, the early window must start a period after the kick ends.
+    """
+    first = residual_rms(time, signal, *early, period)
+    if first == 0:
+        raise MeasureError("nothing is left in the early window")
+    return residual_rms(time, signal, *late, period) / first
+
+
+def blackman_harris(position):
+    """Four-term Blackman-Harris window at positions 0 to 1."""
+    angle = 2 * np.pi * np.asarray(position)
+    return 0.35875 - 0.48829 * np.cos(angle) + 0.14128 * np.cos(2 * angle) - 0.01168 * np.cos(3 * angle)
+
+
+def spur_dbc(time, signal, frequency, start, stop, highest=10e9, guard_bins=4):
+    """Largest tone that is neither DC nor a harmonic of frequency, against the fundamental.
+
+    The drive's harmonics are fitted out first (with a linear drift), then the
+    residual's Blackman-Harris spectrum is searched up to highest, away from
+    each harmonic by guard_bins over the window's length. Returns (dBc, Hz).
+    """
+    time, residual, weights, phasors = harmonic_residual(time, signal, start, stop, frequency, highest, drift=True)
+    carrier = abs(phasors[0])
+    if carrier == 0:
+        raise MeasureError("no carrier in the window")
+    span = time[-1] - time[0]
+    taper = weights * blackman_harris((time - time[0]) / span)
+    grid = np.arange(0, highest, 0.25 / span)
+    harmonics = np.arange(0, int(highest / frequency) + 2) * frequency
+    away = np.min(np.abs(grid[:, None] - harmonics[None, :]), axis=1) > guard_bins / span
+    grid = grid[away]
+    if grid.size == 0:
+        raise MeasureError("no frequency to search between the harmonics")
+    amplitudes = []
+    for chunk in np.array_split(grid, max(1, grid.size // 256)):
+        amplitudes.append(np.abs(np.exp(-2j * np.pi * np.outer(chunk, time)) @ (taper * residual)))
+    amplitudes = 2 * np.concatenate(amplitudes) / np.sum(taper)
+    worst = int(np.argmax(amplitudes))
+    return 20 * math.log10(max(amplitudes[worst], 1e-30) / carrier), float(grid[worst])
 
 
 # Stress
@@ -307,6 +491,27 @@ def read_wrdata_complex(path, names):
     for index, name in enumerate(names):
         columns[name] = data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]
     return columns
+
+
+def read_printed(path, names):
+    """Values that an ngspice print wrote to a file, one "name = value" a line, as {name: float}."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    found = dict(re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    values = {}
+    for name in names:
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
+    return values
 
 
 def read_raw(path):

@@ -55,6 +55,33 @@ def test_p1db_garbled_input_fails():
         measure.p1db(pin, np.where(pin > 0, np.nan, pout))
 
 
+def test_p1db_with_reference_gain():
+    pin, pout = compressing_sweep()
+    x = math.sqrt(10 ** 0.1 - 1)
+    vsat = 10 ** (16 / 20) / 10 ** (20 / 20)
+    expected_in = 20 * math.log10(x * vsat)
+    # start near 1 dB compression; only the given reference makes this readable
+    near = pin > expected_in - 3
+    output, input_point, gain = measure.p1db(pin[near], pout[near], reference_gain_db=20.0)
+    assert input_point == pytest.approx(expected_in, abs=0.05)
+    assert output == pytest.approx(expected_in + 19, abs=0.05)
+    assert gain == 20.0
+    # a reference 0.3 dB higher reads 1 dB where the true compression is 0.7 dB
+    _, earlier, _ = measure.p1db(pin[near], pout[near], reference_gain_db=20.3)
+    compression_07 = 20 * math.log10(math.sqrt(10 ** 0.07 - 1) * vsat)
+    assert earlier == pytest.approx(compression_07, abs=0.05)
+
+
+def test_p1db_reference_gain_garbled_fails():
+    pin, pout = compressing_sweep()
+    with pytest.raises(measure.MeasureError):
+        measure.p1db(pin, pout, reference_gain_db=float("nan"))
+    with pytest.raises(measure.MeasureError):
+        measure.p1db(pin, pout, reference_gain_db=25.0)
+    with pytest.raises(measure.MeasureError):
+        measure.p1db(pin, pout, reference_gain_db=10.0)
+
+
 # PAE
 
 def test_pae_known_answer_and_sign():
@@ -79,6 +106,39 @@ def test_window_means_dc():
     time = np.linspace(0, 10e-9, 2001)
     means = measure.window_means(time, 0.05 + 0.01 * np.sin(2 * np.pi * 1e9 * time), 1e-9)
     assert np.allclose(means, 0.05, atol=1e-5)
+
+
+def envelope_step(delay, settle=2e-9, count=80, spacing=1e-9, start=5e-9):
+    """A source that steps at start and an output that follows after delay, first order."""
+    centres = (np.arange(count) + 0.5) * spacing
+    source = np.where(centres > start, 1.0, 0.0) + 0j
+    after = np.clip(centres - start - delay + settle, 0, None)
+    output = 3 * np.exp(0.5j) * (1 - np.exp(-after / settle)) * (centres > start + delay - settle)
+    return centres, source, output
+
+
+def test_envelope_delay_known_answer():
+    # a first-order step delayed by d - tau and rising with tau has its centroid at d
+    centres, source, output = envelope_step(3e-9)
+    assert measure.envelope_delay(centres, source, output, 10) == pytest.approx(3e-9, abs=0.1e-9)
+    centres, source, output = envelope_step(1.5e-9)
+    assert measure.envelope_delay(centres, source, output, 10) == pytest.approx(1.5e-9, abs=0.1e-9)
+    # an output that leads reads negative
+    assert measure.envelope_delay(centres, output, source, 10) == pytest.approx(-1.5e-9, abs=0.1e-9)
+
+
+def test_envelope_delay_garbled_fails():
+    centres, source, output = envelope_step(2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_delay(centres, source, output * 0, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_delay(centres[::-1], source, output, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_delay(centres, source[:-1], output, 10)
+    bad = output.copy()
+    bad[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_delay(centres, source, bad, 10)
 
 
 def test_hysteresis_both_orders():
@@ -110,6 +170,160 @@ def test_imd3_rejects_bad_records():
         measure.imd3_dbc(time[:-700], signal[:-700], 1.9e9, 2.0e9)
     with pytest.raises(measure.MeasureError):
         measure.imd3_dbc(time, signal, 2.0e9, 1.9e9)
+
+
+# kicks and spurs
+
+CARRIER = 1.95e9
+
+
+def uneven_time(stop, step=20e-12, seed=5):
+    """A grid like ngspice's: mostly even steps, some extra points in between."""
+    extra = np.random.default_rng(seed).uniform(0, stop, int(stop / step / 4))
+    return np.unique(np.concatenate([np.arange(0, stop, step), extra]))
+
+
+def drive(time, amplitude=1.0):
+    """A clipped-looking drive: fundamental, strong second and third harmonics, an offset."""
+    return (0.9 + amplitude * np.cos(2 * np.pi * CARRIER * time + 0.3)
+            + 0.3 * amplitude * np.cos(4 * np.pi * CARRIER * time) + 0.1 * amplitude * np.sin(6 * np.pi * CARRIER * time))
+
+
+def ring(time, start, amplitude, decay, frequency=2.2e9):
+    after = np.clip(time - start, 0, None)
+    return np.where(time > start, amplitude * np.exp(-after / decay) * np.sin(2 * np.pi * frequency * after), 0.0)
+
+
+def clipped(time):
+    """A drive with harmonics far past 10 GHz, as the drains' common mode has in saturation."""
+    return 1.8 + sum(0.1 / order ** 2 * np.cos(2 * np.pi * order * CARRIER * time + order) for order in range(1, 21))
+
+
+def test_cubic_at_known_answer():
+    time = uneven_time(10e-9)
+    points = np.linspace(1e-9, 9e-9, 777)
+    assert measure.cubic_at(time, time ** 3, points) == pytest.approx(points ** 3, rel=1e-9)
+    exact = np.cos(2 * np.pi * CARRIER * points)
+    assert np.max(np.abs(measure.cubic_at(time, np.cos(2 * np.pi * CARRIER * time), points) - exact)) < 1e-4
+
+
+def test_period_residual_cancels_every_harmonic():
+    time = uneven_time(20e-9, step=5e-12)
+    times, residual = measure.period_residual(time, clipped(time), 1 / CARRIER)
+    assert times[0] >= 1 / CARRIER
+    assert np.max(np.abs(residual)) < 1e-4
+    # a tone at f comes out scaled by 2 |sin(pi f T)|
+    tone = 0.01 * np.cos(2 * np.pi * 2.6e9 * time)
+    _, residual = measure.period_residual(time, clipped(time) + tone, 1 / CARRIER)
+    scale = 2 * abs(math.sin(math.pi * 2.6e9 / CARRIER))
+    assert np.sqrt(np.mean(residual ** 2)) == pytest.approx(scale * 0.01 / math.sqrt(2), rel=0.05)
+
+
+def test_residual_rms_known_answers():
+    time = uneven_time(20e-9)
+    tone = 0.01 * np.cos(2 * np.pi * 2.6e9 * time)
+    scale = 2 * abs(math.sin(math.pi * 2.6e9 / CARRIER))
+    assert measure.residual_rms(time, drive(time) + tone, 5e-9, 15e-9, 1 / CARRIER) == pytest.approx(
+        scale * 0.01 / math.sqrt(2), rel=0.03)
+    # without a period only an offset and a slope are removed
+    slope = 0.2 + 1e6 * time
+    assert measure.residual_rms(time, slope + tone, 5e-9, 15e-9) == pytest.approx(0.01 / math.sqrt(2), rel=0.03)
+    assert measure.residual_rms(time, slope, 5e-9, 15e-9) < 1e-9
+
+
+def test_harmonic_residual_removes_the_drive():
+    time = uneven_time(20e-9)
+    tone = 0.01 * np.cos(2 * np.pi * 2.6e9 * time)
+    _, residual, weights, phasors = measure.harmonic_residual(time, drive(time) + tone, 5e-9, 15e-9, CARRIER)
+    assert np.sqrt(np.sum(weights * residual ** 2) / np.sum(weights)) == pytest.approx(0.01 / math.sqrt(2), rel=0.03)
+    assert phasors[0] == pytest.approx(np.exp(0.3j), abs=2e-3)
+    assert phasors[2] == pytest.approx(-0.1j, abs=2e-3)
+
+
+def test_decay_ratio_known_answer_both_orders():
+    time = uneven_time(40e-9, step=5e-12)
+    signal = clipped(time) + ring(time, 10e-9, 0.05, 4e-9)
+    early, late = (11e-9, 15.1e-9), (31e-9, 35.1e-9)
+    expected = math.exp(-20e-9 / 4e-9)
+    assert measure.decay_ratio(time, signal, early, late, 1 / CARRIER) == pytest.approx(expected, rel=0.05)
+    assert measure.decay_ratio(time, signal, late, early, 1 / CARRIER) == pytest.approx(1 / expected, rel=0.05)
+    # a slower ring keeps more
+    slow = clipped(time) + ring(time, 10e-9, 0.05, 10e-9)
+    assert measure.decay_ratio(time, slow, early, late, 1 / CARRIER) == pytest.approx(math.exp(-2), rel=0.05)
+    # at idle, with no drive
+    idle = 0.9 + ring(time, 10e-9, 0.05, 4e-9)
+    assert measure.decay_ratio(time, idle, early, late) == pytest.approx(expected, rel=0.05)
+
+
+def test_decay_ratio_steady_and_growing_rings():
+    time = uneven_time(40e-9, step=5e-12)
+    early, late = (11e-9, 15.1e-9), (31e-9, 35.1e-9)
+    steady = clipped(time) + 0.02 * np.sin(2 * np.pi * 2.2e9 * time)
+    assert measure.decay_ratio(time, steady, early, late, 1 / CARRIER) == pytest.approx(1, abs=0.05)
+    growing = clipped(time) + ring(time, 10e-9, 0.001, -10e-9)
+    assert measure.decay_ratio(time, growing, early, late, 1 / CARRIER) == pytest.approx(math.exp(2), rel=0.05)
+
+
+def test_decay_ratio_garbled_fails():
+    time = uneven_time(40e-9)
+    signal = drive(time) + ring(time, 10e-9, 0.05, 3e-9)
+    period = 1 / CARRIER
+    with pytest.raises(measure.MeasureError):
+        measure.decay_ratio(time, signal, (11e-9, 15e-9), (38e-9, 42e-9), period)
+    with pytest.raises(measure.MeasureError):
+        measure.decay_ratio(time, signal, (15e-9, 11e-9), (31e-9, 35e-9), period)
+    with pytest.raises(measure.MeasureError):
+        measure.decay_ratio(time, signal, (0.1e-9, 4e-9), (31e-9, 35e-9), period)
+    with pytest.raises(measure.MeasureError):
+        measure.decay_ratio(time, np.zeros(time.size), (11e-9, 15e-9), (31e-9, 35e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.decay_ratio(time[::-1], signal, (11e-9, 15e-9), (31e-9, 35e-9), period)
+    with pytest.raises(measure.MeasureError):
+        measure.decay_ratio(time, np.where(time > 33e-9, np.nan, signal), (11e-9, 15e-9), (31e-9, 35e-9), period)
+    with pytest.raises(measure.MeasureError):
+        measure.decay_ratio(time, signal, (11e-9, 15e-9), (31e-9, 35e-9), -period)
+    sparse = np.linspace(0, 40e-9, 41)
+    with pytest.raises(measure.MeasureError):
+        measure.decay_ratio(sparse, 0.9 + 0 * sparse, (11e-9, 15e-9), (31e-9, 35e-9))
+
+
+def test_spur_known_answer_and_worst_in_both_orders():
+    time = uneven_time(40e-9)
+    one = 10 ** (-40 / 20) * np.cos(2 * np.pi * 2.6e9 * time)
+    other = 10 ** (-46 / 20) * np.cos(2 * np.pi * 3.3e9 * time)
+    level, frequency = measure.spur_dbc(time, drive(time) + one + other, CARRIER, 15e-9, 40e-9)
+    assert level == pytest.approx(-40, abs=0.2)
+    assert frequency == pytest.approx(2.6e9, abs=20e6)
+    swapped = 10 ** (-46 / 20) * np.cos(2 * np.pi * 2.6e9 * time) + 10 ** (-40 / 20) * np.cos(2 * np.pi * 3.3e9 * time)
+    level, frequency = measure.spur_dbc(time, drive(time) + swapped, CARRIER, 15e-9, 40e-9)
+    assert level == pytest.approx(-40, abs=0.2)
+    assert frequency == pytest.approx(3.3e9, abs=20e6)
+
+
+def test_spur_against_the_carrier_and_near_it():
+    time = uneven_time(40e-9)
+    tone = 10 ** (-50 / 20) * np.cos(2 * np.pi * 2.2e9 * time)
+    # against the fundamental: half the drive puts the same tone 6 dB higher
+    assert measure.spur_dbc(time, drive(time) + tone, CARRIER, 15e-9, 40e-9)[0] == pytest.approx(-50, abs=0.3)
+    assert measure.spur_dbc(time, drive(time, 0.5) + tone, CARRIER, 15e-9, 40e-9)[0] == pytest.approx(-43.98, abs=0.3)
+
+
+def test_spur_harmonics_and_drift_are_not_spurs():
+    time = uneven_time(40e-9)
+    drifting = drive(time) * (1 + 0.02 * time / 40e-9)
+    assert measure.spur_dbc(time, drifting, CARRIER, 15e-9, 40e-9)[0] < -90
+
+
+def test_spur_garbled_fails():
+    time = uneven_time(40e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(time, np.zeros(time.size), CARRIER, 15e-9, 40e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(time, drive(time), CARRIER, 15e-9, 45e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(time, drive(time), -CARRIER, 15e-9, 40e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(time, drive(time)[:-1], CARRIER, 15e-9, 40e-9)
 
 
 # stability
@@ -229,6 +443,22 @@ def test_read_wrdata_complex(tmp_path):
     assert columns["s11"][0] == 0.5 - 0.25j
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata_complex(path, ["s11"])
+
+
+def test_read_printed(tmp_path):
+    path = tmp_path / "timing.txt"
+    path.write_text("fc = 1.950000000e+09\nt_low = 4.000000000e-08\n")
+    assert measure.read_printed(path, ["fc", "t_low"]) == {"fc": 1.95e9, "t_low": 4e-8}
+    with pytest.raises(measure.MeasureError):
+        measure.read_printed(path, ["fc", "t_high"])
+    path.write_text("fc = nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_printed(path, ["fc"])
+    path.write_text("fc = 1.95g\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_printed(path, ["fc"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_printed(tmp_path / "absent.txt", ["fc"])
 
 
 def test_read_raw(tmp_path):
