@@ -55,7 +55,7 @@ ikick_cmn 0 xkotix.outn pulse(0 {i_kick} {t_kick_cm} {kick_edge} {kick_edge} {ki
 ikick_dp 0 xkotix.outp pulse(0 {i_kick} {t_kick_diff} {kick_edge} {kick_edge} {kick_width})
 ikick_dn xkotix.outn 0 pulse(0 {i_kick} {t_kick_diff} {kick_edge} {kick_edge} {kick_width})
 
-xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 kotix
+xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 0 0 kotix
 
 .option method=gear
 .save v(rfout) v(xkotix.outp) v(xkotix.outn) v(xkotix.vcas) v(xkotix.vb_main) i(vvdd) i(vvddd)

@@ -66,7 +66,7 @@ rload rfout 0 50
 ikick_p 0 xkotix.outp pulse(0 {i_kick} {t_low + t_up + t_kick} {kick_edge} {kick_edge} {kick_width})
 ikick_n 0 xkotix.outn pulse(0 {i_kick} {t_low + t_up + t_kick} {kick_edge} {kick_edge} {kick_width})
 
-xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 kotix
+xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 0 0 kotix
 
 .option method=gear
 .tran 20p {t_stop} 0 20p

@@ -31,12 +31,12 @@ ctest test 0 2p
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-* 1 A probes for the impedance of each node; off during the S-parameter run
-iprobe_vdd 0 vdd dc 0 ac 0
-iprobe_vbmain 0 xkotix.vb_main dc 0 ac 0
-iprobe_vcas 0 xkotix.vcas dc 0 ac 0
+* 1 A probes for the impedance of each node to the on-chip VSS; off during the S-parameter run
+iprobe_vdd vss vdd dc 0 ac 0
+iprobe_vbmain vss xkotix.vb_main dc 0 ac 0
+iprobe_vcas vss xkotix.vcas dc 0 ac 0
 
-xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 kotix
+xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 0 0 kotix
 
 .control
 sp dec 40 0.1g 10g
@@ -44,14 +44,17 @@ wrdata sparam.txt s_1_1 s_1_2 s_2_1 s_2_2
 alter vport1 ac=0
 alter iprobe_vdd ac=1
 ac dec 40 0.1g 10g
-wrdata z_vdd.txt v(vdd)
+let z_vdd = v(vdd) - v(vss)
+wrdata z_vdd.txt z_vdd
 alter iprobe_vdd ac=0
 alter iprobe_vbmain ac=1
 ac dec 40 0.1g 10g
-wrdata z_vbmain.txt v(xkotix.vb_main)
+let z_vbmain = v(xkotix.vb_main) - v(vss)
+wrdata z_vbmain.txt z_vbmain
 alter iprobe_vbmain ac=0
 alter iprobe_vcas ac=1
 ac dec 40 0.1g 10g
-wrdata z_vcas.txt v(xkotix.vcas)
+let z_vcas = v(xkotix.vcas) - v(vss)
+wrdata z_vcas.txt z_vcas
 .endc
 .end

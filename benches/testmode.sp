@@ -42,7 +42,7 @@ rvss3 vss_3 0 0.1
 lvss4 vss vss_4 0.8n
 rvss4 vss_4 0 0.1
 
-xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 kotix
+xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 0 0 kotix
 
 * Sequencer
 * d_cosim lists each vector from its top bit: inputs [ten tck], outputs [sel5 .. sel0].

@@ -9,11 +9,11 @@
 .include kotix_detector.sp
 .include kotix_mux.sp
 
-.subckt kotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5
+.subckt kotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 rfin_gnd rfout_gnd
 
 * RF path
 xpassives rfin drv_inp drv_inn vb_drv drvp drvn tap_drv mainp mainn vb_main outp outn tap_out rfout vss
-+ kotix_passives
++ rfin_gnd rfout_gnd kotix_passives
 xcore drv_inp drv_inn drvp drvn mainp mainn outp outn vcasd vcas vss kotix_core
 xwires drv_inp drv_inn drvp drvn mainp mainn outp outn tap_drv tap_out vdd rfin rfout vss kotix_wires
 

@@ -3,6 +3,8 @@
 * 2.05 GHz). A centre-tapped winding is two halves coupled by 0.5, and each half
 * couples to the other winding by 0.606, so the whole winding sees k = 0.7.
 * Tuning capacitors are the kit's cap_cmim, repeated rather than multiplied.
+* The single-ended windings return to RFIN_GND and RFOUT_GND, the ground pads
+* beside their RF pads, so their f0 current stays out of the shared VSS wires.
 
 .param kx_q = 10
 .param kx_w0 = '2*3.14159265*2.05e9'
@@ -17,11 +19,11 @@
 .param xfmr_l = 2.4n
 
 .subckt kotix_passives rfin drv_inp drv_inn vb_drv drvp drvn tap_drv mainp mainn vb_main
-+ outp outn tap_out rfout vss
++ outp outn tap_out rfout vss rfin_gnd rfout_gnd
 
 * input balun: single-ended primary, centre-tapped secondary
 lbal_p rfin bal_p1 'balun_l'
-rbal_p bal_p1 vss 'kx_w0*balun_l/kx_q'
+rbal_p bal_p1 rfin_gnd 'kx_w0*balun_l/kx_q'
 lbal_a drv_inp bal_a1 'balun_l/3'
 rbal_a bal_a1 vb_drv 'kx_w0*balun_l/kx_q/2'
 lbal_b vb_drv bal_b1 'balun_l/3'
@@ -30,7 +32,7 @@ kbal_ab lbal_a lbal_b 'kx_khalf'
 kbal_pa lbal_p lbal_a 'kx_kct'
 kbal_pb lbal_p lbal_b 'kx_kct'
 * 1.1 pF shunt on the 50 ohm side
-xcbal_p rfin vss cap_cmim w=27.2u l=27.2u
+xcbal_p rfin rfin_gnd cap_cmim w=27.2u l=27.2u
 * 2.3 pF across the driver gates
 xcbal_s drv_inp drv_inn cap_cmim w=38.9u l=38.9u
 
@@ -54,13 +56,13 @@ rxf_a xf_a1 tap_out 'kx_w0*xfmr_l/kx_q/2'
 lxf_b tap_out xf_b1 'xfmr_l/3'
 rxf_b xf_b1 outn 'kx_w0*xfmr_l/kx_q/2'
 lxf_s rfout xf_s1 'xfmr_l'
-rxf_s xf_s1 vss 'kx_w0*xfmr_l/kx_q'
+rxf_s xf_s1 rfout_gnd 'kx_w0*xfmr_l/kx_q'
 kxf_ab lxf_a lxf_b 'kx_khalf'
 kxf_as lxf_a lxf_s 'kx_kct'
 kxf_bs lxf_b lxf_s 'kx_kct'
 * 0.4 pF shunt at RFOUT: the detector's tap adds about 0.46 pF there, and the
 * 1.2 pF the transformer alone wants tipped the band down at 2.3 GHz
-xcxf_s rfout vss cap_cmim w=16.3u l=16.3u
+xcxf_s rfout rfout_gnd cap_cmim w=16.3u l=16.3u
 * 1.35 pF across the drains, which add their own
 xcxf_p outp outn cap_cmim w=30u l=30u
 .ends kotix_passives

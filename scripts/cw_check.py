@@ -69,7 +69,7 @@ def cw_deck(corner, plan, frequency):
         f"brf rf_src 0 v='v(envelope)*sin({2 * math.pi * frequency:.10e}*(time - {SOURCE_START:.6e}))'",
         "rrf rf_src rfin 50",
         "rload rfout 0 50",
-        "xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 kotix",
+        "xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 0 0 kotix",
         "",
         spice_options(),
         ".save v(rf_src) v(rfout)",

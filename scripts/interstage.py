@@ -111,7 +111,7 @@ def gate_impedance(header, bias):
     deck = "* Kotix main-stage gate impedance\n" + block_supplies(header, bias) + f"""
 xmain mainp mainn outp outn vcas 0 kotix_main
 xpassives spare_rfin spare_inp spare_inn vb_drv spare_drvp spare_drvn tap_drv spare_mainp spare_mainn vb_main
-+ outp outn tap_out rfout 0 kotix_passives
++ outp outn tap_out rfout 0 0 0 kotix_passives
 xwires 0 0 0 0 0 0 outp outn tap_drv tap_out vdd 0 rfout 0 kotix_wires
 rload rfout 0 50
 
@@ -135,7 +135,7 @@ def source_impedances(header, bias, pairs):
     deck = "* Kotix source impedance at the main gates\n" + block_supplies(header, bias) + f"""
 xdriver drv_inp drv_inn drvp drvn vcasd 0 kotix_driver
 xpassives rfin drv_inp drv_inn vb_drv drvp drvn tap_drv mainp mainn vb_main
-+ spare_outp spare_outn tap_out spare_rfout 0 kotix_passives
++ spare_outp spare_outn tap_out spare_rfout 0 0 0 kotix_passives
 xwires drv_inp drv_inn drvp drvn mainp mainn 0 0 tap_drv tap_out vdd rfin 0 0 kotix_wires
 xc1_p mainp drvp cap_cmim w={{c1_side}} l={{c1_side}}
 xc1_n mainn drvn cap_cmim w={{c1_side}} l={{c1_side}}

@@ -60,13 +60,14 @@ def bench(header, parameters=None):
         "vvddd vddd_src 0 {vddd}",
         "rvddd vddd_src vddd 1",
         "iiref vdd iref 50u",
+        *(f"lvss{index} vss vss_{index} 0.8n\nrvss{index} vss_{index} 0 0.1" for index in range(1, 5)),
         "vsel sel_src 0 0",
     ]
     lines += [f"rsel{index} sel_src sel{index} 1k" for index in range(6)]
     lines += [
         "ctest test 0 2p",
         "rload rfout 0 50",
-        "xkotix rfin rfout vdd vddd 0 iref test sel0 sel1 sel2 sel3 sel4 sel5 kotix",
+        "xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 0 0 kotix",
         SPICE_OPTIONS,
     ]
     return "\n".join(lines) + "\n"

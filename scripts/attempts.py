@@ -1,0 +1,138 @@
+"""make attempts: the recorded P1dB attempts, each applied to a copy of the tree and run through the sign-off benches."""
+
+import concurrent.futures
+import datetime
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FOLDER = ROOT / "build" / "attempts"
+TABLE = ROOT / "results" / "attempts.md"
+CORNERS = ("tt", "ss_hot")
+BENCHES = ("sparam", "ramp")
+FIGURES = ("gain_1800_db", "gain_2050_db", "gain_2300_db", "k_min", "gain_ss_db", "p1db_dbm", "pae_p1db_pct",
+           "stress_ratio")
+WORKERS = 4
+
+# main stage with its cascode gate fed from the driver's drain
+FEED_MAIN = """* Kotix main stage, attempt: cascode gate fed from the driver's drain
+
+.subckt kotix_main inp inn outp outn vcas vss drvp drvn
+xcs_p mid_p inp vss vss sg13_lv_nmos w=640u l=0.13u ng=64
+xcs_n mid_n inn vss vss sg13_lv_nmos w=640u l=0.13u ng=64
+xcg_p outp cgg_p mid_p vss sg13_hv_nmos w=2000u l=0.6u ng=200
+xcg_n outn cgg_n mid_n vss sg13_hv_nmos w=2000u l=0.6u ng=200
+xrg_p vcas cgg_p vss rsil w=0.5u l=357u
+xrg_n vcas cgg_n vss rsil w=0.5u l=357u
+xcfeed_p cgg_p drvp cap_cmim w=36.5u l=36.5u
+xcfeed_n cgg_n drvn cap_cmim w=36.5u l=36.5u
+xcdn_p cgg_p vss cap_cmim w=51.6u l=51.6u
+xcdn_n cgg_n vss cap_cmim w=51.6u l=51.6u
+.ends kotix_main
+"""
+
+# Each attempt: a line for the table and its edits, (file, text in the design, text in the attempt).
+ATTEMPTS = {
+    "design": ("the circuit as it stands", []),
+    "feed": ("cascode gate fed through 2 pF from the driver's drain, 4 pF to VSS, no tie to its own CS gate", [
+        ("circuit/kotix_main.sp", None, FEED_MAIN),
+        ("circuit/kotix_core.sp", "xmain mainp mainn outp outn vcas vss kotix_main",
+         "xmain mainp mainn outp outn vcas vss drvp drvn kotix_main"),
+    ]),
+    "divider": ("cascode gate divider 3 pF against 4 pF and the driver at 10 mA a side", [
+        ("circuit/kotix_main.sp", "xcup_p cgg_p inp cap_cmim w=36.5u l=36.5u", "xcup_p cgg_p inp cap_cmim w=44.7u l=44.7u"),
+        ("circuit/kotix_main.sp", "xcup_n cgg_n inn cap_cmim w=36.5u l=36.5u", "xcup_n cgg_n inn cap_cmim w=44.7u l=44.7u"),
+        ("circuit/kotix_main.sp", "xcdn_p cgg_p vss cap_cmim w=63.2u l=63.2u", "xcdn_p cgg_p vss cap_cmim w=51.6u l=51.6u"),
+        ("circuit/kotix_main.sp", "xcdn_n cgg_n vss cap_cmim w=63.2u l=63.2u", "xcdn_n cgg_n vss cap_cmim w=51.6u l=51.6u"),
+    ]),
+    "wide_cs": ("main CS 1280 um and cascode 1500 um a side at the same rest current", [
+        ("circuit/kotix_main.sp", "xcs_p mid_p inp vss vss sg13_lv_nmos w=640u l=0.13u ng=64",
+         "xcs_p mid_p inp vss vss sg13_lv_nmos w=1280u l=0.13u ng=128"),
+        ("circuit/kotix_main.sp", "xcs_n mid_n inn vss vss sg13_lv_nmos w=640u l=0.13u ng=64",
+         "xcs_n mid_n inn vss vss sg13_lv_nmos w=1280u l=0.13u ng=128"),
+        ("circuit/kotix_main.sp", "xcg_p outp cgg_p mid_p vss sg13_hv_nmos w=2000u l=0.6u ng=200",
+         "xcg_p outp cgg_p mid_p vss sg13_hv_nmos w=1500u l=0.6u ng=150"),
+        ("circuit/kotix_main.sp", "xcg_n outn cgg_n mid_n vss sg13_hv_nmos w=2000u l=0.6u ng=200",
+         "xcg_n outn cgg_n mid_n vss sg13_hv_nmos w=1500u l=0.6u ng=150"),
+    ]),
+}
+
+
+def copy_tree(name, edits):
+    """The committed tree with the attempt's edits, in its own folder; an edit that finds no text fails."""
+    tree = FOLDER / name
+    if tree.exists():
+        shutil.rmtree(tree)
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    for relative in files:
+        target = tree / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / relative, target)
+    for relative, old, new in edits:
+        path = tree / relative
+        text = path.read_text()
+        if old is None:
+            text = new
+        elif text.count(old) != 1:
+            raise RuntimeError(f"{name}: '{old}' is not in {relative} exactly once")
+        else:
+            text = text.replace(old, new)
+        path.write_text(text)
+    return tree
+
+
+def simulate(name, tree, bench, corner):
+    label = f"attempts: {name} {bench} at {corner}"
+    print(f"{label} started", flush=True)
+    start = time.monotonic()
+    result = subprocess.run(["signoff", "sim", "signoff/kotix.toml", bench, "--corner", corner, "--samples", "0"],
+                            cwd=tree, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    line = re.search(rf"(?m)^{bench} {corner}: (.*)$", result.stdout)
+    if result.returncode != 0 or not line:
+        print(f"{label} failed after {seconds:.0f} s", flush=True)
+        raise RuntimeError(f"{label}: signoff sim exited {result.returncode}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    print(f"{label} done in {seconds:.0f} s", flush=True)
+    return {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line[1])}
+
+
+def main():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    trees = {name: copy_tree(name, edits) for name, (_, edits) in ATTEMPTS.items()}
+    jobs = [(name, bench, corner) for name in ATTEMPTS for corner in CORNERS for bench in BENCHES]
+    figures = {}
+    failed = []
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = {pool.submit(simulate, name, trees[name], bench, corner): (name, corner) for name, bench, corner in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            name, corner = futures[future]
+            try:
+                figures.setdefault((name, corner), {}).update(future.result())
+            except RuntimeError as error:
+                failed.append(str(error))
+
+    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    lines = [f"Generated by `make attempts` (scripts/attempts.py) on {datetime.date.today()} from commit {commit}; "
+             "schematic, `signoff sim` of each bench on a copy of the tree with the attempt applied.", "",
+             "| Attempt | Corner | " + " | ".join(FIGURES) + " |", "|---|---|" + "---|" * len(FIGURES)]
+    for name in ATTEMPTS:
+        for corner in CORNERS:
+            row = figures.get((name, corner), {})
+            cells = [f"{row[key]:.2f}" if key in row else "failed" for key in FIGURES]
+            lines.append(f"| {name} | {corner} | " + " | ".join(cells) + " |")
+    lines += ["", "| Attempt | What it changes |", "|---|---|"]
+    lines += [f"| {name} | {words} |" for name, (words, _) in ATTEMPTS.items()]
+    TABLE.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    if failed:
+        print("\n".join(failed), file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
