@@ -72,6 +72,17 @@ The detector's tap detuned the output transformer
    shunt capacitor is now 0.4 pF, and |S21| at 2.3 GHz and ss_hot went from
    15.1 to 16.3 dB.
 
+K below 1 once VSS came through its bond wires
+   With the ideal bench ground replaced by four 0.8 nH wires (0.2 nH in all),
+   K fell from 5.61 to -0.27 near 1.41 GHz at tt (``signoff sim
+   signoff/kotix.toml sparam --corner tt``). The balun's primary and the
+   transformer's secondary returned their f0 current through the same VSS
+   wires, and the 0.2 nH they shared closed a loop from the output back to the
+   input. Both windings and the shunt capacitors beside RFIN and RFOUT now
+   return to their own pins, RFIN_GND and RFOUT_GND, the ground pads of each RF
+   port's ground-signal-ground group. K is 1.9 at tt and 1.7 at ss_hot with the
+   wires in place, and the least value moved to the 10 GHz end of the sweep.
+
 ngspice has no pi in .param
    ``.param kx_w0 = '2*pi*2.05e9'`` stopped the run with a formula error.
    We write the number.
@@ -166,6 +177,33 @@ A rising IBDET makes the temperature error worse
    and 1.83 dB at +0.6 %/K (ideal IBDET, nominal sample). The bias block still
    gives +0.3 %/K and the bench meets the row with 2.12 dB at worst; a flat or
    falling IBDET is the better choice and is not made yet.
+
+Benches
+-------
+
+The ramp's reference gain was read while the networks rang up
+   The first ramp took its small-signal gain from the first windows after the
+   source started, while the balun, L1, L2 and the transformer were still
+   ringing up, so it read 0.4 dB low and put P1dB 0.9 dB high (-2.93 dBm
+   against -3.81 dBm from a settled stepped CW run at tt on the first cut).
+   The ramp now holds its input at -36 dBm for 40 ns and takes the reference
+   over the last 10 ns of that hold, where the gain moves by less than
+   0.005 dB (``ramp.ref_settle_db``).
+
+The up-ramp read low by its own slope times the group delay
+   An output window compared with the input window of the same instant is
+   about 1 ns late, and at 0.18 dB/ns of ramp that puts P1dB 0.9 dB low
+   against the stepped CW run (-5.16 against -4.28 dBm at tt). The post
+   script measures the envelope delay in the low hold and compares each output
+   window with the input one delay earlier; ``python3 scripts/cw_check.py
+   --corner tt`` then gave -4.19 dBm from the ramp against -4.28 dBm from the
+   CW steps.
+
+ngspice ran the function transient twice
+   With ``.meas`` lines in the deck beside a control block, ngspice ran the
+   transient once for the deck and once for the block, and every ``param=``
+   measure of the second pass failed. The measures moved into the control
+   block.
 
 Test mux and sequencer
 ----------------------
