@@ -8,9 +8,16 @@ xcs_n mid_n inn vss vss sg13_lv_nmos w=160u l=0.13u ng=32
 
 * cascode on its own bias
 * 400 um keeps the CS out of triode at ss_hot with VCASD below 1.65 V; L = 0.6 um
-* since the drain swings more than 1.65 V above its source at P1dB
-xcg_p outp vcasd mid_p vss sg13_hv_nmos w=400u l=0.6u ng=40
-xcg_n outn vcasd mid_n vss sg13_hv_nmos w=400u l=0.6u ng=40
+* since the drain swings more than 1.65 V above its source at P1dB. Four devices a
+* side keep the hv model's 35 ohm a gate off the cascode's AC ground.
+xcg_p1 outp vcasd mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p2 outp vcasd mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p3 outp vcasd mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p4 outp vcasd mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n1 outn vcasd mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n2 outn vcasd mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n3 outn vcasd mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n4 outn vcasd mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
 
 * shunt feedback, drain to gate
 * sets the input match with the balun and damps the loop

@@ -1,27 +1,68 @@
-* Kotix main stage: class-AB cascode with a gate-driven cascode
+* Kotix main stage: class-AB cascode whose cascode gate follows its own CS gate
 
 .subckt kotix_main inp inn outp outn vcas vss
 
-* common source, 14 mA a side at rest, about 70 mA at the peak
-xcs_p mid_p inp vss vss sg13_lv_nmos w=640u l=0.13u ng=64 $ sized for a 0.15 V knee at 70 mA; the cascode limits the peak first
+* common source, 14 mA a side at rest
+xcs_p mid_p inp vss vss sg13_lv_nmos w=640u l=0.13u ng=64 $ 0.2 V of VDSAT at rest; the cascode limits the peak first
 xcs_n mid_n inn vss vss sg13_lv_nmos w=640u l=0.13u ng=64
 
-* cascode
-* 2 mm at L = 0.6 um: thick oxide rated to 3.3 V, and enough width to carry the
-* rest current with its gate below 1.2 V at ss_cold
-xcg_p outp cgg_p mid_p vss sg13_hv_nmos w=2000u l=0.6u ng=200
-xcg_n outn cgg_n mid_n vss sg13_hv_nmos w=2000u l=0.6u ng=200
+* cascode, 2 mm a side at L = 0.6 um
+* Thick oxide rated to 3.3 V carries the drain swing. The kit's hv model puts a fixed
+* 35 ohm in series with the gate of every instance whatever its finger count, so one
+* 200-finger device has a gate far from an AC ground and cuts the stage's gain by 4 dB.
+* Each side is twenty devices of ten fingers, as the layout draws it.
+xcg_p01 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p02 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p03 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p04 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p05 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p06 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p07 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p08 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p09 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p10 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p11 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p12 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p13 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p14 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p15 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p16 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p17 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p18 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p19 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_p20 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n01 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n02 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n03 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n04 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n05 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n06 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n07 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n08 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n09 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n10 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n11 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n12 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n13 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n14 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n15 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n16 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n17 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n18 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n19 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
+xcg_n20 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
 
 * cascode gate drive
-* The cascode gate follows its own CS gate through Cup against Cdown, so it
-* rises with each current peak while its DC stays at VCAS. The rsil feed is
-* slow enough not to load the divider at RF.
-xrg_p vcas cgg_p vss rsil w=0.5u l=357u $ 5 kohm
+* DC at VCAS through the rsil, RF tied to its own CS gate through 10 pF, so at each
+* current peak the cascode's gate rises with the CS gate instead of its source falling.
+xrg_p vcas cgg_p vss rsil w=0.5u l=357u $ 5 kohm, 50 ns with the tie
 xrg_n vcas cgg_n vss rsil w=0.5u l=357u
-* 2 pF against 6 pF and the cascode's own gate: about a fifth of the CS gate's
-* swing, which trades small-signal gain for headroom at the peak
-xcup_p cgg_p inp cap_cmim w=36.5u l=36.5u $ 2 pF
-xcup_n cgg_n inn cap_cmim w=36.5u l=36.5u
-xcdn_p cgg_p vss cap_cmim w=63.2u l=63.2u $ 6 pF
-xcdn_n cgg_n vss cap_cmim w=63.2u l=63.2u
+xtie_p cgg_p inp cap_cmim w=81.6u l=81.6u $ 10 pF, three times the cascode's own gate
+xtie_n cgg_n inn cap_cmim w=81.6u l=81.6u
+
+* neutralization
+* The tie puts the cascode's drain-gate capacitance across the whole stage; 0.45 pF
+* from each drain to the opposite gate cancels most of it. 1 pF over-neutralizes (K < 0).
+xneut_p outp cgg_n cap_cmim w=17.3u l=17.3u
+xneut_n outn cgg_p cap_cmim w=17.3u l=17.3u
 .ends kotix_main
