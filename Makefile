@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check deps cosim unit signoff typ interstage testmode crossings aclr layout clean
+.PHONY: all check deps cosim unit signoff typ interstage testmode crossings power aclr layout clean
 
 all: check
 
@@ -39,6 +39,9 @@ testmode: cosim
 
 crossings: deps cosim
 	$(PYTHON) scripts/crossings.py
+
+power: deps
+	$(PYTHON) scripts/power_limit.py
 
 aclr layout:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
