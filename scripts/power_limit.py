@@ -46,6 +46,7 @@ MID_FLOOR = 0.1
 PEAK_NEED_MA = 1.2 * 70.0
 CG_GATE_STEPS = [0.0, 0.3, 0.5, 0.7, 1.0]
 KNEE_BUDGET = 0.5
+SHORT_LENGTH_UM = 0.45
 
 # driver, one side
 DRIVER_CS = "sg13_lv_nmos w=160u l=0.13u ng=32"
@@ -73,10 +74,10 @@ OPTIONS = ".option method=gear reltol=1e-5"
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def hv_nmos(drain, gate, source, name, width_um, fingers, instances):
+def hv_nmos(drain, gate, source, name, width_um, fingers, instances, length_um=0.6):
     """Lines of one sg13_hv_nmos of this width, drawn as equal instances."""
     return [f"{name}{index if instances > 1 else ''} {drain} {gate} {source} 0 sg13_hv_nmos "
-            f"w={width_um / instances:g}u l=0.6u ng={fingers // instances}" for index in range(instances)]
+            f"w={width_um / instances:g}u l={length_um:g}u ng={fingers // instances}" for index in range(instances)]
 
 
 @dataclass(frozen=True)
@@ -206,6 +207,11 @@ vcgd cgd 0 1.8
 vcgs cgs 0 0.2
 {cg("cgd", "cgg", "cgs", "xcg")}
 
+* the same CG at the kit's shortest hv length, rated only to 1.65 V
+vcgsd cgsd 0 1.8
+vcgss cgss 0 0.2
+{hv_nmos("cgsd", "cgg", "cgss", "xcgs", CG_WIDTH_UM, CG_FINGERS, 1, SHORT_LENGTH_UM)[0]}
+
 * stack
 vsb sgate 0 0.6
 vsg scgg 0 {VCAS}
@@ -240,11 +246,14 @@ echo "cs_vgs = $vgs"
 echo "cs_vdsat = $vdsat"
 
 alter vcgs = $vdsat
+alter vcgss = $vdsat
 op
 let cg_ids = @n.xcg.nsg13_hv_nmos[ids]
 let cg_fug = @n.xcg.nsg13_hv_nmos[fug]
+let short_ids = @n.xcgs.nsg13_hv_nmos[ids]
 echo "cg_ids_vdsat = $&cg_ids"
 echo "cg_fug_vdsat = $&cg_fug"
+echo "cg_short_ids_vdsat = $&short_ids"
 alter vcgs = 0.2
 op
 let cg_ids = @n.xcg.nsg13_hv_nmos[ids]
@@ -290,11 +299,12 @@ def first_crossing(x, y, level):
 
 
 def cascode_figures(folder, log):
-    values = echoed(log, ["cs_vgs", "cs_vdsat", "cg_ids_vdsat", "cg_fug_vdsat", "cg_ids_0p2"])
+    values = echoed(log, ["cs_vgs", "cs_vdsat", "cg_ids_vdsat", "cg_fug_vdsat", "cg_ids_0p2", "cg_short_ids_vdsat"])
     figures = {
         "cs_vdsat_v": values["cs_vdsat"],
         "cg_density_ua_um": 1e6 * values["cg_ids_vdsat"] / CG_WIDTH_UM,
         "cg_density_0p2_ua_um": 1e6 * values["cg_ids_0p2"] / CG_WIDTH_UM,
+        "cg_density_short_ua_um": 1e6 * values["cg_short_ids_vdsat"] / CG_WIDTH_UM,
         "cg_fug_ghz": 1e-9 * values["cg_fug_vdsat"],
     }
 
@@ -495,7 +505,7 @@ def stage_figures(curves):
     hold = (curves["time"] > HOLD / 2) & (curves["time"] < HOLD)
     level_db = 20 * np.log10(curves["source_v"])
     out_dbm = 10 * np.log10(np.maximum(curves["out_w"], 1e-30) / 1e-3)
-    p1db, p1db_in_db, _ = measure.p1db(level_db[ramp], out_dbm[ramp])
+    p1db, p1db_in_db, reference = measure.p1db(level_db[ramp], out_dbm[ramp])
     moment = float(np.interp(p1db_in_db, level_db[ramp], curves["time"][ramp]))
 
     def dbm(watts):
@@ -521,10 +531,13 @@ def stage_figures(curves):
     reached = first_crossing(curves["time"][ramp], out_dbm[ramp], TARGET_DBM)
     if reached is None:
         figures["drive_14dbm_mw"] = math.nan
+        figures["compression_14dbm_db"] = math.nan
         figures["cs_gate_swing_14dbm_v"] = math.nan
         figures["power_gain_14dbm_db"] = math.nan
     else:
         figures["drive_14dbm_mw"] = 1e3 * at(curves, reached, "drive_w")
+        figures["compression_14dbm_db"] = reference - (TARGET_DBM - float(
+            np.interp(reached, curves["time"][ramp], level_db[ramp])))
         figures["cs_gate_swing_14dbm_v"] = at(curves, reached, "cs_gate_swing_v")
         drive = figures["drive_14dbm_mw"]
         figures["power_gain_14dbm_db"] = TARGET_DBM - 10 * math.log10(drive) if drive > 0 else math.nan
@@ -721,6 +734,7 @@ ROWS = [
     ("CS VDSAT at 18 mA (V)", "cs_vdsat_v", ".3f"),
     ("CG density at VS = VDSAT (uA/um)", "cg_density_ua_um", ".2f"),
     ("CG density at VS = 0.2 V (uA/um)", "cg_density_0p2_ua_um", ".2f"),
+    ("CG density at L = 0.45 um, VS = VDSAT (uA/um)", "cg_density_short_ua_um", ".2f"),
     ("CG intrinsic fT from the op (GHz)", "cg_fug_ghz", ".2f"),
     ("CG current gain, low frequency", "cg_gain_low", ".3f"),
     ("CG current gain at 1.95 GHz", "cg_gain_1950", ".3f"),
@@ -745,7 +759,8 @@ ROWS += [(f"{case.name}: {label}", f"{case.name}.{key}", form) for case in CASES
     ("PAE at P1dB (%)", "pae_p1db_pct", ".1f"), ("drive at P1dB (mW)", "drive_p1db_mw", ".2f"),
     ("into CS gates at P1dB (mW)", "drive_cs_p1db_mw", ".2f"), ("into CG gates at P1dB (mW)", "drive_cg_p1db_mw", ".2f"),
     ("CS drain swing over drain swing at P1dB", "mid_over_drain_p1db", ".2f"),
-    ("largest output (dBm)", "pmax_dbm", ".2f"), ("drive at 14 dBm (mW)", "drive_14dbm_mw", ".2f"),
+    ("largest output (dBm)", "pmax_dbm", ".2f"), ("compression at 14 dBm (dB)", "compression_14dbm_db", ".1f"),
+    ("drive at 14 dBm (mW)", "drive_14dbm_mw", ".2f"),
     ("power gain at 14 dBm (dB)", "power_gain_14dbm_db", ".1f"),
     ("output with the driver's drive (dBm)", "reach_dbm", ".2f")]]
 ROWS += [
