@@ -759,6 +759,8 @@ ROWS += [(f"{case.name}: {label}", f"{case.name}.{key}", form) for case in CASES
     ("PAE at P1dB (%)", "pae_p1db_pct", ".1f"), ("drive at P1dB (mW)", "drive_p1db_mw", ".2f"),
     ("into CS gates at P1dB (mW)", "drive_cs_p1db_mw", ".2f"), ("into CG gates at P1dB (mW)", "drive_cg_p1db_mw", ".2f"),
     ("CS drain swing over drain swing at P1dB", "mid_over_drain_p1db", ".2f"),
+    ("CS drain at P1dB, mean (V)", "mid_dc_p1db_v", ".3f"),
+    ("CG gate swing over CS gate swing at P1dB", "cgg_over_csg_p1db", ".2f"),
     ("largest output (dBm)", "pmax_dbm", ".2f"), ("compression at 14 dBm (dB)", "compression_14dbm_db", ".1f"),
     ("drive at 14 dBm (mW)", "drive_14dbm_mw", ".2f"),
     ("power gain at 14 dBm (dB)", "power_gain_14dbm_db", ".1f"),
@@ -775,9 +777,14 @@ ROWS += [
     ("as above, saturated (mW)", "driver_tie_x10_l2_saturated_mw", ".2f"),
     ("L2 resonating the ten-device tied gates (nH)", "driver_tie_x10_l2_l2_nh", ".2f"),
     ("resonant L1, tied gates (nH)", "driver_tie_l1_resonant_nh", ".1f"),
+    ("tied gates as the driver's load, R (ohm)", "gate_r_tie_ohm", ".2f"),
+    ("tied gates as the driver's load, X (ohm)", "gate_x_tie_ohm", ".2f"),
+    ("ten-device tied gates as the driver's load, R (ohm)", "gate_r_tie_x10_ohm", ".2f"),
+    ("ten-device tied gates as the driver's load, X (ohm)", "gate_x_tie_x10_ohm", ".2f"),
 ]
 ROWS += [(f"transformer loss at {f / 1e9:g} GHz (dB)", f"xfmr_loss_{f / 1e6:.0f}_db", ".2f") for f in BAND]
 ROWS += [(f"drains see at {f / 1e9:g} GHz, R parallel (ohm)", f"xfmr_rpar_{f / 1e6:.0f}_ohm", ".1f") for f in BAND]
+ROWS += [(f"drains see at {f / 1e9:g} GHz, X parallel (ohm)", f"xfmr_xpar_{f / 1e6:.0f}_ohm", ".1f") for f in BAND]
 ROWS += [("best output with the driver's drive (dBm)", "best_reach_dbm", ".2f"),
          ("case that gives it", "best_reach_case", "")]
 
