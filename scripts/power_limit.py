@@ -582,7 +582,7 @@ def load_lines(side, impedance):
 
 def driver_deck(corner, impedance, l1_nh, l2_nh, vb_driver, analysis, instances):
     c1_side = cmim_side_um(C1_PF)
-    lines = [f"* Kotix driver alone into a model of the main gates", header(corner),
+    lines = ["* Kotix driver alone into a model of the main gates", header(corner),
              f".param l1_l={l1_nh:.6g}n" + (f" l2_l={l2_nh:.6g}n" if l2_nh else ""),
              "vvdd tap 0 {vdd}", f"vvcasd vcasd 0 {VCASD}", f"vvbd vbd 0 {vb_driver:.6f}"]
     if analysis == "ac":
@@ -605,7 +605,7 @@ def driver_deck(corner, impedance, l1_nh, l2_nh, vb_driver, analysis, instances)
         lines += load_lines(side, impedance)
     lines += [OPTIONS, ".control"]
     if analysis == "ac":
-        lines += [f"dc vvbd 0.3 1.0 0.5m",
+        lines += ["dc vvbd 0.3 1.0 0.5m",
                   f"meas dc vb_rest find v(vbd) when i(vvdd)=-{2 * DRIVER_REST_MA}m",
                   "echo \"driver_vb = $&vb_rest\"", "alter vvbd = vb_rest",
                   f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "wrdata driver_ac.txt v(drv_p) v(drv_n)"]
