@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check deps cosim unit signoff typ interstage testmode crossings attempts aclr layout clean
+.PHONY: all check deps cosim unit signoff typ interstage testmode crossings attempts power aclr layout clean
 
 all: check
 
@@ -42,6 +42,9 @@ crossings: deps cosim
 
 attempts: deps
 	$(PYTHON) scripts/attempts.py
+
+power: deps
+	$(PYTHON) scripts/power_limit.py
 
 aclr layout:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
