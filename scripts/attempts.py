@@ -19,55 +19,45 @@ FIGURES = ("gain_1800_db", "gain_2050_db", "gain_2300_db", "k_min", "gain_ss_db"
            "stress_ratio")
 WORKERS = 4
 
-# main stage with its cascode gate fed from the driver's drain
-FEED_MAIN = """* Kotix main stage, attempt: cascode gate fed from the driver's drain
 
-.subckt kotix_main inp inn outp outn vcas vss drvp drvn
-xcs_p mid_p inp vss vss sg13_lv_nmos w=640u l=0.13u ng=64
-xcs_n mid_n inn vss vss sg13_lv_nmos w=640u l=0.13u ng=64
-xcg_p outp cgg_p mid_p vss sg13_hv_nmos w=2000u l=0.6u ng=200
-xcg_n outn cgg_n mid_n vss sg13_hv_nmos w=2000u l=0.6u ng=200
-xrg_p vcas cgg_p vss rsil w=0.5u l=357u
-xrg_n vcas cgg_n vss rsil w=0.5u l=357u
-xcfeed_p cgg_p drvp cap_cmim w=36.5u l=36.5u
-xcfeed_n cgg_n drvn cap_cmim w=36.5u l=36.5u
-xcdn_p cgg_p vss cap_cmim w=51.6u l=51.6u
-xcdn_n cgg_n vss cap_cmim w=51.6u l=51.6u
-.ends kotix_main
-"""
+def cascode_lines(side, count, first=1):
+    drain, gate, source = (f"out{side}", f"cgg_{side}", f"mid_{side}")
+    return "\n".join(f"xcg_{side}{index:02d} {drain} {gate} {source} vss sg13_hv_nmos w=100u l=0.6u ng=10"
+                     for index in range(first, first + count))
+
 
 # Each attempt: a line for the table and its edits, (file, text in the design, text in the attempt).
 ATTEMPTS = {
     "design": ("the circuit as it stands", []),
-    "feed": ("cascode gate fed through 2 pF from the driver's drain, 4 pF to VSS, no tie to its own CS gate", [
-        ("circuit/kotix_main.sp", None, FEED_MAIN),
+    "one_device": ("each cascode one 200-finger device, as the first cut drew it", [
+        ("circuit/kotix_main.sp", cascode_lines("p", 20), "xcg_p outp cgg_p mid_p vss sg13_hv_nmos w=2000u l=0.6u ng=200"),
+        ("circuit/kotix_main.sp", cascode_lines("n", 20), "xcg_n outn cgg_n mid_n vss sg13_hv_nmos w=2000u l=0.6u ng=200"),
+    ]),
+    "divider": ("cascode gate driven through 2 pF against 6 pF to VSS, a quarter of the CS gate's swing, as the first cut", [
+        ("circuit/kotix_main.sp", "xtie_p cgg_p inp cap_cmim w=81.6u l=81.6u",
+         "xtie_p cgg_p inp cap_cmim w=36.5u l=36.5u\nxcdn_p cgg_p vss cap_cmim w=63.2u l=63.2u"),
+        ("circuit/kotix_main.sp", "xtie_n cgg_n inn cap_cmim w=81.6u l=81.6u",
+         "xtie_n cgg_n inn cap_cmim w=36.5u l=36.5u\nxcdn_n cgg_n vss cap_cmim w=63.2u l=63.2u"),
+    ]),
+    "no_neutralization": ("the tie without the cross-coupled 0.45 pF", [
+        ("circuit/kotix_main.sp", "xneut_p outp cgg_n cap_cmim w=17.3u l=17.3u", "* xneut_p removed"),
+        ("circuit/kotix_main.sp", "xneut_n outn cgg_p cap_cmim w=17.3u l=17.3u", "* xneut_n removed"),
+    ]),
+    "wide_cascode": ("cascode 3 mm a side (thirty devices)", [
+        ("circuit/kotix_main.sp", cascode_lines("p", 20), cascode_lines("p", 30)),
+        ("circuit/kotix_main.sp", cascode_lines("n", 20), cascode_lines("n", 30)),
+    ]),
+    "feed": ("cascode gate fed through 2 pF from the driver's drain with 4 pF to VSS, in place of the tie", [
+        ("circuit/kotix_main.sp", ".subckt kotix_main inp inn outp outn vcas vss", ".subckt kotix_main inp inn outp outn vcas vss drvp drvn"),
+        ("circuit/kotix_main.sp", "xtie_p cgg_p inp cap_cmim w=81.6u l=81.6u",
+         "xtie_p cgg_p drvp cap_cmim w=36.5u l=36.5u\nxcdn_p cgg_p vss cap_cmim w=51.6u l=51.6u"),
+        ("circuit/kotix_main.sp", "xtie_n cgg_n inn cap_cmim w=81.6u l=81.6u",
+         "xtie_n cgg_n drvn cap_cmim w=36.5u l=36.5u\nxcdn_n cgg_n vss cap_cmim w=51.6u l=51.6u"),
         ("circuit/kotix_core.sp", "xmain mainp mainn outp outn vcas vss kotix_main",
          "xmain mainp mainn outp outn vcas vss drvp drvn kotix_main"),
     ]),
-    "divider": ("cascode gate divider 3 pF against 4 pF and the driver at 10 mA a side", [
-        ("circuit/kotix_main.sp", "xcup_p cgg_p inp cap_cmim w=36.5u l=36.5u", "xcup_p cgg_p inp cap_cmim w=44.7u l=44.7u"),
-        ("circuit/kotix_main.sp", "xcup_n cgg_n inn cap_cmim w=36.5u l=36.5u", "xcup_n cgg_n inn cap_cmim w=44.7u l=44.7u"),
-        ("circuit/kotix_main.sp", "xcdn_p cgg_p vss cap_cmim w=63.2u l=63.2u", "xcdn_p cgg_p vss cap_cmim w=51.6u l=51.6u"),
-        ("circuit/kotix_main.sp", "xcdn_n cgg_n vss cap_cmim w=63.2u l=63.2u", "xcdn_n cgg_n vss cap_cmim w=51.6u l=51.6u"),
-    ]),
     "transformer": ("output transformer sized for 60 ohm at the drains, 2.3 nH a winding", [
         ("circuit/kotix_passives.sp", ".param xfmr_l = 2.4n", ".param xfmr_l = 2.3n"),
-    ]),
-    "tie": ("cascode gate tied to its own CS gate through 10 pF, nothing to VSS", [
-        ("circuit/kotix_main.sp", "xcup_p cgg_p inp cap_cmim w=36.5u l=36.5u", "xcup_p cgg_p inp cap_cmim w=81.6u l=81.6u"),
-        ("circuit/kotix_main.sp", "xcup_n cgg_n inn cap_cmim w=36.5u l=36.5u", "xcup_n cgg_n inn cap_cmim w=81.6u l=81.6u"),
-        ("circuit/kotix_main.sp", "xcdn_p cgg_p vss cap_cmim w=63.2u l=63.2u", "* xcdn_p removed"),
-        ("circuit/kotix_main.sp", "xcdn_n cgg_n vss cap_cmim w=63.2u l=63.2u", "* xcdn_n removed"),
-    ]),
-    "wide_cs": ("main CS 1280 um and cascode 1500 um a side at the same rest current", [
-        ("circuit/kotix_main.sp", "xcs_p mid_p inp vss vss sg13_lv_nmos w=640u l=0.13u ng=64",
-         "xcs_p mid_p inp vss vss sg13_lv_nmos w=1280u l=0.13u ng=128"),
-        ("circuit/kotix_main.sp", "xcs_n mid_n inn vss vss sg13_lv_nmos w=640u l=0.13u ng=64",
-         "xcs_n mid_n inn vss vss sg13_lv_nmos w=1280u l=0.13u ng=128"),
-        ("circuit/kotix_main.sp", "xcg_p outp cgg_p mid_p vss sg13_hv_nmos w=2000u l=0.6u ng=200",
-         "xcg_p outp cgg_p mid_p vss sg13_hv_nmos w=1500u l=0.6u ng=150"),
-        ("circuit/kotix_main.sp", "xcg_n outn cgg_n mid_n vss sg13_hv_nmos w=2000u l=0.6u ng=200",
-         "xcg_n outn cgg_n mid_n vss sg13_hv_nmos w=1500u l=0.6u ng=150"),
     ]),
 }
 
