@@ -1,4 +1,4 @@
-"""Why the main stage falls short of 14 dBm: cascode, stack, stage, driver and transformer runs at each corner."""
+"""What holds the output below 14 dBm at each corner: cascode, stack, main stage, driver, transformer and chain runs."""
 
 import argparse
 import concurrent.futures
@@ -21,7 +21,13 @@ from kotix import kit, measure  # noqa: E402
 
 FOLDER = ROOT / "build" / "power"
 RESULTS = ROOT / "results" / "power_limit.md"
-PASSIVES = ROOT / "circuit" / "kotix_passives.sp"
+CIRCUIT = ROOT / "circuit"
+PASSIVES = CIRCUIT / "kotix_passives.sp"
+WIRES = CIRCUIT / "kotix_wires.sp"
+MAIN = CIRCUIT / "kotix_main.sp"
+DRIVER = CIRCUIT / "kotix_driver.sp"
+CORE = CIRCUIT / "kotix_core.sp"
+BIAS = CIRCUIT / "kotix_bias.sp"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 WORKERS = 2
 
@@ -29,95 +35,162 @@ FREQUENCY = 1.95e9
 BAND = [1.8e9, 1.95e9, 2.05e9, 2.3e9]
 TARGET_DBM = 14.0
 LOAD = 50.0
+IREF = 50e-6
 
-# main stage, one side
-CS = "sg13_lv_nmos w=640u l=0.13u ng=64"
-CG_WIDTH_UM = 2000.0
-CG_FINGERS = 200
-# The kit's PSP card gives every sg13_hv_nmos instance 35 ohm of gate resistance
-# (RGO), whatever its finger count, so the CG is also run as ten devices.
-SPLIT = 10
+# bias points
 VCAS = 1.18
-REST_MA = 18.0
-CLASS_AB_REST_MA = 5.0
-CS_GATE_TOP = 1.65
-MID_FLOOR = 0.1
-# 1.2 times the class-AB peak a side for 14 dBm into 60 to 75 ohm between the drains
-PEAK_NEED_MA = 1.2 * 70.0
-CG_GATE_STEPS = [0.0, 0.3, 0.5, 0.7, 1.0]
-KNEE_BUDGET = 0.5
-SHORT_LENGTH_UM = 0.45
-
-# driver, one side
-DRIVER_CS = "sg13_lv_nmos w=160u l=0.13u ng=32"
-DRIVER_CG_WIDTH_UM = 400.0
-DRIVER_CG_FINGERS = 40
+REST_MA = 14.0
 DRIVER_REST_MA = 8.0
-VCASD = 1.47
-L1_NH = 12.2
-C1_PF = 0.75
-Q_PASSIVE = 10.0
-Q_FREQUENCY = 2.05e9
+THIN_RATING = 1.65
+THICK_RATING = 3.3
+MID_FLOOR = 0.1
+
+# variants of the main stage
+DIVIDER_UP_PF = 2.0
+DIVIDER_DOWN_PF = 6.0
 
 # envelopes
 STAGE_SERIES_OHM = 5.0
-STAGE_LOW_V, STAGE_HIGH_V = 0.01, 1.2
+STAGE_LOW_V, STAGE_HIGH_V = 0.01, 1.1
 DRIVER_LOW_DBM, DRIVER_HIGH_DBM = -30.0, 15.0
+CHAIN_LOW_DBM, CHAIN_HIGH_DBM = -30.0, 6.0
 HOLD = 30e-9
-RAMP = 300e-9
-STEP = 5e-12
+RAMP = 240e-9
+STEP = 10e-12
 WINDOW_CYCLES = 2
-CW_LOW_UNTIL = 120e-9
-CW_END = 300e-9
-OPTIONS = ".option method=gear reltol=1e-5"
+OPTIONS = ".option method=gear reltol=1e-4"
+TIGHT_OPTIONS = ".option method=trap reltol=1e-5"
+TIGHT_STEP = 5e-12
+TIGHT_CORNER = "ss_hot"
+CW_LOW_UNTIL = 100e-9
+CW_END = 250e-9
 
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def hv_nmos(drain, gate, source, name, width_um, fingers, instances, length_um=0.6):
-    """Lines of one sg13_hv_nmos of this width, drawn as equal instances."""
-    return [f"{name}{index if instances > 1 else ''} {drain} {gate} {source} 0 sg13_hv_nmos "
-            f"w={width_um / instances:g}u l={length_um:g}u ng={fingers // instances}" for index in range(instances)]
+class PowerError(RuntimeError):
+    """A run that printed no usable figure, or a circuit file that no longer reads as expected."""
+
+
+# Circuit files
+
+def read(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise PowerError(f"cannot read {path}: {error}") from None
+
+
+def microns(text, name):
+    found = re.search(rf"\b{name}=([0-9.]+)u\b", text)
+    if not found:
+        raise PowerError(f"no {name} in microns on '{text}'")
+    return float(found[1])
+
+
+def device(path, name):
+    """Model and sizes of one instance line, without its comment."""
+    found = re.search(rf"(?m)^{name}\s+(?:\S+\s+){{4}}(sg13_\w+\s+[^$\n]*?)\s*(?:\$.*)?$", read(path))
+    if not found:
+        raise PowerError(f"no {name} in {path.name}")
+    return found[1]
+
+
+def cascode(path):
+    """The p side's cascode devices of a stage file: their count and the sizes of each."""
+    lines = re.findall(r"(?m)^xcg_p\d*\s+(?:\S+\s+){4}(sg13_hv_nmos\s+[^$\n]*?)\s*(?:\$.*)?$", read(path))
+    if not lines or len(set(lines)) != 1:
+        raise PowerError(f"{path.name}: the cascode is not a row of equal sg13_hv_nmos devices")
+    return len(lines), lines[0]
+
+
+def c1_side_um():
+    found = re.search(r"(?m)^\.param c1_side\s*=\s*([0-9.]+)u\b", read(CORE))
+    if not found:
+        raise PowerError("no c1_side in the core")
+    return float(found[1])
+
+
+def cmim_side_um(picofarads):
+    """Side of a square cap_cmim: 1.5 fF/um^2 of area and 0.04 fF/um of perimeter."""
+    femtofarads = 1e3 * picofarads
+    return (-0.16 + math.sqrt(0.16 ** 2 + 4 * 1.5 * femtofarads)) / (2 * 1.5)
+
+
+def edit(text, pattern, replacement, count=1):
+    changed, found = re.subn(pattern, lambda _: replacement, text, flags=re.M)
+    if found != count:
+        raise PowerError(f"'{pattern}' matched {found} lines, {count} expected")
+    return changed
 
 
 @dataclass(frozen=True)
 class Case:
     name: str
-    drive: str          # divider, tie or source
-    ratio: float = 1.0  # CG gate swing over CS gate swing, source drive only
-    rest_ma: float = REST_MA
-    instances: int = 1
-    driver_load: str = "tie"
+    cascode: str = "split"  # split as drawn, or single
+    gate: str = "tie"       # tie, divider or source
+    ratio: float = 1.0      # CG gate swing over CS gate swing, source only
     about: str = ""
+
+    @property
+    def subckt(self):
+        return "kotix_main_" + re.sub(r"\W", "_", self.name)
 
 
 CASES = [
-    Case("divider", "divider", driver_load="divider", about="2 pF against 6 pF from the CS gate (the design)"),
-    Case("tie", "tie", about="CG gate tied 1:1 to the CS gate, DC at VCAS"),
-    Case("k0.5", "source", 0.5, about="CG gate on its own source at 0.5 times the CS gate"),
-    Case("k1", "source", 1.0, about="CG gate on its own source at 1.0 times the CS gate"),
-    Case("k1.7", "source", 1.7, about="CG gate on its own source at 1.7 times the CS gate"),
-    Case("k1.7_ab", "source", 1.7, CLASS_AB_REST_MA, about="as k1.7 at 5 mA a side rest"),
-    Case("divider_x10", "divider", instances=SPLIT, driver_load="divider", about="as divider, CG as ten devices"),
-    Case("tie_x10", "tie", instances=SPLIT, driver_load="tie_x10", about="as tie, CG as ten devices"),
-    Case("k1.7_x10", "source", 1.7, instances=SPLIT, driver_load="tie_x10", about="as k1.7, CG as ten devices"),
+    Case("design", about="the design: twenty 100 um CG devices a side, CG gate tied to its own CS gate through "
+                         "10 pF, 0.45 pF cross-coupled neutralization"),
+    Case("single", cascode="single", about="as the design, with each side's CG one 2 mm device of 200 fingers"),
+    Case("divider", gate="divider", about="as the design, with the CG gate on 2 pF from its own CS gate and 6 pF to VSS"),
+    Case("k1", gate="source", about="as the design, with the CG gate on an ideal source that follows its CS gate's "
+                                    "swing, DC at VCAS"),
+    Case("k1.7", gate="source", ratio=1.7, about="as k1, at 1.7 times the CS gate's swing"),
 ]
+DESIGN = CASES[0]
 
 
-@dataclass(frozen=True)
-class DriverRun:
-    name: str
-    load: str              # the case whose gate network loads the driver
-    instances: int = 1     # of the driver's CG
-    tune_l2: bool = False  # L2 resonates the gate network instead of the kit value
+def main_subckt(case):
+    """The main stage's file as a subckt of this case, with zero-volt probes on its gate currents."""
+    text = read(MAIN)
+    text = edit(text, r"^\.subckt kotix_main\b", f".subckt {case.subckt}")
+    text = edit(text, r"^\.ends kotix_main\b", f".ends {case.subckt}")
+    count, sizes = cascode(MAIN)
+    width, fingers = count * microns(sizes, "w"), count * int(re.search(r"\bng=(\d+)", sizes)[1])
+    length = microns(sizes, "l")
+    extra = []
+    for side in "pn":
+        net = f"in{side}"
+        text = edit(text, rf"^xcs_{side} mid_{side} {net} ", f"vcsg_{side} {net} csg_{side} 0\n"
+                                                              f"xcs_{side} mid_{side} csg_{side} ")
+        if case.cascode == "single":
+            text = edit(text, rf"^xcg_{side}\d+ .*\n", "", count)
+            extra.append(f"xcg_{side} out{side} cgg_{side} mid_{side} vss sg13_hv_nmos w={width:g}u l={length:g}u "
+                         f"ng={fingers}")
+        if case.gate == "source":
+            text = edit(text, rf"^xrg_{side} .*\n", "")
+            text = edit(text, rf"^xtie_{side} .*\n", "")
+            other = "inn" if side == "p" else "inp"
+            extra += [f"bcg_{side} cgsrc_{side} vss v='v(vcas) + {case.ratio:g}*(v({net}) - v({other}))/2'",
+                      f"vcgs_{side} cgsrc_{side} cgg_{side} 0"]
+            continue
+        text = edit(text, rf"^xtie_{side} cgg_{side} {net} ", f"vtie_{side} {net} tie_{side} 0\n"
+                                                              f"xtie_{side} cgg_{side} tie_{side} ")
+        if case.gate == "divider":
+            up, down = cmim_side_um(DIVIDER_UP_PF), cmim_side_um(DIVIDER_DOWN_PF)
+            text = edit(text, rf"^(xtie_{side} cgg_{side} tie_{side} cap_cmim) w=\S+ l=\S+.*$",
+                        f"xtie_{side} cgg_{side} tie_{side} cap_cmim w={up:.1f}u l={up:.1f}u")
+            extra.append(f"xdown_{side} cgg_{side} vss cap_cmim w={down:.1f}u l={down:.1f}u")
+    return edit(text, rf"^\.ends {case.subckt}\b", "\n".join(extra) + f"\n.ends {case.subckt}")
 
 
-DRIVER_RUNS = [DriverRun("divider", "divider"), DriverRun("tie", "tie"), DriverRun("tie_x10", "tie_x10", SPLIT),
-               DriverRun("tie_x10_l2", "tie_x10", SPLIT, True)]
-
-
-class PowerError(RuntimeError):
-    """A run that printed no usable figure."""
+def core_subckt():
+    """The core's file with zero-volt probes between each C1 and its main gate."""
+    text = edit(read(CORE), r"^\.subckt kotix_core\b", ".subckt kotix_core_probed")
+    text = edit(text, r"^\.ends kotix_core\b", ".ends kotix_core_probed")
+    for side in "pn":
+        text = edit(text, rf"^xc1_{side} main{side} drv{side} ", f"vc1_{side} c1_{side} main{side} 0\n"
+                                                               f"xc1_{side} c1_{side} drv{side} ")
+    return text
 
 
 # Runs
@@ -127,11 +200,13 @@ class Runner:
         self.cpu = 0.0
         self.count = 0
         self.lock = threading.Lock()
+        self.slots = threading.Semaphore(WORKERS)
 
     def run(self, deck, corner, name):
         folder = FOLDER / corner / name
         shutil.rmtree(folder, ignore_errors=True)
-        log, cpu = kit.timed(f"power: {name} at {corner}", kit.run, deck, folder, name)
+        with self.slots:
+            log, cpu = kit.timed(f"power: {name} at {corner}", kit.run, deck, folder, name)
         with self.lock:
             self.cpu += cpu
             self.count += 1
@@ -139,7 +214,7 @@ class Runner:
 
 
 def echoed(log, names):
-    found = {key: value for key, value in FIGURE.findall(log)}
+    found = dict(FIGURE.findall(log))
     values = {}
     for name in names:
         if name not in found:
@@ -148,142 +223,17 @@ def echoed(log, names):
             values[name] = float(found[name])
         except ValueError:
             raise PowerError(f"{name} = {found[name]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise PowerError(f"{name} = {found[name]} is not finite")
     return values
 
 
 def header(corner):
-    return kit.corner_header(corner) + f".include {PASSIVES}\n"
+    return kit.corner_header(corner) + f".include {PASSIVES}\n.include {WIRES}\n"
 
 
 def supply(corner):
     return kit.corners()[corner][2]
-
-
-def cmim_side_um(picofarads):
-    """Side of a square cap_cmim: 1.5 fF/um^2 of area and 0.04 fF/um of perimeter."""
-    femtofarads = 1e3 * picofarads
-    return (-0.16 + math.sqrt(0.16 ** 2 + 4 * 1.5 * femtofarads)) / (2 * 1.5)
-
-
-# Cascode and stack at DC, cascode current gain
-
-def cg(drain, gate, source, name, instances=1):
-    return "\n".join(hv_nmos(drain, gate, source, name, CG_WIDTH_UM, CG_FINGERS, instances))
-
-
-def gain_bench(tag, instances):
-    return f"""v{tag}h {tag}hold 0 0.2
-l{tag}h {tag}hold {tag}mid 1
-i{tag}c 0 {tag}mid dc 0 ac 1
-v{tag}cs {tag}csg 0 0.6
-x{tag}cs {tag}mid {tag}csg 0 0 {CS}
-v{tag}cg {tag}cgg 0 {VCAS}
-v{tag}cd {tag}cd 0 1.8
-{cg(f"{tag}cd", f"{tag}cgg", f"{tag}mid", f"x{tag}cg", instances)}"""
-
-
-def gate_probe(tag, instances):
-    return f"""v{tag}g {tag}g 0 {VCAS} ac 1
-v{tag}d {tag}d 0 1.8
-v{tag}s {tag}s 0 0.2
-{cg(f"{tag}d", f"{tag}g", f"{tag}s", f"x{tag}", instances)}"""
-
-
-def dc_deck(corner):
-    vdd = supply(corner)
-    cg_steps = "\n".join(
-        f"alter vsg = {VCAS + step:.3f}\ndc vsd 0 1.8 2m\nwrdata knee_{index}.txt i(vsd) v(smid)"
-        for index, step in enumerate(CG_GATE_STEPS))
-    return f"""* Kotix main side at DC: CS, CG, stack, CG current gain
-{header(corner)}
-* CS alone
-vcsg csg 0 0.6
-vcsd csd 0 0.2
-xcs csd csg 0 0 {CS}
-
-* CG alone
-vcgg cgg 0 {VCAS}
-vcgd cgd 0 1.8
-vcgs cgs 0 0.2
-{cg("cgd", "cgg", "cgs", "xcg")}
-
-* the same CG at the kit's shortest hv length, rated only to 1.65 V
-vcgsd cgsd 0 1.8
-vcgss cgss 0 0.2
-{hv_nmos("cgsd", "cgg", "cgss", "xcgs", CG_WIDTH_UM, CG_FINGERS, 1, SHORT_LENGTH_UM)[0]}
-
-* stack
-vsb sgate 0 0.6
-vsg scgg 0 {VCAS}
-vsd sdrain 0 1.8
-{cg("sdrain", "scgg", "smid", "xscg")}
-xscs smid sgate 0 0 {CS}
-
-* CG driven at its source; the inductor holds the shared node at DC only
-{gain_bench("a", 1)}
-{gain_bench("b", SPLIT)}
-
-* CG gate impedance, one device and ten
-{gate_probe("z", 1)}
-{gate_probe("y", SPLIT)}
-
-.control
-dc vcsg 0.3 1.3 0.5m
-meas dc vgs_first find v(csg) when i(vcsd)=-{REST_MA}m
-alter vcsg = vgs_first
-op
-let vdsat_first = @n.xcs.nsg13_lv_nmos[vdss]
-set vdsat = "$&vdsat_first"
-alter vcsd = $vdsat
-dc vcsg 0.3 1.3 0.5m
-meas dc vgs_rest find v(csg) when i(vcsd)=-{REST_MA}m
-set vgs = "$&vgs_rest"
-alter vcsg = $vgs
-op
-let vdsat_rest = @n.xcs.nsg13_lv_nmos[vdss]
-set vdsat = "$&vdsat_rest"
-echo "cs_vgs = $vgs"
-echo "cs_vdsat = $vdsat"
-
-alter vcgs = $vdsat
-alter vcgss = $vdsat
-op
-let cg_ids = @n.xcg.nsg13_hv_nmos[ids]
-let cg_fug = @n.xcg.nsg13_hv_nmos[fug]
-let short_ids = @n.xcgs.nsg13_hv_nmos[ids]
-echo "cg_ids_vdsat = $&cg_ids"
-echo "cg_fug_vdsat = $&cg_fug"
-echo "cg_short_ids_vdsat = $&short_ids"
-alter vcgs = 0.2
-op
-let cg_ids = @n.xcg.nsg13_hv_nmos[ids]
-echo "cg_ids_0p2 = $&cg_ids"
-
-dc vsb 0.3 {CS_GATE_TOP} 1m
-wrdata stack_gate.txt i(vsd) v(smid)
-alter vsd = {vdd}
-dc vsb 0.3 {CS_GATE_TOP} 1m
-wrdata stack_gate_vdd.txt i(vsd) v(smid)
-alter vsb = {CS_GATE_TOP}
-{cg_steps}
-alter vcgs = {MID_FLOOR}
-alter vcgd = {KNEE_BUDGET}
-dc vcgg {VCAS} 3.3 2m
-wrdata cg_gate.txt i(vcgd)
-
-alter vah = $vdsat
-alter vacs = $vgs
-alter vbh = $vdsat
-alter vbcs = $vgs
-alter vzs = $vdsat
-alter vys = $vdsat
-ac dec 50 1e7 1e11
-wrdata cg_gain.txt i(vacd) i(vbcd)
-ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
-wrdata gate_z.txt i(vzg) i(vyg)
-.endc
-.end
-"""
 
 
 def first_crossing(x, y, level):
@@ -298,18 +248,170 @@ def first_crossing(x, y, level):
     return float(x[index - 1] + share * (x[index] - x[index - 1]))
 
 
-def cascode_figures(folder, log):
-    values = echoed(log, ["cs_vgs", "cs_vdsat", "cg_ids_vdsat", "cg_fug_vdsat", "cg_ids_0p2", "cg_short_ids_vdsat"])
-    figures = {
-        "cs_vdsat_v": values["cs_vdsat"],
-        "cg_density_ua_um": 1e6 * values["cg_ids_vdsat"] / CG_WIDTH_UM,
-        "cg_density_0p2_ua_um": 1e6 * values["cg_ids_0p2"] / CG_WIDTH_UM,
-        "cg_density_short_ua_um": 1e6 * values["cg_short_ids_vdsat"] / CG_WIDTH_UM,
-        "cg_fug_ghz": 1e-9 * values["cg_fug_vdsat"],
-    }
+def last_above(x, y, level):
+    """x where y last stays at or above level before it first falls below, by interpolation."""
+    below = np.nonzero(y < level)[0]
+    if below.size == 0:
+        return float(x[-1])
+    index = int(below[0])
+    if index == 0:
+        return None
+    share = (y[index - 1] - level) / (y[index - 1] - y[index])
+    return float(x[index - 1] + share * (x[index] - x[index - 1]))
 
-    gain = measure.read_wrdata_complex(folder / "cg_gain.txt", ["one", "ten"])
-    for tag, suffix in (("one", ""), ("ten", "_x10")):
+
+# Cascode, stacks and bias at DC and 1.95 GHz
+
+def cg_lines(drain, gate, source, prefix, path=MAIN, single=False):
+    count, sizes = cascode(path)
+    if single:
+        width = count * microns(sizes, "w")
+        fingers = count * int(re.search(r"\bng=(\d+)", sizes)[1])
+        return f"{prefix} {drain} {gate} {source} 0 sg13_hv_nmos w={width:g}u l={microns(sizes, 'l'):g}u ng={fingers}"
+    return "\n".join(f"{prefix}{index + 1:02d} {drain} {gate} {source} 0 {sizes}" for index in range(count))
+
+
+def cascode_deck(corner):
+    vdd = supply(corner)
+    cs, driver_cs = device(MAIN, "xcs_p"), device(DRIVER, "xcs_p")
+    return f"""* Kotix main side and driver side at DC, cascode at 1.95 GHz, bias block at its operating point
+{header(corner)}.include {BIAS}
+
+* bias block from the reference
+vbvdd bvdd 0 {vdd}
+ibref bvdd iref {IREF:g}
+xbias iref bvdd 0 bvb_drv bvb_main bvcas bvcasd bibdet brep_drv brep_main kotix_bias
+
+* CS alone
+vcsg csg 0 0.6
+vcsd csd 0 0.2
+xcs csd csg 0 0 {cs}
+
+* CG alone at the rest current, which draws its source down
+vcgg cgg 0 {VCAS}
+vcgd cgd 0 {vdd}
+icgs cgs 0 {REST_MA}m
+{cg_lines("cgd", "cgg", "cgs", "xcg")}
+
+* main stack
+vsb sgate 0 0.6
+vsg scgg 0 {VCAS}
+vsd sdrain 0 {vdd}
+xscs smid sgate 0 0 {cs}
+{cg_lines("sdrain", "scgg", "smid", "xscg")}
+
+* driver stack under the bias block's VCASD
+vdb dgate 0 0.6
+vdcas dcas 0 1.5
+vdrd ddrain 0 {vdd}
+xdcs dmid dgate 0 0 {driver_cs}
+{cg_lines("ddrain", "dcas", "dmid", "xdcg", DRIVER)}
+
+* CG current gain, driven at its source, drawn and as one device
+* The inductor holds the shared node at DC only.
+vah ahold 0 0.2
+lah ahold amid 1
+iac 0 amid dc 0 ac 1
+vacs acsg 0 0.6
+xacs amid acsg 0 0 {cs}
+vacg acgg 0 {VCAS}
+vacd acd 0 {vdd}
+{cg_lines("acd", "acgg", "amid", "xacg")}
+vbh bhold 0 0.2
+lbh bhold bmid 1
+ibc 0 bmid dc 0 ac 1
+vbcs bcsg 0 0.6
+xbcs bmid bcsg 0 0 {cs}
+vbcg bcgg 0 {VCAS}
+vbcd bcd 0 {vdd}
+{cg_lines("bcd", "bcgg", "bmid", "xbcg", single=True)}
+
+* gate impedances: CG drawn, CG as one device, CS
+vzg zg 0 {VCAS} ac 1
+vzd zd 0 {vdd}
+vzs zs 0 0.2
+{cg_lines("zd", "zg", "zs", "xzcg")}
+vyg yg 0 {VCAS} ac 1
+vyd yd 0 {vdd}
+vys ys 0 0.2
+{cg_lines("yd", "yg", "ys", "xycg", single=True)}
+vxg xg 0 0.6 ac 1
+vxd xd 0 0.2
+xxcs xd xg 0 0 {cs}
+
+.control
+op
+echo "bias_vcasd = $&v(bvcasd)"
+echo "bias_vcas = $&v(bvcas)"
+echo "bias_vb_main = $&v(bvb_main)"
+echo "bias_vb_drv = $&v(bvb_drv)"
+set vcasd = "$&v(bvcasd)"
+alter vdcas = $vcasd
+let cg_vs = v(cgs)
+let cg_fug = @n.xcg01.nsg13_hv_nmos[fug]
+let cg_gm = @n.xcg01.nsg13_hv_nmos[gm]
+let cg_ids = @n.xcg01.nsg13_hv_nmos[ids]
+echo "cg_source_rest = $&cg_vs"
+echo "cg_fug_rest = $&cg_fug"
+let cg_gmid = cg_gm/cg_ids
+echo "cg_gm_over_id_rest = $&cg_gmid"
+
+dc vcsg 0.3 1.3 0.5m
+meas dc vgs_first find v(csg) when i(vcsd)=-{REST_MA}m
+alter vcsg = vgs_first
+op
+let vdsat_first = @n.xcs.nsg13_lv_nmos[vdss]
+set vdsat = "$&vdsat_first"
+alter vcsd = $vdsat
+dc vcsg 0.3 1.3 0.5m
+meas dc vgs_rest find v(csg) when i(vcsd)=-{REST_MA}m
+set vgs = "$&vgs_rest"
+echo "cs_vgs = $vgs"
+echo "cs_vdsat = $vdsat"
+
+dc vsb 0.3 {THIN_RATING} 1m
+meas dc vb_rest find v(sgate) when i(vsd)=-{REST_MA}m
+meas dc mid_rest find v(smid) when i(vsd)=-{REST_MA}m
+echo "main_vb = $&vb_rest"
+echo "main_mid_rest = $&mid_rest"
+
+dc vdb 0.3 1.2 0.5m
+meas dc vbd_rest find v(dgate) when i(vdrd)=-{DRIVER_REST_MA}m
+meas dc dmid_rest find v(dmid) when i(vdrd)=-{DRIVER_REST_MA}m
+echo "driver_vb = $&vbd_rest"
+echo "driver_mid_rest = $&dmid_rest"
+
+alter vacs = $vgs
+alter vbcs = $vgs
+alter vah = $vdsat
+alter vbh = $vdsat
+alter vzs = $vdsat
+alter vys = $vdsat
+alter vxg = $vgs
+alter vxd = $vdsat
+ac dec 50 1e7 1e11
+wrdata cg_gain.txt i(vacd) i(vbcd)
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+wrdata gate_z.txt i(vzg) i(vyg) i(vxg)
+.endc
+.end
+"""
+
+
+def cascode_figures(folder, log):
+    names = ["bias_vcasd", "bias_vcas", "bias_vb_main", "bias_vb_drv", "cg_source_rest", "cg_fug_rest",
+             "cg_gm_over_id_rest", "cs_vgs", "cs_vdsat", "main_vb", "main_mid_rest", "driver_vb", "driver_mid_rest"]
+    values = echoed(log, names)
+    count, sizes = cascode(MAIN)
+    width = count * microns(sizes, "w")
+    figures = {name: values[name] for name in names if name not in ("cg_source_rest", "cg_fug_rest")}
+    figures["cg_density_rest_ua_um"] = 1e3 * REST_MA / width
+    figures["cg_vgs_rest_v"] = VCAS - values["cg_source_rest"]
+    figures["cg_source_rest_v"] = values["cg_source_rest"]
+    figures["cg_ft_rest_ghz"] = 1e-9 * values["cg_fug_rest"]
+
+    gain = measure.read_wrdata_complex(folder / "cg_gain.txt", ["split", "single"])
+    for tag in ("split", "single"):
         frequency, magnitude = gain["x"].real, np.abs(gain[tag])
         low = float(magnitude[0])
         falling = np.nonzero(magnitude <= low / math.sqrt(2))[0]
@@ -318,55 +420,24 @@ def cascode_figures(folder, log):
         index = int(falling[0])
         f3db = float(np.exp(np.interp(low / math.sqrt(2), magnitude[[index, index - 1]],
                                       np.log(frequency[[index, index - 1]]))))
-        figures[f"cg_gain_low{suffix}"] = low
-        figures[f"cg_gain_1950{suffix}"] = float(np.interp(FREQUENCY, frequency, magnitude))
-        figures[f"cg_f3db{suffix}_ghz"] = 1e-9 * f3db
+        figures[f"cg_gain_low_{tag}"] = low
+        figures[f"cg_gain_1950_{tag}"] = float(np.interp(FREQUENCY, frequency, magnitude))
+        figures[f"cg_f3db_{tag}_ghz"] = 1e-9 * f3db
 
-    probes = measure.read_wrdata_complex(folder / "gate_z.txt", ["one", "ten"])
-    for tag, suffix in (("one", ""), ("ten", "_x10")):
+    probes = measure.read_wrdata_complex(folder / "gate_z.txt", ["split", "single", "cs"])
+    for tag in ("split", "single", "cs"):
         impedance = -1 / complex(probes[tag][0])
-        figures[f"cg_gate_r{suffix}_ohm"] = impedance.real
-        figures[f"cg_gate_x{suffix}_ohm"] = impedance.imag
-
-    # peak with the CS drain at or above the floor, fixed CG gate
-    stack = measure.read_wrdata(folder / "stack_gate.txt", ["i", "mid"])
-    current, mid = -stack["i"], stack["mid"]
-    floor = np.nonzero(mid < MID_FLOOR)[0]
-    if floor.size == 0:
-        figures["peak_ma"] = 1e3 * float(current[-1])
-    else:
-        index = int(floor[0])
-        figures["peak_ma"] = 1e3 * float(np.interp(MID_FLOOR, mid[[index, index - 1]], current[[index, index - 1]]))
-
-    # knee at each CG gate, CS gate at its rated top
-    for index, step in enumerate(CG_GATE_STEPS):
-        knee = measure.read_wrdata(folder / f"knee_{index}.txt", ["i", "mid"])
-        drain = first_crossing(knee["x"], -1e3 * knee["i"], PEAK_NEED_MA)
-        figures[f"knee_cg{step:+.1f}_v".replace("+", "p").replace(".", "p")] = math.nan if drain is None else drain
-        if step == 0.0:
-            figures["knee_top_ma"] = float(-1e3 * knee["i"][-1])
-
-    sweep = measure.read_wrdata(folder / "cg_gate.txt", ["i"])
-    gate = first_crossing(sweep["x"], -1e3 * sweep["i"], PEAK_NEED_MA)
-    figures["cg_gate_over_vcas_v"] = math.nan if gate is None else gate - VCAS
-
-    # CS gate bias for each rest current, drains at the corner's supply
-    biased = measure.read_wrdata(folder / "stack_gate_vdd.txt", ["i", "mid"])
-    for rest in sorted({case.rest_ma for case in CASES}):
-        gate = first_crossing(biased["x"], -1e3 * biased["i"], rest)
-        if gate is None:
-            raise PowerError(f"the stack never reaches {rest} mA")
-        figures[f"vb_{rest:g}ma_v"] = gate
-        figures[f"rest_mid_{rest:g}ma_v"] = float(np.interp(gate, biased["x"], biased["mid"]))
+        figures[f"gate_r_{tag}_ohm"] = impedance.real
+        figures[f"gate_x_{tag}_ohm"] = impedance.imag
     return figures
 
 
-# Transformer between the drains and 50 ohm
+# Output transformer between the drains and 50 ohm
 
 def transformer_deck(corner):
     return f"""* Kotix output transformer between the drains and 50 ohm
 {header(corner)}
-xpass 0 bal_p bal_n 0 l1_p l1_n 0 gate_p gate_n 0 outp outn tap rfout 0 kotix_passives
+xpass 0 bal_p bal_n 0 l1_p l1_n 0 gate_p gate_n 0 outp outn tap rfout 0 0 0 kotix_passives
 vtap tap 0 0
 rload rfout 0 {LOAD}
 iin outn outp dc 0 ac 1
@@ -378,7 +449,7 @@ wrdata transformer.txt v(outp) v(outn) v(rfout)
 """
 
 
-def transformer_figures(folder):
+def transformer_figures(folder, vdd):
     data = measure.read_wrdata_complex(folder / "transformer.txt", ["p", "n", "out"])
     figures = {}
     for frequency in BAND:
@@ -393,56 +464,50 @@ def transformer_figures(folder):
         figures[f"xfmr_loss_{tag}_db"] = 10 * math.log10(delivered / out)
         figures[f"xfmr_rpar_{tag}_ohm"] = 1 / float(np.real(admittance))
         figures[f"xfmr_xpar_{tag}_ohm"] = -1 / float(np.imag(admittance))
+
+    # A class-B side carries a half sine whose fundamental is half its peak.
+    drain_w = 1e-3 * 10 ** (TARGET_DBM / 10) * 10 ** (figures["xfmr_loss_1950_db"] / 10)
+    between = math.sqrt(2 * drain_w * figures["xfmr_rpar_1950_ohm"])
+    fundamental = between / figures["xfmr_rpar_1950_ohm"]
+    figures["need_drain_mw"] = 1e3 * drain_w
+    figures["need_swing_side_v"] = between / 2
+    figures["need_knee_v"] = vdd - between / 2
+    figures["need_fundamental_ma"] = 1e3 * fundamental
+    figures["need_peak_ma"] = 2e3 * fundamental
     return figures
 
 
 # Main stage alone
 
 def ramp_envelope(low, high):
-    return (f"benv env 0 v='{low}*pow({high / low:.6g}, min(max((time - {HOLD})/{RAMP}, 0), 1))'",
-            HOLD + RAMP)
+    return f"benv env 0 v='{low}*pow({high / low:.6g}, min(max((time - {HOLD})/{RAMP}, 0), 1))'"
 
 
 def step_envelope(low, high):
-    return f"benv env 0 v='time < {CW_LOW_UNTIL} ? {low} : {high}'", CW_END
+    return f"benv env 0 v='time < {CW_LOW_UNTIL} ? {low} : {high:.6g}'"
 
 
-def stage_side(side, case, vb):
-    lines = [f"rsrc_{side} src_{side} port_{side} {STAGE_SERIES_OHM}",
-             f"vin_{side} port_{side} in_{side} 0",
-             f"vcs_{side} in_{side} csg_{side} 0",
-             f"xcs_{side} mid_{side} csg_{side} 0 0 {CS}",
-             *hv_nmos(f"drn_{side}", f"cgg_{side}", f"mid_{side}", f"xcg_{side}", CG_WIDTH_UM, CG_FINGERS,
-                      case.instances),
-             f"vdrn_{side} drn_{side} out_{side} 0"]
-    if case.drive == "divider":
-        lines += [f"xrcas_{side} vcas cgg_{side} 0 rsil w=0.5u l=357u",
-                  f"vcg_{side} in_{side} up_{side} 0",
-                  f"xcup_{side} up_{side} cgg_{side} cap_cmim w=36.5u l=36.5u",
-                  f"xcdn_{side} cgg_{side} 0 cap_cmim w=63.2u l=63.2u"]
-    elif case.drive == "tie":
-        lines += [f"vcg_{side} in_{side} cgg_{side} {vb - VCAS:.6f}"]
-    else:
-        lines += [f"bcg_{side} cgsrc_{side} 0 v='{VCAS} + {case.ratio}*(v(in_{side}) - {vb:.6f})'",
-                  f"vcg_{side} cgsrc_{side} cgg_{side} 0"]
-    return lines
-
-
-def stage_deck(corner, case, vb, envelope):
-    source, stop = envelope
-    lines = [f"* Kotix main stage alone, {case.about}", header(corner),
-             "vvdd tap 0 {vdd}", f"vvcas vcas 0 {VCAS}", f"vvb vb 0 {vb:.6f}", source,
+def stage_deck(corner, case, vb, envelope=None, stop=HOLD + RAMP, options=OPTIONS, step=STEP):
+    lines = [f"* Kotix main stage alone, {case.about}", header(corner), main_subckt(case),
+             "vvdd vdd 0 {vdd}", f"vvcas vcas 0 {VCAS}", f"vvb vb 0 {vb:.6f}",
+             envelope or ramp_envelope(STAGE_LOW_V, STAGE_HIGH_V),
              f"bsrc_p src_p 0 v='{vb:.6f} + v(env)*sin(2*3.141592654*{FREQUENCY:g}*time)'",
              f"bsrc_n src_n 0 v='{vb:.6f} - v(env)*sin(2*3.141592654*{FREQUENCY:g}*time)'",
-             "xpass 0 bal_p bal_n 0 l1_p l1_n 0 in_p in_n vb out_p out_n tap rfout 0 kotix_passives",
+             "xpass 0 bal_p bal_n 0 l1_p l1_n tapd in_p in_n vb out_p out_n tap rfout 0 0 0 kotix_passives",
+             "xwires bal_p bal_n l1_p l1_n in_p in_n drn_p drn_n tapd tap vdd 0 rfout 0 kotix_wires",
+             f"xmain in_p in_n drn_p drn_n vcas 0 {case.subckt}",
              f"rload rfout 0 {LOAD}"]
     for side in "pn":
-        lines += stage_side(side, case, vb)
-    saved = ["v(src_p)", "v(rfout)", "i(vvdd)"] + [
-        f"{kind}({name}_{side})" for side in "pn"
-        for kind, name in [("v", "in"), ("i", "vin"), ("i", "vcs"), ("i", "vcg"), ("v", "cgg"), ("v", "mid"),
-                           ("v", "drn"), ("i", "vdrn")]]
-    lines += [OPTIONS, f".tran {STEP:g} {stop:g} 0 {STEP:g}", ".control", "run",
+        lines += [f"rsrc_{side} src_{side} port_{side} {STAGE_SERIES_OHM}",
+                  f"vin_{side} port_{side} in_{side} 0",
+                  f"vdrn_{side} drn_{side} out_{side} 0"]
+    saved = ["v(src_p)", "v(rfout)", "i(vvdd)", "v(xmain.mid_p)", "v(xmain.cgg_p)"]
+    saved += [f"{kind}({name})" for side in "pn" for kind, name in
+              [("v", f"in_{side}"), ("i", f"vin_{side}"), ("i", f"v.xmain.vcsg_{side}"), ("v", f"drn_{side}"),
+               ("i", f"vdrn_{side}"), ("i", f"v.xmain.{'vcgs' if case.gate == 'source' else 'vtie'}_{side}")]]
+    if case.gate == "source":
+        saved += ["v(xmain.cgg_n)"]
+    lines += [options, f".tran {step:g} {stop:g} 0 {step:g}", ".control", "run",
               f"write stage.raw {' '.join(saved)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -453,51 +518,87 @@ def power(voltage, current):
 
 
 class Windows:
-    """Phasors of a raw file's vectors over consecutive two-cycle windows at the drive frequency."""
+    """Phasors, means and extremes of a raw file's vectors over consecutive two-cycle windows."""
 
     def __init__(self, path):
         self.vectors = measure.read_raw(path)
-        self.time = self.vectors["time"]
-        self.centres, _ = measure.cycle_phasors(self.time, self.vectors["rfout"], FREQUENCY, WINDOW_CYCLES)
+        self.time = self.vector("time")
         self.period = WINDOW_CYCLES / FREQUENCY
+        count = int((self.time[-1] - self.time[0]) / self.period)
+        self.centres = self.time[0] + (np.arange(count) + 0.5) * self.period
 
-    def phasor(self, name):
+    def vector(self, name):
         if name not in self.vectors:
             raise PowerError(f"{name} is not in the raw file")
-        return measure.cycle_phasors(self.time, self.vectors[name], FREQUENCY, WINDOW_CYCLES)[1]
+        return self.vectors[name]
+
+    def phasor(self, name):
+        return measure.cycle_phasors(self.time, self.vector(name), FREQUENCY, WINDOW_CYCLES)[1]
 
     def mean(self, name):
-        return measure.window_means(self.time, self.vectors[name], self.period)
+        return measure.window_means(self.time, self.vector(name), self.period)[:self.centres.size]
+
+    def spans(self):
+        starts = np.searchsorted(self.time, self.centres - self.period / 2)
+        stops = np.searchsorted(self.time, self.centres + self.period / 2, side="right")
+        return zip(starts, stops)
+
+    def extremes(self, values):
+        """Largest and smallest of an array of samples in each window."""
+        highest = np.array([values[start:stop].max() for start, stop in self.spans()])
+        lowest = np.array([values[start:stop].min() for start, stop in self.spans()])
+        return highest, lowest
+
+    def peaks(self, values):
+        """Index of the largest sample in each window."""
+        return np.array([start + int(np.argmax(values[start:stop])) for start, stop in self.spans()])
 
 
 def stage_curves(folder, case, vdd):
     windows = Windows(folder / "stage.raw")
     get = windows.phasor
-    sides = {side: {"in": get(f"in_{side}"), "vin": get(f"i(vin_{side})"), "vcs": get(f"i(vcs_{side})"),
-                    "vcg": get(f"i(vcg_{side})"), "cgg": get(f"cgg_{side}"), "mid": get(f"mid_{side}"),
-                    "drn": get(f"drn_{side}"), "vdrn": get(f"i(vdrn_{side})")} for side in "pn"}
-    curves = {"time": windows.centres, "source_v": np.abs(get("src_p")),
-              "out_v": np.abs(get("rfout")), "supply_w": -vdd * windows.mean("i(vvdd)")}
+    cg_probe = "vcgs" if case.gate == "source" else "vtie"
+    sides = {side: {"in": get(f"in_{side}"), "port": get(f"i(vin_{side})"), "cs": get(f"i(v.xmain.vcsg_{side})"),
+                    "cg": get(f"i(v.xmain.{cg_probe}_{side})"), "drn": get(f"drn_{side}"),
+                    "vdrn": get(f"i(vdrn_{side})")} for side in "pn"}
+    curves = {"time": windows.centres, "source_v": np.abs(get("src_p")), "out_v": np.abs(get("rfout")),
+              "supply_w": -vdd * windows.mean("i(vvdd)")}
     curves["out_w"] = curves["out_v"] ** 2 / (2 * LOAD)
     curves["drain_w"] = sum(power(s["drn"], s["vdrn"]) for s in sides.values())
-    curves["cs_w"] = sum(power(s["in"], s["vcs"]) for s in sides.values())
-    cg_node = "in" if case.drive in ("divider", "tie") else "cgg"
-    curves["cg_w"] = sum(power(s[cg_node], s["vcg"]) for s in sides.values())
-    curves["drive_w"] = sum(power(s["in"], s["vin"]) for s in sides.values())
-    if case.drive == "source":
-        curves["drive_w"] = curves["drive_w"] + curves["cg_w"]
+    curves["cs_w"] = sum(power(s["in"], s["cs"]) for s in sides.values())
+    if case.gate == "source":
+        cgg = {"p": get("xmain.cgg_p"), "n": get("xmain.cgg_n")}
+        curves["cg_w"] = sum(power(cgg[side], sides[side]["cg"]) for side in "pn")
+        curves["drive_w"] = sum(power(s["in"], s["port"]) for s in sides.values()) + curves["cg_w"]
+    else:
+        curves["cg_w"] = sum(power(s["in"], s["cg"]) for s in sides.values())
+        curves["drive_w"] = sum(power(s["in"], s["port"]) for s in sides.values())
     side = sides["p"]
-    curves["drain_swing_v"] = np.abs(side["drn"])
-    curves["mid_swing_v"] = np.abs(side["mid"])
-    curves["cgg_swing_v"] = np.abs(side["cgg"])
+    curves["gate_z"] = side["in"] / (side["cs"] + side["cg"]) if case.gate != "source" else side["in"] / side["cs"]
     curves["cs_gate_swing_v"] = np.abs(side["in"])
-    curves["mid_dc_v"] = windows.mean("mid_p")
-    curves["gate_z"] = side["in"] / (side["vcs"] + side["vcg"]) if case.drive != "source" else side["in"] / side["vcs"]
+    curves["cgg_swing_v"] = np.abs(get("xmain.cgg_p"))
+    curves["mid_swing_v"] = np.abs(get("xmain.mid_p"))
+    curves["drain_swing_v"] = np.abs(side["drn"])
+    curves["mid_dc_v"] = windows.mean("xmain.mid_p")
+
+    gate, mid, drain = windows.vector("in_p"), windows.vector("xmain.mid_p"), windows.vector("drn_p")
+    cgg = windows.vector("xmain.cgg_p")
+    curves["cs_vgs_peak_v"], _ = windows.extremes(gate)
+    curves["cs_vds_peak_v"], _ = windows.extremes(mid)
+    curves["cg_vds_peak_v"], _ = windows.extremes(drain - mid)
+    curves["cg_vgd_peak_v"], _ = windows.extremes(drain - cgg)
+    curves["cgg_peak_v"], _ = windows.extremes(cgg)
+    _, curves["drain_low_v"] = windows.extremes(drain)
+    current = -1e3 * windows.vector("i(vdrn_p)")
+    peaks = windows.peaks(current)
+    curves["drain_peak_ma"] = current[peaks]
+    curves["mid_at_peak_v"] = mid[peaks]
+    curves["cgg_at_peak_v"] = cgg[peaks]
     return curves
 
 
-def at(curves, time_point, name):
-    return float(np.interp(time_point, curves["time"], curves[name]))
+def at(curves, moment, name):
+    return float(np.interp(moment, curves["time"], curves[name]))
 
 
 def stage_figures(curves):
@@ -519,50 +620,132 @@ def stage_figures(curves):
         "p1db_source_v": 10 ** (p1db_in_db / 20),
         "pae_p1db_pct": measure.pae_percent(1e-3 * 10 ** (p1db / 10), max(drive, 0.0), at(curves, moment, "supply_w")),
         "drive_p1db_mw": 1e3 * drive,
-        "drive_cs_p1db_mw": 1e3 * at(curves, moment, "cs_w"),
-        "drive_cg_p1db_mw": 1e3 * at(curves, moment, "cg_w"),
-        "supply_p1db_mw": 1e3 * at(curves, moment, "supply_w"),
-        "mid_swing_p1db_v": at(curves, moment, "mid_swing_v"),
-        "mid_dc_p1db_v": at(curves, moment, "mid_dc_v"),
-        "mid_over_drain_p1db": at(curves, moment, "mid_swing_v") / at(curves, moment, "drain_swing_v"),
+        "cs_gate_swing_p1db_v": at(curves, moment, "cs_gate_swing_v"),
         "cgg_over_csg_p1db": at(curves, moment, "cgg_swing_v") / at(curves, moment, "cs_gate_swing_v"),
+        "mid_over_drain_p1db": at(curves, moment, "mid_swing_v") / at(curves, moment, "drain_swing_v"),
+        "mid_dc_p1db_v": at(curves, moment, "mid_dc_v"),
+        "mid_at_peak_p1db_v": at(curves, moment, "mid_at_peak_v"),
+        "cgg_over_vcas_p1db_v": at(curves, moment, "cgg_at_peak_v") - VCAS,
+        "drain_low_p1db_v": at(curves, moment, "drain_low_v"),
+        "drain_peak_p1db_ma": at(curves, moment, "drain_peak_ma"),
+        "cs_vgs_peak_p1db_v": at(curves, moment, "cs_vgs_peak_v"),
+        "cs_vds_peak_p1db_v": at(curves, moment, "cs_vds_peak_v"),
+        "cg_vds_peak_p1db_v": at(curves, moment, "cg_vds_peak_v"),
+        "cg_vgd_peak_p1db_v": at(curves, moment, "cg_vgd_peak_v"),
         "pmax_dbm": float(out_dbm[ramp].max()),
     }
     reached = first_crossing(curves["time"][ramp], out_dbm[ramp], TARGET_DBM)
+    keys = ["drive_14dbm_mw", "drive_cs_14dbm_mw", "drive_cg_14dbm_mw", "compression_14dbm_db", "power_gain_14dbm_db",
+            "cs_gate_swing_14dbm_v", "drain_peak_14dbm_ma", "drain_low_14dbm_v", "mid_at_peak_14dbm_v",
+            "cgg_over_vcas_14dbm_v", "cgg_over_csg_14dbm",
+            "cs_vgs_peak_14dbm_v", "cg_vds_peak_14dbm_v"]
     if reached is None:
-        figures["drive_14dbm_mw"] = math.nan
-        figures["compression_14dbm_db"] = math.nan
-        figures["cs_gate_swing_14dbm_v"] = math.nan
-        figures["power_gain_14dbm_db"] = math.nan
+        figures.update({key: math.nan for key in keys})
     else:
-        figures["drive_14dbm_mw"] = 1e3 * at(curves, reached, "drive_w")
-        figures["compression_14dbm_db"] = reference - (TARGET_DBM - float(
-            np.interp(reached, curves["time"][ramp], level_db[ramp])))
-        figures["cs_gate_swing_14dbm_v"] = at(curves, reached, "cs_gate_swing_v")
-        drive = figures["drive_14dbm_mw"]
-        figures["power_gain_14dbm_db"] = TARGET_DBM - 10 * math.log10(drive) if drive > 0 else math.nan
+        drive = 1e3 * at(curves, reached, "drive_w")
+        figures.update({
+            "drive_14dbm_mw": drive,
+            "drive_cs_14dbm_mw": 1e3 * at(curves, reached, "cs_w"),
+            "drive_cg_14dbm_mw": 1e3 * at(curves, reached, "cg_w"),
+            "compression_14dbm_db": reference - (TARGET_DBM - float(np.interp(reached, curves["time"][ramp],
+                                                                              level_db[ramp]))),
+            "power_gain_14dbm_db": TARGET_DBM - 10 * math.log10(drive) if drive > 0 else math.nan,
+            "cs_gate_swing_14dbm_v": at(curves, reached, "cs_gate_swing_v"),
+            "drain_peak_14dbm_ma": at(curves, reached, "drain_peak_ma"),
+            "drain_low_14dbm_v": at(curves, reached, "drain_low_v"),
+            "mid_at_peak_14dbm_v": at(curves, reached, "mid_at_peak_v"),
+            "cgg_over_vcas_14dbm_v": at(curves, reached, "cgg_at_peak_v") - VCAS,
+            "cgg_over_csg_14dbm": at(curves, reached, "cgg_swing_v") / at(curves, reached, "cs_gate_swing_v"),
+            "cs_vgs_peak_14dbm_v": at(curves, reached, "cs_vgs_peak_v"),
+            "cg_vds_peak_14dbm_v": at(curves, reached, "cg_vds_peak_v"),
+        })
     load_moment = moment if reached is None else reached
     impedance = complex(np.interp(load_moment, curves["time"], curves["gate_z"].real),
                         np.interp(load_moment, curves["time"], curves["gate_z"].imag))
+    figures["gate_r_ohm"], figures["gate_x_ohm"] = impedance.real, impedance.imag
     return figures, impedance
 
 
-def compression_check(folder, vdd, case):
-    """Gain drop between the two held levels of a stepped CW run."""
-    curves = stage_curves(folder, case, vdd)
+def compression_check(curves):
+    """Gain drop between the two held levels of a stepped CW run, and the drift over its last 60 ns."""
     gain = 10 * np.log10(np.maximum(curves["out_w"], 1e-30)) - 20 * np.log10(curves["source_v"])
     low = (curves["time"] > CW_LOW_UNTIL - 30e-9) & (curves["time"] < CW_LOW_UNTIL - 2e-9)
-    high = curves["time"] > CW_END - 30e-9
-    return float(np.mean(gain[low]) - np.mean(gain[high]))
+    late = curves["time"] > CW_END - 30e-9
+    earlier = (curves["time"] > CW_END - 60e-9) & (curves["time"] <= CW_END - 30e-9)
+    return {"cw_compression_db": float(np.mean(gain[low]) - np.mean(gain[late])),
+            "cw_drift_db": float(np.mean(gain[earlier]) - np.mean(gain[late]))}
 
 
-def output_with_drive(curves, available_w):
-    """Largest output of the ramp while the drive stays within available_w, in dBm."""
-    ramp = curves["time"] > HOLD
-    allowed = ramp & (curves["drive_w"] <= available_w)
-    if not allowed.any():
-        return math.nan
-    return 10 * math.log10(float(curves["out_w"][allowed].max()) / 1e-3)
+# Stack and cascode at the current peak
+
+def peak_deck(corner, vb, ratios, knee, peak_ma):
+    """Stacks whose CG gate follows the CS gate at each ratio, and the CG alone lifted until it carries the peak."""
+    cs = device(MAIN, "xcs_p")
+    stacks = "\n".join(
+        f"bsg_{tag} cgg_{tag} 0 v='{VCAS} + {ratio:.6f}*(v(sgate) - {vb:.6f})'\n"
+        f"vpd_{tag} sdrain drn_{tag} 0\n"
+        f"xscs_{tag} mid_{tag} sgate 0 0 {cs}\n"
+        f"{cg_lines(f'drn_{tag}', f'cgg_{tag}', f'mid_{tag}', f'xscg_{tag}_')}" for tag, ratio in ratios.items())
+    saved = " ".join(f"i(vpd_{tag}) v(mid_{tag})" for tag in ratios)
+    return f"""* Kotix main side at its current peak
+{header(corner)}
+* stacks, drains at the lowest they may reach for 14 dBm
+vsb sgate 0 {vb:.6f}
+vsd sdrain 0 {knee:.6f}
+{stacks}
+
+* CG alone, its source at the floor
+vcgg cgg 0 {VCAS}
+vcgd cgd 0 {knee:.6f}
+vcgs cgs 0 {MID_FLOOR}
+{cg_lines("cgd", "cgg", "cgs", "xcg")}
+
+.control
+dc vsb {vb:.6f} {THIN_RATING} 1m
+wrdata swing.txt {saved}
+alter vsb = {THIN_RATING}
+dc vsd 0 {supply(corner)} 2m
+wrdata knee.txt {saved}
+dc vcgg {VCAS} {THICK_RATING} 1m
+wrdata cg_gate.txt i(vcgd)
+meas dc gate_peak find v(cgg) when i(vcgd)=-{peak_ma:.6f}m
+set gate = "$&gate_peak"
+echo "cg_gate_peak = $gate"
+alter vcgg = $gate
+op
+let fug_peak = @n.xcg01.nsg13_hv_nmos[fug]
+echo "cg_fug_peak = $&fug_peak"
+.endc
+.end
+"""
+
+
+def peak_figures(folder, log, vb, ratios, swing_p1db, peak_ma):
+    count, sizes = cascode(MAIN)
+    width = count * microns(sizes, "w")
+    values = echoed(log, ["cg_gate_peak", "cg_fug_peak"])
+    figures = {"cg_density_peak_ua_um": 1e3 * peak_ma / width,
+               "cg_gate_over_vcas_peak_v": values["cg_gate_peak"] - VCAS,
+               "cg_ft_peak_ghz": 1e-9 * values["cg_fug_peak"]}
+    tags = list(ratios)
+    columns = [name for tag in tags for name in (f"i_{tag}", f"mid_{tag}")]
+    sweep = measure.read_wrdata(folder / "swing.txt", columns)
+    knee = measure.read_wrdata(folder / "knee.txt", columns)
+    swing = sweep["x"] - vb
+    for tag in tags:
+        current, mid = 1e3 * sweep[f"i_{tag}"], sweep[f"mid_{tag}"]
+        floor = last_above(swing, mid, MID_FLOOR)
+        figures[f"stack_floor_{tag}_ma"] = math.nan if floor is None else float(np.interp(floor, swing, current))
+        figures[f"stack_floor_swing_{tag}_v"] = math.nan if floor is None else floor
+        figures[f"stack_p1db_{tag}_ma"] = float(np.interp(swing_p1db, swing, current))
+        figures[f"stack_mid_p1db_{tag}_v"] = float(np.interp(swing_p1db, swing, mid))
+        figures[f"stack_rated_{tag}_ma"] = float(current[-1])
+        figures[f"stack_mid_rated_{tag}_v"] = float(mid[-1])
+        drain = first_crossing(knee["x"], 1e3 * knee[f"i_{tag}"], peak_ma)
+        figures[f"knee_{tag}_v"] = math.nan if drain is None else drain
+        figures[f"knee_mid_{tag}_v"] = (math.nan if drain is None else
+                                        float(np.interp(drain, knee["x"], knee[f"mid_{tag}"])))
+    return figures
 
 
 # Driver alone into the main gates
@@ -580,80 +763,115 @@ def load_lines(side, impedance):
     return lines
 
 
-def driver_deck(corner, impedance, l1_nh, l2_nh, vb_driver, analysis, instances):
-    c1_side = cmim_side_um(C1_PF)
-    lines = ["* Kotix driver alone into a model of the main gates", header(corner),
-             f".param l1_l={l1_nh:.6g}n" + (f" l2_l={l2_nh:.6g}n" if l2_nh else ""),
-             "vvdd tap 0 {vdd}", f"vvcasd vcasd 0 {VCASD}", f"vvbd vbd 0 {vb_driver:.6f}"]
-    if analysis == "ac":
-        lines += ["vrf rf_src 0 0", "iac drv_n drv_p dc 0 ac 1"]
-    else:
-        low = 2 * math.sqrt(2 * LOAD * 1e-3 * 10 ** (DRIVER_LOW_DBM / 10))
-        span = (DRIVER_HIGH_DBM - DRIVER_LOW_DBM) / 20
-        lines += [f"benv env 0 v='{low:.6g}*pow(10, {span:g}*min(max((time - {HOLD})/{RAMP}, 0), 1))'",
-                  f"brf rf_src 0 v='v(env)*sin(2*3.141592654*{FREQUENCY:g}*time)'"]
-    lines += [f"rrf rf_src rfin {LOAD}",
-              "xpass rfin dg_p dg_n vbd drv_p drv_n tap gate_p gate_n 0 xo_p xo_n 0 0 0 kotix_passives"]
+def driver_deck(corner, impedance, vb_driver, vcasd):
+    side_um = c1_side_um()
+    low = 2 * math.sqrt(2 * LOAD * 1e-3 * 10 ** (DRIVER_LOW_DBM / 10))
+    span = (DRIVER_HIGH_DBM - DRIVER_LOW_DBM) / 20
+    lines = ["* Kotix driver alone into a model of the main gates", header(corner), f".include {DRIVER}",
+             "vvdd vdd 0 {vdd}", f"vvcasd vcasd 0 {vcasd:.6f}", f"vvbd vbd 0 {vb_driver:.6f}",
+             f"benv env 0 v='{low:.6g}*pow(10, {span:g}*min(max((time - {HOLD})/{RAMP}, 0), 1))'",
+             f"brf rf_src 0 v='v(env)*sin(2*3.141592654*{FREQUENCY:g}*time)'",
+             f"rrf rf_src rfin {LOAD}",
+             "xpass rfin dg_p dg_n vbd drv_p drv_n tap gate_p gate_n 0 xo_p xo_n tapo 0 0 0 0 kotix_passives",
+             "xwires dg_p dg_n drv_p drv_n gate_p gate_n xo_p xo_n tap tapo vdd rfin 0 0 kotix_wires",
+             "xdriver dg_p dg_n drv_p drv_n vcasd 0 kotix_driver"]
     for side in "pn":
-        lines += [f"xcs_{side} dmid_{side} dg_{side} 0 0 {DRIVER_CS}",
-                  *hv_nmos(f"drv_{side}", "vcasd", f"dmid_{side}", f"xcg_{side}", DRIVER_CG_WIDTH_UM,
-                           DRIVER_CG_FINGERS, instances),
-                  f"xrf_{side} drv_{side} fb_{side} 0 rsil w=2u l=196.7u",
-                  f"xcf_{side} fb_{side} dg_{side} cap_cmim w=33.8u l=33.8u",
-                  f"xc1_{side} drv_{side} c1_{side} cap_cmim w={c1_side:.3f}u l={c1_side:.3f}u",
-                  f"vc1_{side} c1_{side} gate_{side} 0"]
-        lines += load_lines(side, impedance)
-    lines += [OPTIONS, ".control"]
-    if analysis == "ac":
-        lines += ["dc vvbd 0.3 1.0 0.5m",
-                  f"meas dc vb_rest find v(vbd) when i(vvdd)=-{2 * DRIVER_REST_MA}m",
-                  "echo \"driver_vb = $&vb_rest\"", "alter vvbd = vb_rest",
-                  f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "wrdata driver_ac.txt v(drv_p) v(drv_n)"]
-    else:
-        lines += [f"tran {STEP:g} {HOLD + RAMP:g} 0 {STEP:g}",
-                  "write driver.raw v(rf_src) v(gate_p) v(gate_n) i(vc1_p) i(vc1_n) v(drv_p) v(dmid_p) i(vvdd)"]
-    lines += [".endc", ".end", ""]
+        lines += [f"xc1_{side} c1_{side} drv_{side} cap_cmim w={side_um:g}u l={side_um:g}u",
+                  f"vc1_{side} c1_{side} gate_{side} 0", *load_lines(side, impedance)]
+    lines += [OPTIONS, f".tran {STEP:g} {HOLD + RAMP:g} 0 {STEP:g}", ".control", "run",
+              "write driver.raw v(rf_src) v(gate_p) v(gate_n) i(vc1_p) i(vc1_n) i(vvdd)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-# Each side of a centre-tapped winding carries L/2 with R = omega_q*L/(2Q) in the odd mode.
-
-def winding_admittance(l_nh):
-    omega, omega_q = 2 * math.pi * FREQUENCY, 2 * math.pi * Q_FREQUENCY
-    half = 0.5e-9 * l_nh
-    return 1 / complex(omega_q * half / Q_PASSIVE, omega * half)
-
-
-def resonating_nh(susceptance):
-    """Centre-tapped winding (Q of 10) that cancels this capacitive susceptance a side."""
-    if susceptance <= 0:
-        raise PowerError("the node to be resonated is not capacitive")
-    omega = 2 * math.pi * FREQUENCY
-    a = Q_FREQUENCY / (FREQUENCY * Q_PASSIVE)
-    return 2e9 / (omega * susceptance * (1 + a * a))
-
-
-def resonant_l1_nh(folder, l1_nh):
-    """L1 that resonates the driver's drain at the drive frequency."""
-    data = measure.read_wrdata_complex(folder / "driver_ac.txt", ["p", "n"])
-    between = complex(data["p"][0] - data["n"][0])
-    return resonating_nh((2 / between - winding_admittance(l1_nh)).imag)
-
-
 def driver_figures(folder):
-    vectors = measure.read_raw(folder / "driver.raw")
-    time = vectors["time"]
-    centres, source = measure.cycle_phasors(time, vectors["rf_src"], FREQUENCY, WINDOW_CYCLES)
-    delivered = sum(power(measure.cycle_phasors(time, vectors[f"gate_{side}"], FREQUENCY, WINDOW_CYCLES)[1],
-                          measure.cycle_phasors(time, vectors[f"i(vc1_{side})"], FREQUENCY, WINDOW_CYCLES)[1])
-                    for side in "pn")
+    windows = Windows(folder / "driver.raw")
+    source = windows.phasor("rf_src")
+    delivered = sum(power(windows.phasor(f"gate_{side}"), windows.phasor(f"i(vc1_{side})")) for side in "pn")
     available = np.abs(source) ** 2 / (8 * LOAD)
-    ramp = (centres > HOLD + WINDOW_CYCLES / FREQUENCY) & (centres < HOLD + RAMP)
+    ramp = (windows.centres > HOLD + WINDOW_CYCLES / FREQUENCY) & (windows.centres < HOLD + RAMP)
     pin = 10 * np.log10(available / 1e-3)
     pout = 10 * np.log10(np.maximum(delivered, 1e-30) / 1e-3)
     p1db, _, gain = measure.p1db(pin[ramp], pout[ramp])
-    return {"p1db_dbm": p1db, "p1db_mw": 10 ** (p1db / 10), "gain_db": gain,
-            "pmax_mw": float(10 ** (pout[ramp].max() / 10))}
+    return {"driver_p1db_mw": 10 ** (p1db / 10), "driver_gain_db": gain,
+            "driver_saturated_mw": float(10 ** (pout[ramp].max() / 10))}
+
+
+# Driver and main stage together
+
+def chain_deck(corner, vb_driver, vb_main, vcasd):
+    low = 2 * math.sqrt(2 * LOAD * 1e-3 * 10 ** (CHAIN_LOW_DBM / 10))
+    span = (CHAIN_HIGH_DBM - CHAIN_LOW_DBM) / 20
+    saved = ["v(rf_src)", "v(rfout)", "i(vvdd)", "v(mainp)", "v(mainn)", "i(v.xcore.vc1_p)", "i(v.xcore.vc1_n)",
+             "v(outp)", "v(xcore.xmain.mid_p)", "v(drv_inp)", "v(drvp)", "v(xcore.xdriver.mid_p)"]
+    lines = ["* Kotix driver and main stage from 50 ohm to 50 ohm on ideal bias", header(corner),
+             f".include {DRIVER}", f".include {MAIN}", core_subckt(),
+             "vvdd vdd 0 {vdd}", f"vvcas vcas 0 {VCAS}", f"vvcasd vcasd 0 {vcasd:.6f}",
+             f"vvbd vb_drv 0 {vb_driver:.6f}", f"vvbm vb_main 0 {vb_main:.6f}",
+             f"benv env 0 v='{low:.6g}*pow(10, {span:g}*min(max((time - {HOLD})/{RAMP}, 0), 1))'",
+             f"brf rf_src 0 v='v(env)*sin(2*3.141592654*{FREQUENCY:g}*time)'",
+             f"rrf rf_src rfin {LOAD}",
+             "xpass rfin drv_inp drv_inn vb_drv drvp drvn tap_drv mainp mainn vb_main outp outn tap_out rfout 0 0 0 "
+             "kotix_passives",
+             "xcore drv_inp drv_inn drvp drvn mainp mainn outp outn vcasd vcas 0 kotix_core_probed",
+             "xwires drv_inp drv_inn drvp drvn mainp mainn outp outn tap_drv tap_out vdd rfin rfout 0 kotix_wires",
+             f"rload rfout 0 {LOAD}",
+             OPTIONS, f".tran {STEP:g} {HOLD + RAMP:g} 0 {STEP:g}", ".control", "run",
+             f"write chain.raw {' '.join(saved)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def chain_figures(folder, vdd):
+    windows = Windows(folder / "chain.raw")
+    source = windows.phasor("rf_src")
+    available = np.abs(source) ** 2 / (8 * LOAD)
+    out_w = np.abs(windows.phasor("rfout")) ** 2 / (2 * LOAD)
+    gate_w = sum(power(windows.phasor(f"main{side}"), windows.phasor(f"i(v.xcore.vc1_{side})")) for side in "pn")
+    supply_w = -vdd * windows.mean("i(vvdd)")
+    ramp = (windows.centres > HOLD + WINDOW_CYCLES / FREQUENCY) & (windows.centres < HOLD + RAMP)
+    pin = 10 * np.log10(available / 1e-3)
+    pout = 10 * np.log10(np.maximum(out_w, 1e-30) / 1e-3)
+    pgate = 10 * np.log10(np.maximum(gate_w, 1e-30) / 1e-3)
+    p1db, p1db_in, gain = measure.p1db(pin[ramp], pout[ramp])
+    moment = float(np.interp(p1db_in, pin[ramp], windows.centres[ramp]))
+    first = np.nonzero(ramp)[0][:5]
+    driver_gain = pgate - pin
+    main_gain = pout - pgate
+
+    def value(array):
+        return float(np.interp(moment, windows.centres, array))
+
+    gate_swing = np.abs(windows.phasor("mainp"))
+    mid = windows.vector("xcore.xmain.mid_p")
+    drain = windows.vector("outp")
+    gate = windows.vector("mainp")
+    _, drain_low = windows.extremes(drain)
+    gate_peak, _ = windows.extremes(gate)
+    cg_vds, _ = windows.extremes(drain - mid)
+    driver_drain = windows.vector("drvp")
+    driver_mid = windows.vector("xcore.xdriver.mid_p")
+    driver_vds, _ = windows.extremes(driver_drain - driver_mid)
+    # each CS's current peaks with its gate
+    mid_at_peak = mid[windows.peaks(gate)]
+    driver_mid_at_peak = driver_mid[windows.peaks(windows.vector("drv_inp"))]
+    return {
+        "chain_gain_db": gain,
+        "chain_p1db_dbm": p1db,
+        "chain_p1db_in_dbm": p1db_in,
+        "chain_pae_p1db_pct": measure.pae_percent(1e-3 * 10 ** (p1db / 10), 1e-3 * 10 ** (p1db_in / 10),
+                                                  value(supply_w)),
+        "chain_supply_rest_ma": float(np.mean(-windows.mean("i(vvdd)")[first])) * 1e3,
+        "chain_gate_p1db_mw": 1e3 * value(gate_w),
+        "chain_driver_compression_db": float(np.mean(driver_gain[first])) - value(driver_gain),
+        "chain_main_compression_db": float(np.mean(main_gain[first])) - value(main_gain),
+        "chain_gate_swing_p1db_v": value(gate_swing),
+        "chain_cs_vgs_peak_v": value(gate_peak),
+        "chain_mid_at_peak_v": value(mid_at_peak),
+        "chain_drain_low_v": value(drain_low),
+        "chain_cg_vds_peak_v": value(cg_vds),
+        "chain_driver_mid_at_peak_v": value(driver_mid_at_peak),
+        "chain_driver_vds_peak_v": value(driver_vds),
+        "chain_pmax_dbm": float(pout[ramp].max()),
+    }
 
 
 # One corner
@@ -662,131 +880,187 @@ def corner_study(runner, corner):
     vdd = supply(corner)
     figures = {}
 
-    folder, log = runner.run(dc_deck(corner), corner, "cascode")
+    folder, log = runner.run(cascode_deck(corner), corner, "cascode")
     figures.update(cascode_figures(folder, log))
     folder, _ = runner.run(transformer_deck(corner), corner, "transformer")
-    figures.update(transformer_figures(folder))
+    figures.update(transformer_figures(folder, vdd))
+    vb, vb_driver, vcasd = figures["main_vb"], figures["driver_vb"], figures["bias_vcasd"]
 
-    stages, loads = {}, {}
-    for case in CASES:
-        vb = figures[f"vb_{case.rest_ma:g}ma_v"]
-        folder, _ = runner.run(stage_deck(corner, case, vb, ramp_envelope(STAGE_LOW_V, STAGE_HIGH_V)),
-                               corner, f"stage_{case.name}")
-        curves = stage_curves(folder, case, vdd)
-        stage, impedance = stage_figures(curves)
-        # the ten-device runs take four times as long, and the check reads the same on the others
-        if case.instances == 1:
-            folder, _ = runner.run(stage_deck(corner, case, vb, step_envelope(STAGE_LOW_V, stage["p1db_source_v"])),
-                                   corner, f"cw_{case.name}")
-            stage["cw_compression_db"] = compression_check(folder, vdd, case)
-        stages[case.name] = (stage, curves)
-        loads[case.name] = impedance
-        figures.update({f"{case.name}.{key}": value for key, value in stage.items()})
+    def stage(case):
+        folder, _ = runner.run(stage_deck(corner, case, vb), corner, f"stage_{case.name}")
+        return stage_figures(stage_curves(folder, case, vdd))
 
-    # the driver into each gate network at 12.2 nH and at resonance
-    vb_driver = 0.6
-    for run in DRIVER_RUNS:
-        impedance = loads[run.load]
-        figures[f"gate_r_{run.load}_ohm"], figures[f"gate_x_{run.load}_ohm"] = impedance.real, impedance.imag
-        l2 = resonating_nh((1 / impedance).imag) if run.tune_l2 else None
-        if l2:
-            figures[f"driver_{run.name}_l2_nh"] = l2
-        folder, log = runner.run(driver_deck(corner, impedance, L1_NH, l2, vb_driver, "ac", run.instances), corner,
-                                 f"driver_ac_{run.name}")
-        vb_driver = echoed(log, ["driver_vb"])["driver_vb"]
-        figures["driver_vb_v"] = vb_driver
-        resonant = resonant_l1_nh(folder, L1_NH)
-        figures[f"driver_{run.name}_l1_resonant_nh"] = resonant
-        choices = [("res", resonant)] if run.instances > 1 else [("l1", L1_NH), ("res", resonant)]
-        best = None
-        for tag, l1 in choices:
-            folder, _ = runner.run(driver_deck(corner, impedance, l1, l2, vb_driver, "tran", run.instances), corner,
-                                   f"driver_{run.name}_{tag}")
-            driver = driver_figures(folder)
-            for key, value in driver.items():
-                figures[f"driver_{run.name}_{tag}_{key}"] = value
-            best = driver if best is None or driver["p1db_mw"] > best["p1db_mw"] else best
-        figures[f"driver_{run.name}_mw"] = best["p1db_mw"]
-        figures[f"driver_{run.name}_saturated_mw"] = best["pmax_mw"]
-        available = figures.get(f"driver_{run.load}_available_mw", 0.0)
-        figures[f"driver_{run.load}_available_mw"] = max(available, best["p1db_mw"])
+    def chain():
+        folder, _ = runner.run(chain_deck(corner, vb_driver, vb, vcasd), corner, "chain")
+        return chain_figures(folder, vdd)
 
-    # what the stage reaches with the drive that the driver gives at its own 1 dB point
-    best_dbm, best_case = -math.inf, ""
-    for case in CASES:
-        stage, curves = stages[case.name]
-        available = figures[f"driver_{case.driver_load}_available_mw"]
-        if stage["drive_p1db_mw"] <= available:
-            reach = stage["p1db_dbm"]
-        else:
-            reach = min(stage["p1db_dbm"], output_with_drive(curves, 1e-3 * available))
-        figures[f"{case.name}.reach_dbm"] = reach
-        if reach > best_dbm:
-            best_dbm, best_case = reach, case.name
-    figures["best_reach_dbm"] = best_dbm
-    figures["best_reach_case"] = best_case
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CASES) + 1) as pool:
+        chain_job = pool.submit(chain)
+        stage_jobs = {case.name: pool.submit(stage, case) for case in CASES}
+        stages = {name: job.result() for name, job in stage_jobs.items()}
+        design, impedance = stages[DESIGN.name]
+
+        # what the driver gives into the design's gates as they are at 14 dBm, or at the largest output
+        def driver():
+            folder, _ = runner.run(driver_deck(corner, impedance, vb_driver, vcasd), corner, "driver")
+            return driver_figures(folder)
+
+        def peak():
+            ratios = {"follow": 1.0, "tie": design["cgg_over_csg_p1db"]}
+            folder, log = runner.run(peak_deck(corner, vb, ratios, figures["need_knee_v"], figures["need_peak_ma"]),
+                                     corner, "peak")
+            return peak_figures(folder, log, vb, ratios, design["cs_gate_swing_p1db_v"], figures["need_peak_ma"])
+
+        def settled():
+            envelope = step_envelope(STAGE_LOW_V, design["p1db_source_v"])
+            folder, _ = runner.run(stage_deck(corner, DESIGN, vb, envelope, CW_END), corner, "cw_design")
+            return compression_check(stage_curves(folder, DESIGN, vdd))
+
+        def tight():
+            folder, _ = runner.run(stage_deck(corner, DESIGN, vb, options=TIGHT_OPTIONS, step=TIGHT_STEP), corner,
+                                   "tight_design")
+            values, _ = stage_figures(stage_curves(folder, DESIGN, vdd))
+            return {"tight_p1db_dbm": values["p1db_dbm"], "tight_gain_v_db": values["gain_v_db"],
+                    "tight_p1db_change_db": values["p1db_dbm"] - design["p1db_dbm"]}
+
+        driver_job, peak_job, cw_job = pool.submit(driver), pool.submit(peak), pool.submit(settled)
+        tight_job = pool.submit(tight) if corner == TIGHT_CORNER else None
+        for name, (values, _) in stages.items():
+            figures.update({f"{name}.{key}": value for key, value in values.items()})
+        figures.update(driver_job.result())
+        figures.update(peak_job.result())
+        figures.update(chain_job.result())
+        figures.update(cw_job.result())
+        if tight_job:
+            figures.update(tight_job.result())
+
+    figures["rated_swing_v"] = THIN_RATING - vb
+    figures["cs_vgs_ratio_p1db"] = figures["design.cs_vgs_peak_p1db_v"] / THIN_RATING
+    figures["cg_vds_ratio_p1db"] = figures["design.cg_vds_peak_p1db_v"] / THICK_RATING
+    figures["cs_vds_ratio_p1db"] = figures["design.cs_vds_peak_p1db_v"] / THIN_RATING
+    figures["chain_cs_vgs_ratio"] = figures["chain_cs_vgs_peak_v"] / THIN_RATING
+    figures["chain_cg_vds_ratio"] = figures["chain_cg_vds_peak_v"] / THICK_RATING
+    need = figures["design.drive_14dbm_mw"]
+    figures["drive_margin_db"] = (10 * math.log10(figures["driver_p1db_mw"] / need)
+                                  if math.isfinite(need) and need > 0 else math.nan)
     return figures
 
 
 # Report
 
 ROWS = [
-    ("CS VDSAT at 18 mA (V)", "cs_vdsat_v", ".3f"),
-    ("CG density at VS = VDSAT (uA/um)", "cg_density_ua_um", ".2f"),
-    ("CG density at VS = 0.2 V (uA/um)", "cg_density_0p2_ua_um", ".2f"),
-    ("CG density at L = 0.45 um, VS = VDSAT (uA/um)", "cg_density_short_ua_um", ".2f"),
-    ("CG intrinsic fT from the op (GHz)", "cg_fug_ghz", ".2f"),
-    ("CG current gain, low frequency", "cg_gain_low", ".3f"),
-    ("CG current gain at 1.95 GHz", "cg_gain_1950", ".3f"),
-    ("CG current gain -3 dB (GHz)", "cg_f3db_ghz", ".2f"),
-    ("CG current gain -3 dB, ten devices (GHz)", "cg_f3db_x10_ghz", ".2f"),
-    ("CG gate at 1.95 GHz, R (ohm)", "cg_gate_r_ohm", ".1f"),
-    ("CG gate at 1.95 GHz, X (ohm)", "cg_gate_x_ohm", ".1f"),
-    ("CG gate at 1.95 GHz, ten devices, R (ohm)", "cg_gate_r_x10_ohm", ".1f"),
-    ("CS drain at rest, 18 mA (V)", "rest_mid_18ma_v", ".3f"),
-    ("peak with the CS drain >= 0.1 V (mA)", "peak_ma", ".1f"),
-    ("stack at CS gate 1.65 V, VD 1.8 V (mA)", "knee_top_ma", ".1f"),
-    ("knee for 84 mA, CG gate at VCAS (V)", "knee_cgp0p0_v", ".2f"),
-    ("knee for 84 mA, CG gate at VCAS + 0.3 V (V)", "knee_cgp0p3_v", ".2f"),
-    ("knee for 84 mA, CG gate at VCAS + 0.5 V (V)", "knee_cgp0p5_v", ".2f"),
-    ("knee for 84 mA, CG gate at VCAS + 0.7 V (V)", "knee_cgp0p7_v", ".2f"),
-    ("knee for 84 mA, CG gate at VCAS + 1.0 V (V)", "knee_cgp1p0_v", ".2f"),
-    ("CG gate over VCAS for 84 mA, VS 0.1 V, VD 0.5 V (V)", "cg_gate_over_vcas_v", ".2f"),
+    ("VCASD from the bias block (V)", "bias_vcasd", ".3f"),
+    ("VCAS from the bias block (V)", "bias_vcas", ".3f"),
+    ("VB_MAIN from the bias block (V)", "bias_vb_main", ".3f"),
+    ("main CS gate for 14 mA, stack at VCAS 1.18 V (V)", "main_vb", ".3f"),
+    ("main CS drain at rest (V)", "main_mid_rest", ".3f"),
+    ("main CS VDSAT at 14 mA (V)", "cs_vdsat", ".3f"),
+    ("driver CS gate for 8 mA (V)", "driver_vb", ".3f"),
+    ("driver CS drain at rest (V)", "driver_mid_rest", ".3f"),
+    ("CG density at rest (uA/um)", "cg_density_rest_ua_um", ".2f"),
+    ("CG VGS at rest, gate at VCAS (V)", "cg_vgs_rest_v", ".3f"),
+    ("CG fT at rest (GHz)", "cg_ft_rest_ghz", ".2f"),
+    ("CG gm/ID at rest (1/V)", "cg_gm_over_id_rest", ".1f"),
+    ("CG current gain at 1.95 GHz, drawn", "cg_gain_1950_split", ".3f"),
+    ("CG current gain at 1.95 GHz, one device", "cg_gain_1950_single", ".3f"),
+    ("CG current gain -3 dB, drawn (GHz)", "cg_f3db_split_ghz", ".2f"),
+    ("CG current gain -3 dB, one device (GHz)", "cg_f3db_single_ghz", ".2f"),
+    ("CG gate R at 1.95 GHz, drawn (ohm)", "gate_r_split_ohm", ".2f"),
+    ("CG gate X at 1.95 GHz, drawn (ohm)", "gate_x_split_ohm", ".2f"),
+    ("CG gate R at 1.95 GHz, one device (ohm)", "gate_r_single_ohm", ".2f"),
+    ("CS gate R at 1.95 GHz (ohm)", "gate_r_cs_ohm", ".2f"),
+    ("CS gate X at 1.95 GHz (ohm)", "gate_x_cs_ohm", ".2f"),
+    ("drains' power for 14 dBm (mW)", "need_drain_mw", ".1f"),
+    ("drain swing a side for 14 dBm (V)", "need_swing_side_v", ".3f"),
+    ("lowest drain for 14 dBm (V)", "need_knee_v", ".3f"),
+    ("class-B peak a side for 14 dBm (mA)", "need_peak_ma", ".1f"),
+    ("CS gate swing to its rating (V)", "rated_swing_v", ".3f"),
+    ("CG density at the class-B peak (uA/um)", "cg_density_peak_ua_um", ".2f"),
+    ("CG gate over VCAS for it, source 0.1 V (V)", "cg_gate_over_vcas_peak_v", ".3f"),
+    ("CG fT there (GHz)", "cg_ft_peak_ghz", ".2f"),
+    ("stack, CG gate + CS gate swing, swing at P1dB (mA)", "stack_p1db_follow_ma", ".1f"),
+    ("its CS drain (V)", "stack_mid_p1db_follow_v", ".3f"),
+    ("stack, CG gate + CS gate swing, CS gate at 1.65 V (mA)", "stack_rated_follow_ma", ".1f"),
+    ("its CS drain (V)", "stack_mid_rated_follow_v", ".3f"),
+    ("stack, CG gate + CS gate swing, most with the CS drain >= 0.1 V (mA)", "stack_floor_follow_ma", ".1f"),
+    ("CS gate swing where its drain reaches 0.1 V (V)", "stack_floor_swing_follow_v", ".3f"),
+    ("knee for the class-B peak, CG gate + CS gate swing, CS gate at 1.65 V (V)", "knee_follow_v", ".3f"),
+    ("stack, CG gate + tie ratio x swing, swing at P1dB (mA)", "stack_p1db_tie_ma", ".1f"),
+    ("its CS drain (V)", "stack_mid_p1db_tie_v", ".3f"),
+    ("stack, CG gate + tie ratio x swing, CS gate at 1.65 V (mA)", "stack_rated_tie_ma", ".1f"),
+    ("its CS drain (V)", "stack_mid_rated_tie_v", ".3f"),
+    ("stack, CG gate + tie ratio x swing, most with the CS drain >= 0.1 V (mA)", "stack_floor_tie_ma", ".1f"),
+    ("CS gate swing where its drain reaches 0.1 V (V)", "stack_floor_swing_tie_v", ".3f"),
+    ("knee for the class-B peak, CG gate + tie ratio x swing, CS gate at 1.65 V (V)", "knee_tie_v", ".3f"),
 ]
-ROWS += [(f"{case.name}: {label}", f"{case.name}.{key}", form) for case in CASES for label, key, form in [
-    ("voltage gain, CS gates to RFOUT (dB)", "gain_v_db", ".2f"), ("P1dB at RFOUT (dBm)", "p1db_dbm", ".2f"),
-    ("P1dB at the drains (dBm)", "p1db_drain_dbm", ".2f"), ("stepped CW compression (dB)", "cw_compression_db", ".2f"),
-    ("PAE at P1dB (%)", "pae_p1db_pct", ".1f"), ("drive at P1dB (mW)", "drive_p1db_mw", ".2f"),
-    ("into CS gates at P1dB (mW)", "drive_cs_p1db_mw", ".2f"), ("into CG gates at P1dB (mW)", "drive_cg_p1db_mw", ".2f"),
-    ("CS drain swing over drain swing at P1dB", "mid_over_drain_p1db", ".2f"),
-    ("CS drain at P1dB, mean (V)", "mid_dc_p1db_v", ".3f"),
+STAGE_ROWS = [
+    ("voltage gain, CS gates to RFOUT (dB)", "gain_v_db", ".2f"),
+    ("P1dB at RFOUT (dBm)", "p1db_dbm", ".2f"),
+    ("P1dB at the drains (dBm)", "p1db_drain_dbm", ".2f"),
+    ("largest output (dBm)", "pmax_dbm", ".2f"),
+    ("PAE at P1dB (%)", "pae_p1db_pct", ".1f"),
+    ("drive at P1dB (mW)", "drive_p1db_mw", ".2f"),
+    ("CS gate swing at P1dB (V)", "cs_gate_swing_p1db_v", ".3f"),
     ("CG gate swing over CS gate swing at P1dB", "cgg_over_csg_p1db", ".2f"),
-    ("largest output (dBm)", "pmax_dbm", ".2f"), ("compression at 14 dBm (dB)", "compression_14dbm_db", ".1f"),
+    ("CS drain swing over drain swing at P1dB", "mid_over_drain_p1db", ".2f"),
+    ("CS drain at the current peak at P1dB (V)", "mid_at_peak_p1db_v", ".3f"),
+    ("CG gate over VCAS at the current peak at P1dB (V)", "cgg_over_vcas_p1db_v", ".3f"),
+    ("drain at P1dB, lowest (V)", "drain_low_p1db_v", ".3f"),
+    ("drain current peak at P1dB (mA)", "drain_peak_p1db_ma", ".1f"),
+    ("CS gate-source peak at P1dB (V)", "cs_vgs_peak_p1db_v", ".3f"),
+    ("CS drain-source peak at P1dB (V)", "cs_vds_peak_p1db_v", ".3f"),
+    ("CG drain-source peak at P1dB (V)", "cg_vds_peak_p1db_v", ".3f"),
+    ("CG drain-gate peak at P1dB (V)", "cg_vgd_peak_p1db_v", ".3f"),
+    ("compression at 14 dBm (dB)", "compression_14dbm_db", ".2f"),
     ("drive at 14 dBm (mW)", "drive_14dbm_mw", ".2f"),
+    ("into the CS gates at 14 dBm (mW)", "drive_cs_14dbm_mw", ".2f"),
+    ("into the CG gates at 14 dBm (mW)", "drive_cg_14dbm_mw", ".2f"),
     ("power gain at 14 dBm (dB)", "power_gain_14dbm_db", ".1f"),
-    ("output with the driver's drive (dBm)", "reach_dbm", ".2f")]]
+    ("CS gate swing at 14 dBm (V)", "cs_gate_swing_14dbm_v", ".3f"),
+    ("drain current peak at 14 dBm (mA)", "drain_peak_14dbm_ma", ".1f"),
+    ("drain at 14 dBm, lowest (V)", "drain_low_14dbm_v", ".3f"),
+    ("CS drain at the current peak at 14 dBm (V)", "mid_at_peak_14dbm_v", ".3f"),
+    ("CG gate over VCAS at the current peak at 14 dBm (V)", "cgg_over_vcas_14dbm_v", ".3f"),
+    ("CG gate swing over CS gate swing at 14 dBm", "cgg_over_csg_14dbm", ".2f"),
+    ("CS gate-source peak at 14 dBm (V)", "cs_vgs_peak_14dbm_v", ".3f"),
+    ("CG drain-source peak at 14 dBm (V)", "cg_vds_peak_14dbm_v", ".3f"),
+    ("gates as the driver's load, R (ohm)", "gate_r_ohm", ".2f"),
+    ("gates as the driver's load, X (ohm)", "gate_x_ohm", ".2f"),
+]
+ROWS += [(f"{case.name}: {label}", f"{case.name}.{key}", form) for case in CASES for label, key, form in STAGE_ROWS]
 ROWS += [
-    ("driver into the divider gates, 12.2 nH (mW)", "driver_divider_l1_p1db_mw", ".2f"),
-    ("driver into the divider gates, resonant L1 (mW)", "driver_divider_res_p1db_mw", ".2f"),
-    ("driver into the tied gates, 12.2 nH (mW)", "driver_tie_l1_p1db_mw", ".2f"),
-    ("driver into the tied gates, resonant L1 (mW)", "driver_tie_res_p1db_mw", ".2f"),
-    ("driver into the tied gates, saturated (mW)", "driver_tie_saturated_mw", ".2f"),
-    ("driver, ten-device CGs, tied gates, resonant L1 (mW)", "driver_tie_x10_res_p1db_mw", ".2f"),
-    ("driver, ten-device CGs, saturated (mW)", "driver_tie_x10_saturated_mw", ".2f"),
-    ("as above, L2 resonating the gates (mW)", "driver_tie_x10_l2_res_p1db_mw", ".2f"),
-    ("as above, saturated (mW)", "driver_tie_x10_l2_saturated_mw", ".2f"),
-    ("L2 resonating the ten-device tied gates (nH)", "driver_tie_x10_l2_l2_nh", ".2f"),
-    ("resonant L1, tied gates (nH)", "driver_tie_l1_resonant_nh", ".1f"),
-    ("tied gates as the driver's load, R (ohm)", "gate_r_tie_ohm", ".2f"),
-    ("tied gates as the driver's load, X (ohm)", "gate_x_tie_ohm", ".2f"),
-    ("ten-device tied gates as the driver's load, R (ohm)", "gate_r_tie_x10_ohm", ".2f"),
-    ("ten-device tied gates as the driver's load, X (ohm)", "gate_x_tie_x10_ohm", ".2f"),
+    ("CS gate-source at the design's P1dB over 1.65 V", "cs_vgs_ratio_p1db", ".2f"),
+    ("CS drain-source at the design's P1dB over 1.65 V", "cs_vds_ratio_p1db", ".2f"),
+    ("CG drain-source at the design's P1dB over 3.3 V", "cg_vds_ratio_p1db", ".2f"),
+    ("design: stepped CW compression at the ramp's P1dB (dB)", "cw_compression_db", ".2f"),
+    ("design: stepped CW gain drift over its last 60 ns (dB)", "cw_drift_db", ".3f"),
+    ("design: P1dB with trap, reltol 1e-5, 5 ps (dBm)", "tight_p1db_dbm", ".2f"),
+    ("design: its change from the ramp's P1dB (dB)", "tight_p1db_change_db", ".2f"),
+    ("driver into the design's gates, at its P1dB (mW)", "driver_p1db_mw", ".2f"),
+    ("driver into the design's gates, saturated (mW)", "driver_saturated_mw", ".2f"),
+    ("driver's power gain into them (dB)", "driver_gain_db", ".1f"),
+    ("driver at its P1dB over the design's drive at 14 dBm (dB)", "drive_margin_db", ".1f"),
+    ("chain: gain (dB)", "chain_gain_db", ".2f"),
+    ("chain: P1dB at RFOUT (dBm)", "chain_p1db_dbm", ".2f"),
+    ("chain: largest output (dBm)", "chain_pmax_dbm", ".2f"),
+    ("chain: PAE at P1dB (%)", "chain_pae_p1db_pct", ".1f"),
+    ("chain: supply current at rest (mA)", "chain_supply_rest_ma", ".1f"),
+    ("chain: into the main gates at P1dB (mW)", "chain_gate_p1db_mw", ".2f"),
+    ("chain: driver's compression at P1dB (dB)", "chain_driver_compression_db", ".2f"),
+    ("chain: main stage's compression at P1dB (dB)", "chain_main_compression_db", ".2f"),
+    ("chain: main gate swing at P1dB (V)", "chain_gate_swing_p1db_v", ".3f"),
+    ("chain: main CS gate-source peak at P1dB (V)", "chain_cs_vgs_peak_v", ".3f"),
+    ("chain: main CS drain at its gate's peak at P1dB (V)", "chain_mid_at_peak_v", ".3f"),
+    ("chain: main drain at P1dB, lowest (V)", "chain_drain_low_v", ".3f"),
+    ("chain: main CG drain-source peak at P1dB (V)", "chain_cg_vds_peak_v", ".3f"),
+    ("chain: driver CS drain at its gate's peak at P1dB (V)", "chain_driver_mid_at_peak_v", ".3f"),
+    ("chain: driver CG drain-source peak at P1dB (V)", "chain_driver_vds_peak_v", ".3f"),
+    ("chain: main CS gate-source over 1.65 V", "chain_cs_vgs_ratio", ".2f"),
+    ("chain: main CG drain-source over 3.3 V", "chain_cg_vds_ratio", ".2f"),
 ]
 ROWS += [(f"transformer loss at {f / 1e9:g} GHz (dB)", f"xfmr_loss_{f / 1e6:.0f}_db", ".2f") for f in BAND]
 ROWS += [(f"drains see at {f / 1e9:g} GHz, R parallel (ohm)", f"xfmr_rpar_{f / 1e6:.0f}_ohm", ".1f") for f in BAND]
 ROWS += [(f"drains see at {f / 1e9:g} GHz, X parallel (ohm)", f"xfmr_xpar_{f / 1e6:.0f}_ohm", ".1f") for f in BAND]
-ROWS += [("best output with the driver's drive (dBm)", "best_reach_dbm", ".2f"),
-         ("case that gives it", "best_reach_case", "")]
 
 
 def text(value, form):
@@ -808,12 +1082,13 @@ def tree_commit():
     return commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
-def write_results(results, date, commit, cpu, wall):
+def write_results(results, date, commit, cpu, wall, count):
     lines = ["# Power limit", "",
-             f"Generated by `make power` (scripts/power_limit.py) on {date}, tree at commit {commit}, "
-             f"{cpu:.0f} s of CPU and {wall:.0f} s of wall time with {WORKERS} runs at once. Schematic, no mismatch, "
-             "ideal drive and bias sources. A value of none means that the run never reached the level, and the "
-             "stepped CW check is not run on the ten-device cases.", "",
+             f"Generated by `make power` (scripts/power_limit.py) on {date}, tree at commit {commit}, {count} runs in "
+             f"{cpu:.0f} s of CPU and {wall:.0f} s of wall time with {WORKERS} runs at once. Schematic with the "
+             "wire-load estimates, no mismatch. Drive, supply and bias come from ideal sources (VCAS 1.18 V, the "
+             "CS gates set for 14 mA and 8 mA a side at rest, VCASD from the bias block's operating point). A value "
+             "of none means that the run never reached the level.", "",
              "| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for label, key, form in ROWS:
         lines.append(f"| {label} | " + " | ".join(text(results[c].get(key), form) for c in CORNERS) + " |")
@@ -832,8 +1107,8 @@ def main():
     commit = tree_commit()
     runner = Runner()
     results, failed = {}, []
-    # each corner's runs are sequential, so two corners run at once
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    # at most WORKERS simulations run at once, whatever the number of threads
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
         jobs = {corner: pool.submit(corner_study, runner, corner) for corner in corners}
         for corner, job in jobs.items():
             try:
@@ -858,7 +1133,7 @@ def main():
     for line in failed:
         print(f"failed: {line}", file=sys.stderr)
     if not failed and corners == CORNERS:
-        write_results(results, date, commit, runner.cpu, wall)
+        write_results(results, date, commit, runner.cpu, wall, runner.count)
         print(f"wrote {RESULTS.relative_to(ROOT)}")
     return 1 if failed else 0
 
