@@ -2,36 +2,46 @@ The power limit
 ===============
 
 Each side of the main stage stacks a 640 µm sg13_lv CS (64 fingers, L =
-0.13 µm) under a 2 mm sg13_hv CG (200 fingers, L = 0.6 µm). The CG gate sits
-at VCAS = 1.18 V (the most the bias clamp allows) through 5 kΩ of rsil, and
-follows its own CS gate at RF through 2 pF against 6 pF. The CS gate bias
-sets 18 mA a side at rest, and the drains drive the 1:1 transformer into
-50 Ω. To put 14 dBm (25 mW) at RFOUT through the transformer's 1.8 dB at
-1.95 GHz, the drains must deliver about 38 mW, which in class AB takes a
-current peak near 70 mA a side. We ask the stack for 1.2 times that, 84 mA.
+0.13 µm) at 14 mA of rest current under a 2 mm sg13_hv CG at L = 0.6 µm,
+drawn as twenty devices of 100 µm with ten fingers each. The CG gate sits at
+VCAS, at most 1.18 V, through 5 kΩ of rsil. At RF it is tied to its own CS
+gate through 10 pF, and 0.45 pF from each drain to the opposite CG gate
+neutralizes the CG's drain-gate capacitance. The driver stacks a 160 µm CS at
+8 mA under a 400 µm CG (four 100 µm devices) at VCASD, with 1 kΩ and 1.7 pF of
+shunt feedback. L1 (12.2 nH), C1 (0.73 pF) and L2 (3.5 nH) couple it to the
+main gates, and a 1:1 transformer couples the main drains to 50 Ω.
 
-As designed, the stage compresses by 1 dB at about −4 dBm. The cascode is the
-reason. A thick-oxide device at L = 0.6 µm under a gate below 1.2 V is both
-weak and slow, so it cannot carry the peak unless its gate is driven, and in
-the kit's model driving that gate costs about as much power as the stage
-delivers. The sections below show this with figures from runs at the four
-sign-off corners.
+To put 14 dBm at RFOUT through the transformer's 1.76 to 1.80 dB at
+1.95 GHz, the drains must deliver about 38 mW. Into the 78 Ω that the
+transformer shows between them, that is 1.21 V of swing a side, which leaves
+each drain at 0.44 V at its lowest on a 1.65 V supply. Each side must carry
+31 mA of fundamental, a peak of 62 mA if it conducted in class B.
+
+We find that the main stage's own compression sets P1dB at every corner. The
+tie gives the CG gate only 0.54 to 0.63 of its CS gate's swing. At each
+current peak the CG's gate-source voltage grows faster than its gate rises,
+so its source, the CS drain, falls below the CS's VDSAT and the CS's gain
+drops. The knee, the CG's speed and the drive leave margin at the 1 dB point,
+and the voltage ratings bind only at ff_cold. At ss_hot the whole chain
+reaches 7.8 dBm, and it reaches 14 dBm only at ff_cold.
 
 How the figures were made
 -------------------------
 
-``make power`` runs ``scripts/power_limit.py``. It builds small decks from the
-kit's devices and the passives in circuit/kotix_passives.sp, and runs plain
-ngspice with one thread, two runs at once, each in its own folder under
-``build/power/CORNER/RUN``. A line is printed as each run starts and ends.
-At the end every figure is printed as ``name = value`` for each corner,
-followed by a table that is also written to ``results/power_limit.md``.
+``make power`` runs the power-limit script, which builds small decks from the
+circuit files as they stand and runs ngspice with one thread, at most two runs
+at once, each in its own folder under ``build/power/CORNER/RUN``. It prints a
+line as each run starts and ends, then every figure as ``name = value`` for
+each corner, and writes the table of the power-limit results. The main
+stage's deck is the stage's own file with zero-volt probes added on its gate
+currents, and its variants are edits of that file.
 
-These are analysis benches, not sign-off benches. The drive, the CS gate
-bias, VCAS, VCASD and the driver's gate bias come from ideal sources, the
-supply is ideal at the transformer's centre tap, and there is no package
-model, no wire load and no mismatch. Every device is the schematic's. The
-runs are:
+These are analysis benches, not sign-off benches. The drive, the supply and
+every bias come from ideal sources. VCAS is 1.18 V, the main and driver CS
+gates are set for 14 mA and 8 mA a side at rest, and VCASD is the bias block's
+own operating point at each corner (1.57 to 1.65 V). The schematic carries its
+wire-load estimates but no package, no supply feed, no decoupling network and
+no mismatch. All runs are at 1.95 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -39,339 +49,312 @@ runs are:
    * - Run
      - Bench
    * - ``cascode``
-     - One side at DC: the CS alone at 18 mA (its VDSAT from the operating
-       point), the CG alone at VG = 1.18 V and VD = 1.8 V, the stack swept
-       in CS gate, drain and CG gate. The CG's current gain is an .ac run
-       with a current injected at its source, the CS at its 18 mA bias on
-       the same node and the node held at the CS's VDSAT through 1 H. The
-       CG's gate impedance is read at 1.95 GHz.
+     - The bias block from 50 µA at its operating point. One main side at DC,
+       the CS alone, the CG alone at 14 mA and the stack, and the driver
+       stack. The CG's current gain, driven at its source with the CS on the
+       same node, and the gate impedances at 1.95 GHz, each for the CG as
+       drawn and as one device.
    * - ``transformer``
-     - .ac of the transformer with its tuning capacitors, driven between
-       the drains and loaded by 50 Ω.
+     - .ac of the transformer driven between the drains into 50 Ω.
    * - ``stage_CASE``
-     - Both sides of the main stage into the transformer and 50 Ω, with L2
-       from the passives feeding the CS gate bias. An ideal differential
-       source drives the CS gates at 1.95 GHz through 5 Ω a side. Its
-       amplitude is held at 0.01 V peak for 30 ns so that the networks
-       settle, then rises to 1.2 V, linear in dB, over 300 ns.
-   * - ``cw_CASE``
-     - The same stage held at 0.01 V until 120 ns and at the ramp's P1dB
-       level until 300 ns, which checks the ramp's P1dB (not run on the
-       ten-device cases).
-   * - ``driver_ac_LOAD``, ``driver_LOAD_L1``
-     - The driver alone (CS 160 µm at 8 mA a side, CG 400 µm under
-       VCASD = 1.47 V, its 690 Ω and 1.7 pF feedback) from a 50 Ω source
-       through the balun, into 0.75 pF of C1 a side, L2 and a series R and C
-       that have the main gates' impedance measured in the stage run, where
-       it gives 14 dBm or, if it never does, at its P1dB. L1 is
-       12.2 nH or the value that resonates the driver's drain, found from
-       the .ac run. The available power ramps from −30 to +15 dBm.
+     - Both main sides into the transformer, driven at the CS gates by an
+       ideal differential source through 5 Ω a side, with L2 feeding the CS
+       gate bias. The source amplitude is held at 10 mV for 30 ns, then rises
+       to 1.1 V, linear in dB, over 240 ns.
+   * - ``cw_design``
+     - The design stage held at 10 mV until 100 ns, then at the ramp's P1dB
+       level until 250 ns.
+   * - ``tight_design``
+     - The design stage's ramp again with trap integration at reltol 1e-5
+       and 5 ps steps, at ss_hot only.
+   * - ``peak``
+     - One main side at DC with its drain at the lowest it reaches at 14 dBm.
+       Two stacks whose CG gate follows the CS gate at 1 and at the tie's
+       measured ratio, swept up to a CS gate of 1.65 V. The CG alone with its
+       source at 0.1 V, its gate swept until it carries the 62 mA peak.
+   * - ``driver``
+     - The driver from a 50 Ω source through the balun, into C1, L2 and a
+       series R and C that have the design's gate impedance measured in the
+       stage run at 14 dBm. The available power ramps from −30 to +15 dBm.
+   * - ``chain``
+     - The core with the passives from a 50 Ω source to 50 Ω, with zero-volt
+       probes between C1 and the main gates. The available power ramps from
+       −30 to +6 dBm.
 
-Since a 5 Ω source makes the available power meaningless, the stage's P1dB
-is read against the source amplitude. The drive power is the real part of
-v·conj(i)/2 at the stage's input port (into L2 and both gate networks), with
-the power of the CG gate's own source added where it has one. The runs use
-gear integration at reltol 1e-5 with 5 ps steps. In a one-off check outside
-``make power``, on an earlier script with the same divider bench at tt, the
-design's P1dB moved by less than 0.01 dB between this setting, trap at the
-same tolerance and gear at 1e-4 with 10 ps. The stepped CW runs read 1.01 to
-1.09 dB of compression at the ramp's P1dB.
+The ramps use gear integration at reltol 1e-4 with 10 ps steps. At ss_hot the
+tight run moves the design stage's P1dB by −0.01 dB, and at the ramp's P1dB
+the stepped CW runs settle at 0.91 to 1.00 dB of compression, within 0.01 dB
+over their last 60 ns. The chain's ramp was not checked against CW steps.
 
-The main stage was run in these forms:
+All figures below are from ``make power`` on 2026-12-22 at 01:16 UTC, on
+commit 2f79385b32ee. Its 45 runs took 748 s of CPU and 382 s of wall time
+with two at once.
+
+The cascode and the model's gate resistance
+-------------------------------------------
+
+The PSP card of sg13_hv_nmos in the kit sets a gate resistance offset (RGO)
+of 35 Ω, which the model applies once per instance whatever its finger count.
+The kit's sg13_lv_nmos has no such term outside its RF mode, and the main CS
+gate shows 0.16 Ω. Drawn as one instance of 200 fingers, the CG has 35.3 Ω in
+series with a gate of 4.0 to 4.6 pF, whose reactance is only −18 to −20 Ω at
+1.95 GHz. Its gate is then far from an AC ground, its current gain falls 3 dB
+at 2.3 to 3.8 GHz, and the stage as one device compresses at −2.0 to
+2.3 dBm. That is why both cascodes are drawn as 100 µm devices. As twenty
+devices the CG's gate shows 2.1 Ω, and its current gain passes 0.80 to 0.91
+at 1.95 GHz.
+
+This gate resistance follows how the netlist is cut, not the silicon. An
+extraction that makes one device of each finger would give the model 200
+instances a side and well under 1 Ω, which flatters the cascode. The drawn-core
+work must check what device count the extracted netlist carries and whether
+the drawn gate's own resistance agrees with the figure that count gives.
+
+.. table:: The cascode (make power, 2026-12-22, commit 2f79385b32ee)
+
+   ==============================================  ======  =======  ======  =======
+   Figure                                          tt      ss_cold  ss_hot  ff_cold
+   ==============================================  ======  =======  ======  =======
+   CG density at 14 mA (µA/µm)                     7.00    7.00     7.00    7.00
+   CG VGS at 14 mA, gate at VCAS (V)               0.949   1.008    0.988   0.905
+   CG gm/ID at 14 mA (1/V)                         7.2     7.9      6.0     8.3
+   CG fT at 14 mA (GHz)                            3.79    4.20     3.30    4.19
+   CG density at the 62 mA peak (µA/µm)            31.1    31.2     31.2    31.1
+   CG gate above VCAS for it, source 0.1 V (V)     0.172   0.228    0.361   0.059
+   CG fT there (GHz)                               6.35    6.54     3.78    8.29
+   CG current gain at 1.95 GHz, drawn              0.861   0.844    0.797   0.909
+   CG current gain at 1.95 GHz, one device         0.756   0.730    0.653   0.839
+   CG current gain −3 dB, drawn (GHz)              7.81    7.27     5.76    10.71
+   CG current gain −3 dB, one device (GHz)         2.90    2.74     2.29    3.75
+   CG gate R at 1.95 GHz, drawn (Ω)                2.06    2.06     2.11    2.02
+   CG gate R at 1.95 GHz, one device (Ω)           35.31   35.32    35.37   35.27
+   CG gate X at 1.95 GHz, drawn (Ω)                −18.92  −19.42   −20.19  −17.72
+   ==============================================  ======  =======  ======  =======
+
+The CG at 14 mA runs at 7 µA/µm with an fT of 3.3 to 4.2 GHz. At ss_hot it
+is at its weakest, with a VGS of 0.99 V that leaves the CS drain at 0.19 V
+under VCAS, and it needs its gate 0.36 V above VCAS to carry the 62 mA peak
+with its source at 0.1 V. Its fT there is 3.8 GHz. Once split, the CG is fast
+enough at 1.95 GHz, and what it lacks at ss_hot is gate voltage.
+
+What the stack can carry
+------------------------
+
+The CS's VDSAT at 14 mA is 0.18 to 0.21 V. At rest the CG leaves the CS drain
+at 0.23 V at tt and 0.28 V at ff_cold, but at 0.17 V at ss_cold and 0.19 V at
+ss_hot, at or below that VDSAT before any drive. The ``peak`` runs sweep the
+CS gate up to its 1.65 V rating with the drain at the lowest it reaches at
+14 dBm. With the CG gate following the CS gate's swing 1:1, the stack
+carries 134 to 331 mA with the CS drain above 0.1 V, and it reaches the 62 mA
+peak with its drain at 0.10 to 0.18 V. With the CG gate at the tie's measured
+ratio, the CS drain falls to 0.1 V at a gate swing of 0.19 V at ss_cold and
+0.22 V at ss_hot, where the stack carries only 40 and 36 mA. The knee leaves
+margin at every corner, since the drain may fall to 0.44 to 0.73 V for
+14 dBm and the stack needs 0.12 to 0.22 V.
+
+.. table:: The stack at DC (make power, 2026-12-22, commit 2f79385b32ee)
+
+   ==============================================  =====  =======  ======  =======
+   Figure                                          tt     ss_cold  ss_hot  ff_cold
+   ==============================================  =====  =======  ======  =======
+   CS gate for 14 mA (V)                           0.591  0.677    0.617   0.564
+   CS VDSAT at 14 mA (V)                           0.199  0.178    0.214   0.186
+   CS drain at rest (V)                            0.231  0.172    0.192   0.275
+   lowest drain for 14 dBm (V)                     0.584  0.441    0.441   0.727
+   CG gate 1:1, CS gate at 1.65 V (mA)             222.0  204.7    133.8   330.9
+   its CS drain (V)                                0.168  0.134    0.117   0.240
+   CG gate 1:1, knee for 62 mA (V)                 0.126  0.107    0.176   0.096
+   tie's ratio, CS gate at 1.65 V (mA)             156.0  151.2    102.2   218.6
+   its CS drain (V)                                0.114  0.095    0.087   0.149
+   tie's ratio, most with CS drain ≥ 0.1 V (mA)    156.0  40.4     35.6    218.6
+   tie's ratio, knee for 62 mA (V)                 0.157  0.131    0.222   0.117
+   ==============================================  =====  =======  ======  =======
+
+The main stage alone
+--------------------
+
+The stage was run in the forms below, all with the CG drawn as twenty devices
+except ``single``.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
      - CG gate at RF
+   * - ``design``
+     - tied to its own CS gate through 10 pF, with the neutralization
+   * - ``single``
+     - as ``design``, with each CG one device of 200 fingers
    * - ``divider``
-     - 2 pF against 6 pF from its own CS gate (the design)
-   * - ``tie``
-     - tied 1:1 to its own CS gate, its DC still at VCAS
-   * - ``k0.5``, ``k1``, ``k1.7``
-     - its own ideal source at 0.5, 1 or 1.7 times the CS gate's swing, in
-       phase, DC at VCAS
-   * - ``k1.7_ab``
-     - as ``k1.7``, with the CS gate bias set for 5 mA a side at rest
-   * - ``divider_x10``, ``tie_x10``, ``k1.7_x10``
-     - as above, with the CG drawn as ten devices of 200 µm (20 fingers)
+     - 2 pF from its own CS gate and 6 pF to VSS, with the neutralization
+   * - ``k1``, ``k1.7``
+     - an ideal source at 1 or 1.7 times its CS gate's swing, in phase, DC
+       at VCAS
 
-All figures below are from ``make power`` on 2026-12-22 at 00:35 UTC, on
-commit cf5009da8763. Its 108 runs took 1377 s of CPU and 785 s of wall time
-with two at once. A value of "none" means that the run never reached that
-level.
+The design stage compresses by 1 dB at 7.0 dBm at ss_hot and 13.8 dBm at
+ff_cold. At its P1dB the CS drain at the current peak is 0.12 to 0.15 V, well
+under VDSAT, while the drain itself stays 0.55 to 1.06 V above ground and the
+CG gate has risen only 0.07 to 0.13 V above VCAS. Only the gate drive moves
+this. With the CG gate following 1:1, P1dB rises by 2.3 to 4.5 dB, and at 1.7
+times by 2.7 to 6.9 dB, to 13.9 dBm at ss_hot. The divider holds the CG gate
+near an AC ground and compresses 5 to 7 dB earlier than the tie.
 
-The cascode at DC
------------------
+At 14 dBm the design stage is 1.1 to 4.5 dB into compression and needs 1.4 to
+4.0 mW of drive. The CG gates take about 60 % of it, the CS gates 0.1 to
+0.2 mW and L2's loss the rest. The CS gate then peaks at 0.89 to 1.17 V,
+within its 1.65 V rating.
 
-With the CS at 18 mA its VDSAT is 0.19 to 0.23 V. At that source voltage,
-with the gate at 1.18 V and the drain at 1.8 V, the CG passes 5.4 to
-13.4 µA/µm, so the 2 mm device carries only 11 mA at ss_hot and 17 mA at tt.
-Even the rest current therefore pulls the CS drain below VDSAT at the slow
-corners (0.145 V at ss_cold). With the CS drain held at 0.1 V or more, one
-side carries 26 mA at ss and 36 mA at tt, and with the CS gate at its 1.65 V
-rating and the drain at 1.8 V it carries 38 to 71 mA. No corner reaches the
-84 mA with the cascode gate at VCAS. To carry it with its source at 0.1 V and
-its drain at 0.5 V, the CG gate must rise 0.30 V above VCAS at tt and 0.48 V
-at ss_hot. With a gate 0.5 V above VCAS the knee falls to 0.17 to 0.41 V.
+.. table:: Main stage alone, P1dB and drive (make power, 2026-12-22, commit 2f79385b32ee)
 
-====================================  =====  =======  ======  =======
-Figure                                tt     ss_cold  ss_hot  ff_cold
-====================================  =====  =======  ======  =======
-CS VDSAT at 18 mA (V)                 0.212  0.193    0.226   0.201
-CS drain at rest, 18 mA (V)           0.201  0.145    0.157   0.249
-CG density, VS at VDSAT (uA/um)       8.26   5.75     5.42    13.39
-same at L = 0.45 um (uA/um)           14.80  9.89     8.44    26.34
-CG density, VS at 0.2 V (uA/um)       9.09   5.34     6.69    13.47
-peak, CS drain at 0.1 V or more (mA)  36.3   26.5     26.2    53.0
-stack, CS gate 1.65 V, VD 1.8 V (mA)  51.5   43.7     37.8    71.0
-knee for 84 mA, CG gate at VCAS (V)   none   none     none    none
-knee, CG gate 0.3 V above VCAS (V)    0.37   0.33     none    0.22
-knee, CG gate 0.5 V above VCAS (V)    0.25   0.21     0.41    0.17
-knee, CG gate 1.0 V above VCAS (V)    0.18   0.15     0.25    0.13
-CG gate rise for 84 mA (V)            0.30   0.31     0.48    0.16
-====================================  =====  =======  ======  =======
+   ==============================================  =====  =======  ======  =======
+   Figure                                          tt     ss_cold  ss_hot  ff_cold
+   ==============================================  =====  =======  ======  =======
+   design, P1dB at RFOUT (dBm)                     9.98   8.71     7.02    13.80
+   single, P1dB at RFOUT (dBm)                     −0.12  −1.79    −2.02   2.25
+   divider, P1dB at RFOUT (dBm)                    4.52   3.04     2.04    7.07
+   k1, P1dB at RFOUT (dBm)                         14.29  13.20    10.40   16.09
+   k1.7, P1dB at RFOUT (dBm)                       15.42  14.86    13.91   16.45
+   design, PAE at P1dB (%)                         13.7   12.7     8.8     21.7
+   k1.7, PAE at P1dB (%)                           30.4   32.7     26.6    31.6
+   design, CG over CS gate swing at P1dB           0.58   0.62     0.63    0.54
+   design, CS drain at the current peak (V)        0.142  0.118    0.128   0.148
+   design, CG gate above VCAS at the peak (V)      0.087  0.075    0.069   0.131
+   design, drain at P1dB, lowest (V)               0.935  0.933    1.064   0.545
+   design, drain current peak at P1dB (mA)         55.6   44.8     37.8    95.5
+   k1.7, CS drain at the current peak (V)          0.224  0.185    0.175   0.300
+   design, compression at 14 dBm (dB)              2.54   3.01     4.49    1.07
+   design, drive at 14 dBm (mW)                    2.11   1.86     3.99    1.39
+   design, into the CG gates at 14 dBm (mW)        1.29   1.12     2.33    0.85
+   k1.7, drive at 14 dBm (mW)                      1.86   1.58     3.41    1.33
+   design, stepped CW compression (dB)             0.97   1.00     1.00    0.91
+   ==============================================  =====  =======  ======  =======
 
-The cascode at 1.95 GHz
------------------------
+In the ``k`` cases the drive includes the power that the ideal source puts
+into the CG gates. The driver would have to supply it through some network
+that the cases do not model.
 
-The CG's intrinsic fT from the operating point is 2.9 to 6.0 GHz. Driven at
-its source with the CS's drain on the same node, it passes 0.81 to 0.91 of
-the current at low frequency (the CS's output conductance at VDSAT takes the
-rest), 0.61 to 0.80 at 1.95 GHz, and its current gain is 3 dB down at 2.2 to
-3.4 GHz.
+The driver
+----------
 
-Much of this slowness is the kit's gate resistance. The PSP card of
-sg13_hv_nmos sets a gate resistance offset (RGO) of 35 Ω, which the model
-applies once per instance, whatever the finger count. Our CG, one instance
-of 200 fingers, therefore has 35 Ω in series with a gate whose reactance is
-about −20 Ω at 1.95 GHz, so its gate is far from an AC ground. Drawn as ten
-devices of 200 µm, the same CG shows 3.9 Ω at its gate, and its current gain
-falls 3 dB only at 5.1 to 8.8 GHz. The circuit files use one instance, and
-the model cannot tell us whether the silicon behaves like one instance or
-like ten. Note also that an extracted netlist, where each finger can be a
-device, will sit at the other extreme.
+Into the design's gates as they are at 14 dBm (2.5 to 3.3 Ω in series with
+−j16 to −j19 Ω), the driver gives 2.0 to 3.5 mW at its own 1 dB point. That
+covers the 1.4 to 2.1 mW the design stage needs at 14 dBm at tt, ss_cold and
+ff_cold with 2 to 3 dB to spare, but at ss_hot it falls 3.0 dB short of the
+4.0 mW needed. The model of the gates is linear, taken at one level, so
+these are estimates of the driver's headroom and not a chain result.
 
-Because the CG passes only part of the CS's current at 1.95 GHz, its source
-swings with the output. At the design's P1dB the CS drain swings 0.67 to 0.80
-of a drain's swing around 0.16 to 0.26 V, so the CS leaves saturation on
-every cycle. The divider gives the CG gate only 0.23 to 0.44 of the CS gate's
-swing there.
+.. table:: The driver (make power, 2026-12-22, commit 2f79385b32ee)
 
-===================================  =====  =======  ======  =======
-Figure                               tt     ss_cold  ss_hot  ff_cold
-===================================  =====  =======  ======  =======
-CG intrinsic fT, op (GHz)            4.18   3.83     2.94    5.99
-CG current gain, 10 MHz              0.862  0.846    0.812   0.905
-CG current gain, 1.95 GHz            0.713  0.684    0.609   0.803
-CG current gain -3 dB (GHz)          2.69   2.53     2.16    3.41
-same, ten devices (GHz)              6.69   6.21     5.13    8.79
-CG gate R, 1.95 GHz (ohm)            35.3   35.3     35.4    35.3
-CG gate X, 1.95 GHz (ohm)            -19.9  -20.5    -21.4   -18.4
-CG gate R, ten devices (ohm)         3.9    3.9      4.0     3.9
-divider, CS drain over drain swing   0.75   0.67     0.80    0.72
-divider, CG gate over CS gate swing  0.33   0.25     0.23    0.44
-divider, CS drain at P1dB, mean (V)  0.209  0.157    0.176   0.255
-===================================  =====  =======  ======  =======
+   ================================================  =====  =======  ======  =======
+   Figure                                            tt     ss_cold  ss_hot  ff_cold
+   ================================================  =====  =======  ======  =======
+   CS gate for 8 mA (V)                              0.686  0.769    0.728   0.655
+   CS drain at rest (V)                              0.457  0.381    0.322   0.498
+   into the design's gates at its P1dB (mW)          3.39   3.52     2.01    2.89
+   into the design's gates, saturated (mW)           6.68   6.91     5.91    5.35
+   power gain into them (dB)                         9.7    10.2     9.6     7.4
+   its P1dB over the design's drive at 14 dBm (dB)   2.1    2.8      −3.0    3.2
+   ================================================  =====  =======  ======  =======
 
-Driving the cascode gate
-------------------------
+The chain
+---------
 
-The design compresses at −4.0 to −4.1 dBm, and at −1.7 dBm at ff_cold.
-Driving the CG gate harder moves the 1 dB point little at 18 mA of rest
-current. The stage then compresses softly from small signal, because the CS
-is biased well into moderate inversion, and reaches 14 dBm only 5 to 9 dB
-into compression. At that point the single-instance CG gates take 15 to
-22 mW (40 mW at ss_hot with 1.7 times the drive). The real part of the
-gate's impedance, 35.3 Ω, is almost all the model's 35 Ω, so nearly all of
-that power is lost in the gate resistance. The stage is left with 0.5 to
-2.3 dB of power gain, and at ss_hot it loses power. With a rest current of
-5 mA a side the gain first expands, which carries the 1 dB point to 13.0 to
-15.9 dBm, but that needs 20 to 51 mW of drive and gives a negative PAE at
-three corners.
+Driver and main stage together reach 13.3 dBm at tt, 11.3 dBm at ss_cold, 7.8
+dBm at ss_hot and 15.9 dBm at ff_cold. Splitting the chain's gain at its P1dB
+shows which stage compresses. The main stage is 1.2 to 3.1 dB into compression
+there, while the driver's gain has risen by 0.2 to 2.1 dB and hides part of
+it. The main CS drain at its gate's peak is 0.10 to 0.12 V, lower than in the
+stage alone at its own P1dB, since the chain runs further into the main
+stage's compression. At ss_hot the main gates take only 0.5 mW at the chain's
+P1dB, a quarter of what the driver could give.
 
-With the CG drawn as ten devices the picture changes. Tied 1:1, the stage
-reaches 10.4 to 15.6 dBm at P1dB on 0.9 to 1.9 mW of drive, and its CS drain
-swings only 0.01 to 0.04 of the drain's swing. It still misses 14 dBm at
-every corner but ff_cold. With 1.7 times the drive it reaches 13.7 to
-16.5 dBm, and only ss_hot misses, where the 14 dBm point needs 4.2 mW of
-drive.
+.. table:: The chain on ideal bias (make power, 2026-12-22, commit 2f79385b32ee)
 
-Note that in the single-instance cases the CS gates take negative real
-power (for example −0.04 mW at P1dB in ``k1.7`` at tt), through the Miller
-feedback of the CS's gate-drain capacitance from a drain node that lags.
-This is a stability hazard that only the whole circuit's K rows can judge.
-
-==================================  =====  =======  ======  =======
-Figure                              tt     ss_cold  ss_hot  ff_cold
-==================================  =====  =======  ======  =======
-divider, P1dB at the drains (dBm)   -2.22  -2.29    -2.22   0.14
-divider, P1dB (dBm)                 -4.03  -4.08    -4.00   -1.69
-tie, P1dB (dBm)                     -0.22  -0.20    0.29    1.70
-k0.5, P1dB (dBm)                    -2.29  -2.51    -2.34   0.19
-k1, P1dB (dBm)                      -0.31  -0.33    0.16    1.83
-k1.7, P1dB (dBm)                    2.34   2.40     3.22    4.12
-k1.7_ab, P1dB (dBm)                 14.69  13.28    12.97   15.94
-divider_x10, P1dB (dBm)             1.79   1.46     0.90    4.15
-tie_x10, P1dB (dBm)                 13.00  12.62    10.38   15.64
-k1.7_x10, P1dB (dBm)                15.29  14.77    13.66   16.47
-divider, stepped CW (dB)            1.04   1.08     1.09    1.03
-k1.7, stepped CW (dB)               1.01   1.01     1.01    1.01
-tie_x10, CS drain over drain swing  0.03   0.02     0.04    0.01
-==================================  =====  =======  ======  =======
-
-====================================  =====  =======  ======  =======
-Figure                                tt     ss_cold  ss_hot  ff_cold
-====================================  =====  =======  ======  =======
-divider, PAE at P1dB (%)              0.6    0.7      0.6     0.9
-divider, drive at P1dB (mW)           0.03   0.03     0.07    0.03
-tie, PAE at P1dB (%)                  1.2    1.3      1.1     1.8
-tie, drive at P1dB (mW)               0.23   0.24     0.47    0.24
-k1.7, PAE at P1dB (%)                 1.7    2.0      1.5     2.6
-k1.7, drive at P1dB (mW)              0.65   0.65     1.28    0.72
-k1.7_ab, PAE at P1dB (%)              -10.0  1.2      -13.2   -8.5
-k1.7_ab, drive at P1dB (mW)           40.14  20.33    29.95   51.44
-tie_x10, PAE at P1dB (%)              18.9   20.8     13.6    24.5
-tie_x10, drive at P1dB (mW)           1.17   0.94     1.05    1.87
-k1.7_x10, PAE at P1dB (%)             26.1   28.3     22.1    28.1
-k1.7_x10, drive at P1dB (mW)          3.69   2.69     3.50    4.55
-tie, compression at 14 dBm (dB)       8.0    7.8      none    7.5
-tie, drive at 14 dBm (mW)             21.55  21.60    none    14.90
-tie, power gain at 14 dBm (dB)        0.7    0.7      none    2.3
-k1.7, compression at 14 dBm (dB)      5.9    6.1      6.4     5.1
-k1.7, drive at 14 dBm (mW)            22.31  22.42    39.59   15.37
-k1.7, power gain at 14 dBm (dB)       0.5    0.5      -2.0    2.1
-k1.7_ab, compression at 14 dBm (dB)   0.2    1.7      2.2     -1.2
-k1.7_ab, drive at 14 dBm (mW)         28.05  28.34    50.36   18.63
-k1.7_ab, power gain at 14 dBm (dB)    -0.5   -0.5     -3.0    1.3
-tie_x10, compression at 14 dBm (dB)   1.4    1.7      2.9     0.2
-tie_x10, drive at 14 dBm (mW)         1.72   1.70     4.25    0.80
-tie_x10, power gain at 14 dBm (dB)    11.6   11.7     7.7     15.0
-k1.7_x10, compression at 14 dBm (dB)  0.2    0.4      1.3     -0.4
-k1.7_x10, drive at 14 dBm (mW)        1.68   1.61     4.22    0.70
-k1.7_x10, power gain at 14 dBm (dB)   11.7   11.9     7.7     15.6
-k1.7, into the CG gates at P1dB (mW)  0.66   0.65     1.27    0.75
-k1.7, into the CS gates at P1dB (mW)  -0.04  -0.04    -0.05   -0.07
-====================================  =====  =======  ======  =======
-
-What the driver gives
----------------------
-
-The driver is class A at 8 mA a side. Into the tied single-instance gates it
-delivers 0.9 to 3.6 mW at its own 1 dB compression (3.4 to 6.9 mW
-saturated), with L1 at 12.2 nH or resonant, lowest at ss_hot. That is an
-order of magnitude short of the 15 to 40 mW those gates take at 14 dBm. Into
-the divider's gates it gives 0.7 to 3.0 mW, which the design does not need,
-since it compresses long before.
-
-The ten-device gates are a small resistance behind about 7.4 pF a side
-(1.6 − j11 Ω at tt). With its own CG also drawn as ten devices, the driver puts
-only 0.5 to 0.9 mW into them through the design's C1 and L2. With L2
-reduced to 1.7 to 2.1 nH so that it resonates the gates, the driver gives 1.6
-to 5.5 mW at its 1 dB point. That covers the tied stage at its P1dB at every
-corner (0.9 to 1.9 mW), but at ss_hot it falls short of the 4.2 mW needed at
-14 dBm.
-
-=========================================  ======  =======  ======  =======
-Figure                                     tt      ss_cold  ss_hot  ff_cold
-=========================================  ======  =======  ======  =======
-divider gates, L1 12.2 nH (mW)             1.27    1.27     0.74    1.75
-divider gates, L1 resonant (mW)            2.22    1.91     1.17    2.97
-tied gates, L1 12.2 nH (mW)                2.08    1.81     0.92    3.28
-tied gates, L1 resonant (mW)               2.14    1.77     0.92    3.62
-resonant L1, tied gates (nH)               14.2    13.5     14.1    14.7
-tied gates, saturated (mW)                 6.06    5.56     3.40    6.91
-ten devices, tied gates (mW)               0.84    0.88     0.94    0.54
-same, saturated (mW)                       1.63    1.70     2.51    0.90
-ten devices, L2 resonating the gates (mW)  3.30    2.84     1.60    5.46
-same, saturated (mW)                       7.87    7.20     5.52    10.17
-that L2 (nH)                               1.82    1.84     2.14    1.66
-tied gates, R (ohm)                        14.34   15.32    9.34    12.22
-tied gates, X (ohm)                        -21.30  -21.81   -12.72  -19.62
-ten-device tied gates, R (ohm)             1.65    1.85     2.96    0.79
-ten-device tied gates, X (ohm)             -11.02  -11.10   -12.55  -10.20
-=========================================  ======  =======  ======  =======
+   ================================================  =====  =======  ======  =======
+   Figure                                            tt     ss_cold  ss_hot  ff_cold
+   ================================================  =====  =======  ======  =======
+   small-signal gain (dB)                            21.07  22.92    20.66   19.17
+   P1dB at RFOUT (dBm)                               13.31  11.29    7.76    15.85
+   PAE at P1dB (%)                                   17.6   14.2     7.4     22.1
+   supply current at rest (mA)                       44.1   44.1     44.1    44.1
+   into the main gates at P1dB (mW)                  1.98   0.88     0.54    3.57
+   main stage's compression at P1dB (dB)             2.40   2.04     1.15    3.07
+   driver's compression at P1dB (dB)                 −1.40  −1.04    −0.15   −2.07
+   main CS drain at its gate's peak (V)              0.106  0.099    0.120   0.096
+   main drain at P1dB, lowest (V)                    0.548  0.676    1.005   0.308
+   driver CS drain at its gate's peak (V)            0.308  0.300    0.245   0.265
+   ================================================  =====  =======  ======  =======
 
 The transformer
 ---------------
 
-Between the drains and 50 Ω the transformer loses 1.95 to 2.00 dB at
-1.8 GHz, 1.65 to 1.69 dB at 2.05 GHz and 1.43 to 1.47 dB at 2.3 GHz, against
-the 1.24 dB of a fully resonated pair with k = 0.7 and Q = 10 (Kotix plan
-review, DR3). The drains see 75 to 84 Ω in parallel with an inductive +j47
-to +j167 Ω. To resonate that at 1.95 GHz the drains would have to add 1.1 to
-1.4 pF between them (2.2 to 2.8 pF a side) of their own.
+The transformer loses 1.95 to 2.00 dB at 1.8 GHz and 1.43 to 1.47 dB at
+2.3 GHz, and the drains see 75 to 84 Ω in parallel with an inductive +j47 to
++j167 Ω. Each of these decibels is a decibel of P1dB at RFOUT, and for the
+transformer 1.8 GHz is the band's hardest edge. The runs above are all at
+1.95 GHz.
 
-========================================  =====  =======  ======  =======
-Figure                                    tt     ss_cold  ss_hot  ff_cold
-========================================  =====  =======  ======  =======
-loss at 1.8 GHz (dB)                      1.98   1.95     1.95    2.00
-loss at 1.95 GHz (dB)                     1.78   1.76     1.76    1.80
-loss at 2.05 GHz (dB)                     1.67   1.65     1.65    1.69
-loss at 2.3 GHz (dB)                      1.45   1.43     1.43    1.47
-drains see at 1.8 GHz, R parallel (ohm)   75.2   74.9     74.9    75.6
-drains see at 1.95 GHz, R parallel (ohm)  78.1   77.6     77.6    78.6
-drains see at 2.05 GHz, R parallel (ohm)  79.7   79.1     79.1    80.3
-drains see at 2.3 GHz, R parallel (ohm)   82.8   81.8     81.8    83.7
-drains see at 1.8 GHz, X parallel (ohm)   51.2   56.1     56.1    47.1
-drains see at 1.95 GHz, X parallel (ohm)  63.6   72.0     72.1    56.9
-drains see at 2.05 GHz, X parallel (ohm)  74.6   87.2     87.3    65.2
-drains see at 2.3 GHz, X parallel (ohm)   122.4  166.4    166.7   96.8
-========================================  =====  =======  ======  =======
+.. table:: The transformer (make power, 2026-12-22, commit 2f79385b32ee)
 
-Summing up
-----------
+   ====================================  =====  =======  ======  =======
+   Figure                                tt     ss_cold  ss_hot  ff_cold
+   ====================================  =====  =======  ======  =======
+   loss at 1.8 GHz (dB)                  1.98   1.95     1.95    2.00
+   loss at 1.95 GHz (dB)                 1.78   1.76     1.76    1.80
+   loss at 2.3 GHz (dB)                  1.45   1.43     1.43    1.47
+   drains see at 1.95 GHz, R (Ω)         78.1   77.6     77.6    78.6
+   drains see at 1.95 GHz, X (Ω)         63.6   72.0     72.1    56.9
+   drains' power for 14 dBm (mW)         37.9   37.7     37.7    38.1
+   ====================================  =====  =======  ======  =======
 
-The table gives the output that each case reaches with the drive that the
-driver gives at its own 1 dB point. For each case we take the highest ramp
-output whose drive stays within that power, or the stage's own P1dB if that
-comes first. The driver's figure is the one into the design's gates for
-``divider``, into the tied gates for the single-instance cases, and into the
-tied ten-device gates (the better of the two L2 values) for the ten-device
-cases. For the ``k`` cases, whose CG gate has its own source, this is
-optimistic, since the driver would have to feed that gate as well.
+Voltage ratings
+---------------
 
-====================================  =====  =======  ======  =======
-Output with the driver's drive (dBm)  tt     ss_cold  ss_hot  ff_cold
-====================================  =====  =======  ======  =======
-divider                               -4.03  -4.08    -4.00   -1.69
-k1.7                                  2.34   2.40     1.96    4.12
-k1.7_ab                               3.26   3.18     -1.85   6.87
-tie_x10                               13.00  12.62    10.38   15.64
-k1.7_x10                              15.13  14.77    11.52   16.47
-best of all cases                     15.13  14.77    11.52   16.47
-====================================  =====  =======  ======  =======
+At the design stage's P1dB, the CS gate-source voltage peaks at 0.78 to
+0.88 V, about half of its 1.65 V thin-oxide rating, and the CG drain-source
+voltage at 1.88 to 2.64 V, 0.57 to 0.80 of the 3.3 V that the process
+specification gives the thick oxide at L ≥ 0.6 µm. The chain runs further
+into compression at ff_cold, and there the main CG reaches 3.11 V and the
+driver's CG 3.24 V at the chain's P1dB. With a gate swing of 1.7 times, the
+main CG reaches 3.20 V at ff_cold at its P1dB. Ratings bound ff_cold, not
+ss_hot.
 
-Within the specification's constraints, the design as it stands reaches
-about −4 dBm at every corner but ff_cold. The best single-instance form
-reaches 2.0 to 6.9 dBm with the drive available, and the ten-device tied
-stage reaches 10.4 to 15.6 dBm, short of 14 dBm at every corner but ff_cold.
+.. table:: Peaks at P1dB (make power, 2026-12-22, commit 2f79385b32ee)
 
-What would move it
-------------------
+   ================================================  =====  =======  ======  =======
+   Figure                                            tt     ss_cold  ss_hot  ff_cold
+   ================================================  =====  =======  ======  =======
+   design, CS gate-source (V)                        0.798  0.839    0.781   0.882
+   design, CS drain-source (V)                       0.339  0.257    0.287   0.409
+   design, CG drain-source (V)                       2.179  2.015    1.883   2.637
+   k1.7, CG drain-source (V)                         2.983  2.820    2.686   3.195
+   chain, main CS gate-source (V)                    0.964  0.926    0.805   1.061
+   chain, main CG drain-source (V)                   2.535  2.203    1.897   3.112
+   chain, driver CG drain-source (V)                 2.467  1.930    1.828   3.243
+   ================================================  =====  =======  ======  =======
 
-A cascode gate allowed above 1.2 V removes the need to drive it. From the
-DC sweeps, with the CS gate at its 1.65 V rating, a fixed CG gate 0.5 V above
-VCAS (1.68 V) carries the 84 mA with a knee of 0.17 to 0.41 V. The CG's RF
-drive, its 35 Ω and the driver's shortfall would then no longer matter, but
-the specification's pairing rules this out.
+What limits each corner
+-----------------------
 
-A shorter thick-oxide cascode passes more current at the same gate voltage.
-At L = 0.45 µm the same CG passes 8.4 to 26.3 µA/µm where L = 0.6 µm passes
-5.4 to 13.4 µA/µm. The process specification, however, rates the HV-NMOS at
-3.3 V only at L = 0.6 µm or more, and the drain peaks near 3.2 V at ff_cold
-(Kotix architecture, Budgets).
+At tt and ss_cold the chain falls 0.7 and 2.7 dB short of 14 dBm, and the main
+stage's CS leaving saturation under the CG is the cause. At ss_cold the CS
+drain sits just under its VDSAT even at rest. At ff_cold the chain passes 14
+dBm, and the cascodes' drain-source peaks near 3.3 V are the tighter limit. At
+ss_hot the same mechanism costs the most, because the CG is weakest there, and
+the chain stops at 7.8 dBm. Behind it at ss_hot stands the driver, which would
+fall 3 dB short of the drive that the design stage needs at 14 dBm even if the
+stage itself held its gain.
 
-More supply current would let the driver feed the single-instance gates. If
-the driver's output scales with its current, the 15 to 40 mW that those gates
-take at 14 dBm needs about four times the present 16 mA at ff_cold, ten at tt
-and forty at ss_hot, far past the 65 mA budget.
+What would move the worst corner
+--------------------------------
 
-How the CG is instanced changes the result more than anything else within
-the rules. As ten devices the model's gate resistance falls from 35 to
-3.9 Ω, and the drive at 14 dBm falls from 22 to 1.7 mW at tt, which a driver
-with an interstage that resonates the gates can give. The tied stage's P1dB
-then rises to 13.0 dBm at tt and 15.6 dBm at ff_cold, but stays at 10.4 dBm
-at ss_hot. The extracted core will carry its own device count, so the
-sign-off benches may simulate either form, and these figures must be read
-against the form that they simulate.
+The lever is the CG gate's swing. A capacitive tie cannot give more than its
+share against the CG's own 4 pF, so 10 pF gives about 0.6, and a ratio of 1
+would need a tie much larger than the gate. Even at 1 the stage reaches only
+10.4 dBm at ss_hot. At 1.7 times, as from a source that swings more than the
+CS gate in phase, such as the driver's drain, the stage reaches 13.9 dBm at
+ss_hot and takes 3.4 mW of drive at 14 dBm, 2.9 mW of it into the CG gates.
+The driver gives 2.0 mW at its own 1 dB point at ss_hot, so the worst corner
+also needs about 2.3 dB more from the driver, from more current in it or from
+a network that delivers more of its power into the gates. A higher VCAS would
+lift the CS drain off its VDSAT at rest, but the 1.18 V cap rules it out.

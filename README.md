@@ -66,7 +66,7 @@ and C1 reaches 6 dBm per tone.
 | `make interstage` | sweeps L1 and C1 at typical, marks the conjugate point, writes results/interstage.csv and results/interstage.png |
 | `make testmode` | steps the tester sequence with the co-simulated sequencer and prints each state's reading |
 | `make crossings` | runs the sparam, function, detector and testmode benches once at each corner crossing (doc/crossings.rst), writes results/crossings.md |
-| `make power` | runs the power-limit analysis of the main stage, its cascode, the driver and the transformer at every corner (doc/power_limit.rst), writes results/power_limit.md |
+| `make power` | runs the power-limit analysis of the main stage, its cascode, the driver, the transformer and the whole chain on ideal bias at every corner (see The power limit), writes results/power_limit.md |
 | `make check` | the test command: builds the Verilator model of the sequencer, runs the unit tests of the measurement code, and runs `signoff run` on every configuration in signoff/ |
 
 `make aclr` and `make layout` are not built yet.
