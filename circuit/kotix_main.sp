@@ -53,12 +53,12 @@ xcg_n19 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
 xcg_n20 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
 
 * cascode gate drive
-* DC at VCAS through the rsil, RF tied to its own CS gate through 10 pF, so at each
+* DC at VCAS through the rsil, RF tied to its own CS gate through 20 pF, so at each
 * current peak the cascode's gate rises with the CS gate instead of its source falling.
-xrg_p vcas cgg_p vss rsil w=0.5u l=357u $ 5 kohm, 50 ns with the tie
+xrg_p vcas cgg_p vss rsil w=0.5u l=357u $ 5 kohm, 100 ns with the tie
 xrg_n vcas cgg_n vss rsil w=0.5u l=357u
-xtie_p cgg_p inp cap_cmim w=81.6u l=81.6u $ 10 pF, three times the cascode's own gate
-xtie_n cgg_n inn cap_cmim w=81.6u l=81.6u
+xtie_p cgg_p inp cap_cmim w=115.4u l=115.4u $ 20 pF: 1.3 dB more P1dB at tt than 10 pF, whose gate followed at about 0.6
+xtie_n cgg_n inn cap_cmim w=115.4u l=115.4u
 
 * neutralization
 * The tie puts the cascode's drain-gate capacitance across the whole stage; 0.45 pF

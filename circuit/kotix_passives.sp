@@ -15,7 +15,7 @@
 * winding values
 .param balun_l = 2.21n
 .param l1_l = 12.2n
-.param l2_l = 3.5n
+.param l2_l = 3.2n
 .param xfmr_l = 2.4n
 
 .subckt kotix_passives rfin drv_inp drv_inn vb_drv drvp drvn tap_drv mainp mainn vb_main

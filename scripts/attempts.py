@@ -34,9 +34,9 @@ ATTEMPTS = {
         ("circuit/kotix_main.sp", cascode_lines("n", 20), "xcg_n outn cgg_n mid_n vss sg13_hv_nmos w=2000u l=0.6u ng=200"),
     ]),
     "divider": ("cascode gate driven through 2 pF against 6 pF to VSS, a quarter of the CS gate's swing, as the first cut", [
-        ("circuit/kotix_main.sp", "xtie_p cgg_p inp cap_cmim w=81.6u l=81.6u",
+        ("circuit/kotix_main.sp", "xtie_p cgg_p inp cap_cmim w=115.4u l=115.4u",
          "xtie_p cgg_p inp cap_cmim w=36.5u l=36.5u\nxcdn_p cgg_p vss cap_cmim w=63.2u l=63.2u"),
-        ("circuit/kotix_main.sp", "xtie_n cgg_n inn cap_cmim w=81.6u l=81.6u",
+        ("circuit/kotix_main.sp", "xtie_n cgg_n inn cap_cmim w=115.4u l=115.4u",
          "xtie_n cgg_n inn cap_cmim w=36.5u l=36.5u\nxcdn_n cgg_n vss cap_cmim w=63.2u l=63.2u"),
     ]),
     "no_neutralization": ("the tie without the cross-coupled 0.45 pF", [
@@ -49,9 +49,9 @@ ATTEMPTS = {
     ]),
     "feed": ("cascode gate fed through 2 pF from the driver's drain with 4 pF to VSS, in place of the tie", [
         ("circuit/kotix_main.sp", ".subckt kotix_main inp inn outp outn vcas vss", ".subckt kotix_main inp inn outp outn vcas vss drvp drvn"),
-        ("circuit/kotix_main.sp", "xtie_p cgg_p inp cap_cmim w=81.6u l=81.6u",
+        ("circuit/kotix_main.sp", "xtie_p cgg_p inp cap_cmim w=115.4u l=115.4u",
          "xtie_p cgg_p drvp cap_cmim w=36.5u l=36.5u\nxcdn_p cgg_p vss cap_cmim w=51.6u l=51.6u"),
-        ("circuit/kotix_main.sp", "xtie_n cgg_n inn cap_cmim w=81.6u l=81.6u",
+        ("circuit/kotix_main.sp", "xtie_n cgg_n inn cap_cmim w=115.4u l=115.4u",
          "xtie_n cgg_n drvn cap_cmim w=36.5u l=36.5u\nxcdn_n cgg_n vss cap_cmim w=51.6u l=51.6u"),
         ("circuit/kotix_core.sp", "xmain mainp mainn outp outn vcas vss kotix_main",
          "xmain mainp mainn outp outn vcas vss drvp drvn kotix_main"),
