@@ -5,7 +5,7 @@ Kotix testmode: co-simulated sequencer steps the mux, tester reads each state on
 * below VDD, which alone moves them 0.3 V between corners, so their limits are on that drop.
 .param iq_drv_min=240 iq_drv_max=400
 .param iq_main_min=105 iq_main_max=180
-.param vcas_min=0.95 vcas_max=1.22
+.param vcas_min=1.12 vcas_max=1.21
 .param vb_main_min=0.45 vb_main_max=0.80
 .param vdet_drop_min=0.15 vdet_drop_max=1.10
 .param vdref_drop_min=0.15 vdref_drop_max=1.10

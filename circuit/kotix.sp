@@ -63,4 +63,12 @@ xdec_out16 tap_out dec_out cap_cmim w=74u l=74u
 xdec_out17 tap_out dec_out cap_cmim w=74u l=74u
 xdec_out18 tap_out dec_out cap_cmim w=74u l=74u
 xdamp_out dec_out vss vss rsil w=50u l=10u
+
+* operating point
+.nodeset v(xmux.en0)=0 v(xmux.shift0)={vdd-0.01} v(xmux.enb0)={vdd-0.01} v(xmux.well0)={vdd-0.01}
+.nodeset v(xmux.en1)=0 v(xmux.shift1)={vdd-0.01} v(xmux.enb1)={vdd-0.01} v(xmux.well1)={vdd-0.01}
+.nodeset v(xmux.en2)=0 v(xmux.shift2)={vdd-0.01} v(xmux.enb2)={vdd-0.01} v(xmux.well2)={vdd-0.01}
+.nodeset v(xmux.en3)=0 v(xmux.shift3)={vdd-0.01} v(xmux.enb3)={vdd-0.01} v(xmux.well3)={vdd-0.01}
+.nodeset v(xmux.en4)=0 v(xmux.shift4)={vdd-0.01} v(xmux.enb4)={vdd-0.01} v(xmux.well4)={vdd-0.01}
+.nodeset v(xmux.en5)=0 v(xmux.shift5)={vdd-0.01} v(xmux.enb5)={vdd-0.01} v(xmux.well5)={vdd-0.01}
 .ends kotix

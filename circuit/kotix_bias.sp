@@ -1,4 +1,4 @@
-* kotix_bias: stage biases, replica stacks and detector current, all from IREF
+* kotix_bias: stage biases, replica stacks and detector current, from IREF and a bandgap
 
 .subckt kotix_bias iref vdd vss vb_drv vb_main vcas vcasd ibdet rep_drv rep_main
 
@@ -9,60 +9,98 @@ xp_pm pbias pbias vdd vdd sg13_hv_pmos w=50u l=2u ng=5
 
 * branch sources, ratios to the 50 uA master
 xp_drv vb_drv pbias vdd vdd sg13_hv_pmos w=250u l=2u ng=25 $ 5x, 250 uA
-xp_main vb_main pbias vdd vdd sg13_hv_pmos w=218.75u l=2u ng=22 $ 4.375x, 219 uA
-xp_cas vcas pbias vdd vdd sg13_hv_pmos w=240u l=2u ng=24 $ 4.8x, 240 uA
-xp_casd vcasd pbias vdd vdd sg13_hv_pmos w=200u l=2u ng=20 $ 4x, 200 uA, runs in triode at 1.65 V
-xp_det ndet pbias vdd vdd sg13_hv_pmos w=94u l=2u ng=10 $ 1.88x, 94 uA
+xp_main vb_main pbias vdd vdd sg13_hv_pmos w=218.75u l=2u ng=22 $ 4.375x, 219 uA, 14 mA a side at tt
+xp_det ibdet pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2 $ 0.4x, 20 uA, flat over temperature
 
 * driver gate bias
 * The replica CS is a cascoded diode under its own CG at vcasd, so its drain sits where the stage's does.
 xn_drv_cs drv_mid vb_drv vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ 1/32 of the driver CS, same finger
 xn_drv_cg vb_drv vcasd drv_mid vss sg13_hv_nmos w=12.5u l=0.6u ng=1 $ 1/32 of the driver CG
 
-* driver cascode bias
-xn_casd_cg vcasd vcasd casd_mid vss sg13_hv_nmos w=10u l=0.6u ng=1 $ driver CG density at 200 uA
-xn_casd_bot casd_mid casd_mid vss vss sg13_lv_nmos w=20u l=0.13u ng=2 $ about 0.45 V, the driver CS's drain
-
 * main gate bias
 xn_main_cs main_mid vb_main vss vss sg13_lv_nmos w=10u l=0.13u ng=1 $ 1/64 of the main CS, same finger
 xn_main_cg vb_main vcas main_mid vss sg13_hv_nmos w=31.25u l=0.6u ng=4 $ 1/64 of the main CG
 
-* main cascode bias
-* VCAS is the main CG's VGS times (1 + top/bottom), which leaves the CS drain at 0.16 to 0.2 V at every corner.
-xn_cas vcas cas_gate vss vss sg13_hv_nmos w=20u l=0.6u ng=2 $ main CG finger and density
-xr_cas_top vcas cas_gate vss rsil w=0.5u l=180u
-xr_cas_bot cas_gate vss vss rsil w=0.5u l=690u
+* bandgap core
+* VBG is VBE + 8.2 dVBE, about 1.26 V. The amplifier's offset comes out 9 times larger at VBG, hence the
+* wide pair. Ra sits a little above its zero-TC value, so VBG rises about 20 mV from -40 to 105 C and
+* VCAS is highest at ss_hot, where the main stage needs it most.
+xq1 vss vss bg_a pnpMPA
+xq2_1 vss vss bg_e pnpMPA
+xq2_2 vss vss bg_e pnpMPA
+xq2_3 vss vss bg_e pnpMPA
+xq2_4 vss vss bg_e pnpMPA
+xq2_5 vss vss bg_e pnpMPA
+xq2_6 vss vss bg_e pnpMPA
+xq2_7 vss vss bg_e pnpMPA
+xq2_8 vss vss bg_e pnpMPA
+xr_ptat bg_b bg_e vss rsil w=0.5u l=400u $ 5.6 kohm, 10 uA a branch at tt
+xr_top_a vbg bg_a vss rsil w=0.5u l=3280u $ 8.2 R1
+xr_top_b vbg bg_b vss rsil w=0.5u l=3280u
+xp_bgout vbg bg_g vdd vdd sg13_hv_pmos w=150u l=1u ng=15 $ 60 uA at the load's density
+xc_vbg vbg vss cap_cmim w=20u l=20u
 
-* vcas clamp at 5/7 of VDD
-* We compare against the supply because nothing else on chip is known to a few millivolts. At 1.65 V the
-* clamp sits at 1.174 V, where the main CS at ss_cold keeps about 0.17 V; at tt and ff it stays open.
-* Seven long segments of one width hold the ratio at every corner and temperature; the top two are 1.3 %
-* longer to take up the amplifier's offset.
-xr_lad1 lad1 vss vss rsil w=0.5u l=842u
-xr_lad2 lad2 lad1 vss rsil w=0.5u l=842u
-xr_lad3 lad3 lad2 vss rsil w=0.5u l=842u
-xr_lad4 lad4 lad3 vss rsil w=0.5u l=842u
-xr_lad5 cl_ref lad4 vss rsil w=0.5u l=842u
-xr_lad6 lad6 cl_ref vss rsil w=0.5u l=853u
-xr_lad7 vdd lad6 vss rsil w=0.5u l=853u
+* VCAS reference
+* 0.93 of VBG. The divider's 40 uA is what keeps VCASD's current two-thirds constant and one third PTAT.
+xr_div_top vbg vref vss rsil w=0.5u l=164.5u
+xr_div_bot vref vss vss rsil w=0.5u l=2063.5u
+xc_ref vref vss cap_cmim w=30u l=30u
 
-* clamp amplifier
-xn_tail cl_tail iref vss vss sg13_hv_nmos w=8u l=1u ng=1 $ 1/5 of the reference, 10 uA
-xn_cl_ref cl_out cl_ref cl_tail vss sg13_hv_nmos w=20u l=1u ng=2
-xn_cl_cas cl_mir vcas cl_tail vss sg13_hv_nmos w=20u l=1u ng=2
-xp_cl_mir cl_mir cl_mir vdd vdd sg13_hv_pmos w=25u l=2u ng=3
-xp_cl_out cl_out cl_mir vdd vdd sg13_hv_pmos w=25u l=2u ng=3
-xn_clamp vcas cl_out vss vss sg13_hv_nmos w=10u l=0.6u ng=1
-xc_cl cl_out vss cap_cmim w=40u l=40u
+* bandgap amplifier
+xn_bgtail bg_tail iref vss vss sg13_hv_nmos w=8u l=1u ng=1 $ 10 uA
+xn_bgin_a bg_g bg_a bg_tail vss sg13_lv_nmos w=20u l=2u ng=2
+xn_bgin_b bg_m bg_b bg_tail vss sg13_lv_nmos w=20u l=2u ng=2
+xp_bgm bg_m bg_m vdd vdd sg13_hv_pmos w=12.5u l=1u ng=1
+xp_bgo bg_g bg_m vdd vdd sg13_hv_pmos w=12.5u l=1u ng=1
+* Cc to vdd keeps the output pmos gate on the supply, so a supply step does not reach VBG. The rsil
+* puts a zero near the 4 MHz crossover and lifts the phase margin from 36 to 78 degrees at tt.
+xc_bg bg_cz vdd cap_cmim w=36u l=36u $ 1.9 pF
+xr_bgz bg_g bg_cz vss rsil w=0.5u l=1500u $ 21 kohm
 
-* detector current
-* The rsil takes a share of the 94 uA that falls with temperature, so the diode's share, mirrored out, rises
-* by about 0.3 %/K.
-xn_det ndet ndet vss vss sg13_hv_nmos w=10u l=1u ng=1
-xr_det ndet vss vss rsil w=0.5u l=1400u
-xn_det_out pdet ndet vss vss sg13_hv_nmos w=4.4u l=1u ng=1 $ 0.44 of the diode, 20 uA at 27 C
-xp_det_dio pdet pdet vdd vdd sg13_hv_pmos w=25u l=2u ng=3
-xp_det_out ibdet pdet vdd vdd sg13_hv_pmos w=25u l=2u ng=3
+* start-up
+* About 40 nA out of bg_g removes the zero-current state in DC without a comparator; a comparator made the
+* operating point fail to converge at most corners. The power-up kick pulls bg_g down while VDD rises and
+* lets go once VBG is up. In DC pon sits at vss.
+xn_bgstart bg_g iref vss vss sg13_hv_nmos w=0.3u l=10u ng=1
+xc_pon vdd pon cap_cmim w=36u l=36u $ 1.9 pF, 7 uA from a 0.5 us ramp
+xn_ponsink pon iref vss vss sg13_hv_nmos w=0.8u l=1u ng=1 $ 1 uA
+xn_ponrel pon vbg vss vss sg13_hv_nmos w=4u l=1u ng=1
+xn_kick bg_g pon vss vss sg13_hv_nmos w=4u l=1u ng=1
+
+* vcas loop
+* The loop pushes VCAS up until the replica CS drain reaches the replica's gate voltage. That is more
+* headroom than 1.18 V allows at any corner, so the loop delivers its full 120 uA and the clamp sets VCAS.
+xp_lptail lp_tail pbias vdd vdd sg13_hv_pmos w=120u l=2u ng=12 $ 2.4x, 120 uA
+xp_lpmid lp_n main_mid lp_tail vdd sg13_hv_pmos w=300u l=1u ng=30 $ weak inversion, so the pair steers fully
+xp_lpgate vss vb_main lp_tail vdd sg13_hv_pmos w=300u l=1u ng=30
+xn_lpd lp_n lp_n vss vss sg13_hv_nmos w=120u l=4u ng=12
+xn_lpo lp_p lp_n vss vss sg13_hv_nmos w=120u l=4u ng=12
+xp_lpd lp_p lp_p vdd vdd sg13_hv_pmos w=240u l=4u ng=24
+xp_lpo vcas lp_p vdd vdd sg13_hv_pmos w=240u l=4u ng=24
+
+* vcas clamp
+* A pair at twice the loop's current, its vcas side diode-connected. It balances with VCAS equal to VREF,
+* and both tails come from pbias legs of one length, so the balance holds within 2 mV from 1.65 to 1.95 V.
+* Cascodes at vcasd give both sides the same drain voltage.
+xp_clsrc cl_bias pbias vdd vdd sg13_hv_pmos w=60u l=2u ng=6 $ 1.2x, 60 uA
+xn_cldio cl_bias cl_bias vss vss sg13_hv_nmos w=120u l=4u ng=12
+xn_cltail cl_tail cl_bias vss vss sg13_hv_nmos w=480u l=4u ng=48 $ 240 uA
+xn_clref cl_da vref cl_tail vss sg13_hv_nmos w=600u l=2u ng=60
+xn_clvcas cl_db vcas cl_tail vss sg13_hv_nmos w=600u l=2u ng=60
+xn_clcasa vdd vcasd cl_da vss sg13_hv_nmos w=120u l=1u ng=12
+xn_clcasb vcas vcasd cl_db vss sg13_hv_nmos w=120u l=1u ng=12
+
+* driver cascode bias
+* VCASD is the driver CG's VGS at its own density plus a bandgap current in 7.8 kohm of rsil.
+* The source runs in weak inversion to need as little headroom as possible. At 1.65 V and 105 C it still
+* sits below its saturation voltage, since the driver CS needs VCASD near 1.56 V there.
+xp_casd_ref casd_n bg_g vdd vdd sg13_hv_pmos w=12.5u l=1u ng=1 $ 5 uA from the bandgap
+xn_casd_dio casd_n casd_n vss vss sg13_hv_nmos w=5u l=2u ng=1
+xn_casd_mir casd_p casd_n vss vss sg13_hv_nmos w=50u l=2u ng=5 $ 10x, 50 uA
+xp_casd_dio casd_p casd_p vdd vdd sg13_hv_pmos w=500u l=1u ng=50 $ 0.1 uA/um
+xp_casd vcasd casd_p vdd vdd sg13_hv_pmos w=500u l=1u ng=50
+xn_casd_cg vcasd vcasd casd_bot vss sg13_hv_nmos w=2.5u l=0.6u ng=1 $ driver CG density at 50 uA
+xr_casd casd_bot vss vss rsil w=0.5u l=560u $ 7.8 kohm
 
 * replica stacks for the test pin
 * A single narrow finger carries about 12 % less per micron than the stages' fingers, so the replica CS
@@ -75,7 +113,17 @@ xn_rmain_cg rep_main vcas rmain_mid vss sg13_hv_nmos w=20u l=0.6u ng=2 $ 1/100 o
 * decoupling
 xc_drv vb_drv vss cap_cmim w=50u l=50u
 xc_main vb_main vss cap_cmim w=50u l=50u
-xc_cas vcas vss cap_cmim w=50u l=50u
-xc_casd vcasd vss cap_cmim w=50u l=50u
+* 33 pF holds VCAS under 50 ohm from 0.1 GHz up
+xc_cas1 vcas vss cap_cmim w=74u l=74u
+xc_cas2 vcas vss cap_cmim w=74u l=74u
+xc_cas3 vcas vss cap_cmim w=74u l=74u
+xc_cas4 vcas vss cap_cmim w=74u l=74u
+xc_casd1 vcasd vss cap_cmim w=74u l=74u
+xc_casd2 vcasd vss cap_cmim w=74u l=74u
+
+* operating point
+.nodeset v(iref)=0.8 v(vbg)=1.25 v(vcas)=1.17 v(vcasd)=1.5 v(vb_main)=0.64 v(vb_drv)=0.72
+.nodeset v(ibdet)=0.46 v(cl_bias)=0.8 v(lp_n)=0.9
+.nodeset v(bg_g)={vdd-0.78} v(lp_p)={vdd-1.03}
 
 .ends kotix_bias
