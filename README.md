@@ -18,45 +18,28 @@ currents, the bias voltages and the detector zero on one pin.
 ```
 
 The target is at least 14 dBm at 1 dB compression from 1.8 to 2.3 GHz, from a
-1.65 to 1.95 V supply over -40 to 105 C. This is the first cut of the whole
-circuit: it amplifies at every corner, but several rows are not met yet, and
-the model, the logic's own bench and flow, the drawn core and the planted
-faults are still to come. `signoff/pending` lists every open item with its
-reason.
+1.65 to 1.95 V supply over -40 to 105 C. The main stage's cascode gate is tied
+to its own CS gate through 20 pF and neutralized by 0.45 pF from each drain to
+the opposite cascode gate, VCAS sits at 1.15 to 1.18 V from a replica loop and
+a clamp against a bandgap, and both cascodes are drawn as 100 um devices
+because the kit's hv model puts a fixed 35 ohm on the gate of every instance
+(The power limit). The balun's primary and the transformer's secondary return
+to their own ground pins beside RFIN and RFOUT.
 
-## Results
+@RESULTS@
 
-All figures are on the schematic, from `signoff run signoff/kotix.toml` on
-2026-12-21, finished at 19:31 UTC (build/signoff/kotix/report.json and
-spec/values.csv), on the tree that carries this README. "Worst" is the worst
-corner of tt, ss_cold (1.65 V, -40 C), ss_hot (1.65 V, 105 C) and ff_cold
-(1.95 V, -40 C); the detector row has 8 mismatch samples at each corner.
+## Pins
 
-| Row | Specification | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| Whole circuit gain, 1.95 GHz CW at -20 dBm (function) | at least 16 dB | 19.05 dB | 16.72 dB (ss_hot) | met |
-| Gain at 1.8 GHz | at least 16 dB | 20.12 dB | 17.18 dB (ss_hot) | met |
-| Gain at 2.05 GHz | at least 16 dB | 21.63 dB | 18.68 dB (ss_hot) | met |
-| Gain at 2.3 GHz | at least 16 dB | 20.53 dB | 16.29 dB (ss_hot) | met |
-| Output P1dB at 1.95 GHz | at least 14 dBm | -2.93 dBm | -4.52 dBm (ss_hot) | open |
-| PAE at P1dB | at least 15 % | 0.62 % | 0.48 % (ss_hot) | open |
-| Rollett K, 0.1 to 10 GHz | above 1 | 5.61 | 5.61 (tt) | met |
-| abs(Delta), 0.1 to 10 GHz | below 1 | 0.970 | 0.975 (ss_hot) | met |
-| Worst terminal voltage over rating at P1dB | at most 1 | 0.54 | 0.60 (ff_cold) | met |
-| Detector error, 3 to 14 dBm after one trim | at most 3 dB | 0.71 dB | 2.13 dB (ss_hot) | met |
-| Quiescent current, every supply | at most 65 mA at tt | 46.5 mA | | met |
-| Test states outside their production limits | 0 | 0 | 0 | met |
-| IMD3 at 6 dBm per tone (model) | at most -25 dBc | | | open, no model yet |
-| Model P1dB against the transistors' | within 1 dB | | | open, no model yet |
-
-The last line of that run is SIGNOFF OPEN: every failing item is on the
-pending list. The P1dB shortfall is the main open design problem. One side of
-the main stage can carry only about 38 mA through its 2 mm cascode while the
-cascode's gate stays below 1.2 V, so the stage compresses at a few dBm, and
-three recorded attempts have not moved it past 0 dBm (Design failures,
-"P1dB far below the specification's 14 dBm"). The
-two-tone map from `make interstage` shows the same saturation: no pair of L1
-and C1 reaches 6 dBm per tone.
+| Pin | Range | Function |
+|---|---|---|
+| RFIN, RFOUT | 50 ohm | single-ended RF input and output |
+| RFIN_GND, RFOUT_GND | 0 V | ground pads of the RF ports; the balun's primary and the transformer's secondary return here |
+| VDD | 1.65 to 1.95 V | supply of every analog block |
+| VDDD | 1.08 to 1.32 V | logic supply, may come up after VDD |
+| VSS | 0 V | ground, through its own bond wires |
+| IREF | 50 uA into the pin | bench reference current |
+| TEST | 0 to VDD | test pin, high impedance in normal mode |
+| SEL0 to SEL5 | VDDD logic | test-mux selects from the sequencer |
 
 ## Use
 
@@ -66,33 +49,41 @@ and C1 reaches 6 dBm per tone.
 | `make interstage` | sweeps L1 and C1 at typical, marks the conjugate point, writes results/interstage.csv and results/interstage.png |
 | `make testmode` | steps the tester sequence with the co-simulated sequencer and prints each state's reading |
 | `make crossings` | runs the sparam, function, detector and testmode benches once at each corner crossing (doc/crossings.rst), writes results/crossings.md |
-| `make power` | runs the power-limit analysis of the main stage, its cascode, the driver, the transformer and the whole chain on ideal bias at every corner (see The power limit), writes results/power_limit.md |
-| `make check` | the test command: builds the Verilator model of the sequencer, runs the unit tests of the measurement code, and runs `signoff run` on every configuration in signoff/ |
+| `make attempts` | applies each recorded P1dB attempt to a copy of the tree and runs the sparam and ramp benches at tt and ss_hot, writes results/attempts.md |
+| `make power` | runs the power-limit analysis of the main stage, its cascode, the driver, the transformer and the whole chain on ideal bias at every corner (doc/power_limit.rst), writes results/power_limit.md |
+| `make unit` | the unit tests of the measurement code alone, in a few seconds |
+| `make check` | the test command: builds the Verilator model of the sequencer, runs the unit tests, and runs `signoff run` on every configuration in signoff/ |
 
-`make aclr` and `make layout` are not built yet.
+`make aclr` and `make layout` are not built yet. The long targets print a line
+as each run starts and ends.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design
-machines. Its last line is the verdict, and only a last line of SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. The other tools are ngspice 45 with the kit's OSDI models, Verilator
-(through ngspice's vlnggen for d_cosim), Python 3 with the packages in
-requirements.txt, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs
-the Python packages (and make and patch from Debian where they are missing),
-fails at once if ngspice, Verilator or `signoff` is not on the PATH, runs
-`make check` and prints the pending list.
+A new user needs:
+
+- `signoff`, the sign-off command installed on the design machines. Its last
+  line is the verdict, and only a last line of SIGNOFF PASS is signed off.
+  SIGNOFF OPEN means that everything that failed is on the pending list.
+- ngspice 45 with the kit's OSDI models (psp103 and r3_cmc), and its vlnggen
+  script for d_cosim.
+- Verilator, which vlnggen calls to build the sequencer's model.
+- The IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2/libs.tech/ngspice).
+- Python 3 with the packages in requirements.txt.
+
+`.ci/run` installs the Python packages (and make and patch from Debian where
+they are missing), fails at once if ngspice, Verilator or `signoff` is not on
+the PATH, runs `make check` and prints the pending list.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| circuit/ | one SPICE subcircuit a block, the passives, the wire-load estimates and the top, kotix.sp |
-| benches/ | the sign-off benches (ngspice decks, post scripts and the detector's command bench) |
+| circuit/ | one SPICE subcircuit a block (kotix_driver.sp, kotix_main.sp, kotix_core.sp, kotix_bias.sp, kotix_detector.sp, kotix_mux.sp), the passives (kotix_passives.sp), the wire-load estimates (kotix_wires.sp) and the top (kotix.sp) |
+| benches/ | the sign-off benches: sparam, function, ramp, testmode and loops decks, their post scripts, and the detector's command bench |
 | rtl/ | the test sequencer and its d_cosim wrapper |
 | kotix/ | measurement code (measure.py) and plain ngspice runs on the kit (kit.py) |
-| scripts/ | make targets and the design-review checks |
+| scripts/ | the make targets, the stepped CW check (cw_check.py) and the design-review checks (review.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| results/ | the interstage map, generated by `make interstage` |
-| doc/ | design review, design failures, simulation cost |
+| results/ | generated tables and plots: the interstage map, the crossings, the attempts and the power limit |
+| doc/ | design review, design failures, the power limit, the crossings, simulation cost |
 | tests/ | unit tests of the measurement code |
