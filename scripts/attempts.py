@@ -91,11 +91,13 @@ def simulate(name, tree, bench, corner):
     start = time.monotonic()
     # The ramp's band-edge rows are left out: the attempts are compared at 1.95 GHz.
     extra = ["--at", "fc=1.95g"] if bench == "ramp" else []
-    result = subprocess.run(["signoff", "sim", "signoff/kotix.toml", bench, "--corner", corner, "--samples", "0", *extra],
-                            cwd=tree, capture_output=True, text=True)
+    out = f"build/signoff/{bench}_{corner}"
+    result = subprocess.run(["signoff", "sim", "signoff/kotix.toml", bench, "--corner", corner, "--samples", "0", *extra,
+                             "--out", out], cwd=tree, capture_output=True, text=True)
     seconds = time.monotonic() - start
     line = re.search(rf"(?m)^{bench} {corner}(?: fc=1.95g)?: (.*)$", result.stdout)
-    if result.returncode != 0 or not line:
+    # signoff sim exits 1 when a row misses, which an attempt may well do; 2 is an error
+    if result.returncode not in (0, 1) or not line:
         print(f"{label} failed after {seconds:.0f} s", flush=True)
         raise RuntimeError(f"{label}: signoff sim exited {result.returncode}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     print(f"{label} done in {seconds:.0f} s", flush=True)
