@@ -117,19 +117,17 @@ agreed in every printed digit.
 Results
 -------
 
-Note that the circuit is being redesigned for P1dB, so these figures describe
-the present schematic only. The table must be regenerated with
-``make crossings`` on the final circuit before the corners are closed.
-
-The figures below are from ``make crossings`` on 2026-12-21 at 23:17 UTC, on
-commit 34f010cd243c. The 24 runs took 504 s of CPU and 252 s of wall time
-with two at once. A value marked "miss" is outside the specification's limit.
+The figures below are from ``make crossings`` on 2026-12-22 at 03:01 UTC, on
+commit af86593, the circuit that the README's results describe. The 24 runs
+took 1118 s of CPU and 935 s of wall time with two at once, on a machine
+shared with other runs. A value marked "miss" is outside the specification's
+limit.
 
 .. list-table::
    :header-rows: 1
-   :stub-columns: 1
 
-   * - Figure
+   * - Bench
+     - Figure
      - Limit
      - ss_cold_typ
      - ss_cold_wcs
@@ -137,87 +135,89 @@ with two at once. A value marked "miss" is outside the specification's limit.
      - ss_cold_bcs
      - ss_hot_bcs
      - ff_cold_wcs
-   * - S21 at 1.8 GHz (dB)
+   * - sparam
+     - S21 at 1.8 GHz (dB)
      - min 16
-     - 20.04
-     - 20.95
-     - 15.98 miss
-     - 18.56
-     - 15.05 miss
-     - 22.55
-   * - S21 at 2.05 GHz (dB)
+     - 19.78
+     - 21.48
+     - 15.55 miss
+     - 17.73
+     - 14.97 miss
+     - 22.15
+   * - sparam
+     - S21 at 2.05 GHz (dB)
      - min 16
-     - 21.01
-     - 21.63
-     - 18.35
-     - 19.68
-     - 17.54
-     - 23.09
-   * - S21 at 2.3 GHz (dB)
+     - 21.42
+     - 22.57
+     - 19.11
+     - 19.63
+     - 18.50
+     - 23.32
+   * - sparam
+     - S21 at 2.3 GHz (dB)
      - min 16
-     - 19.97
-     - 19.56
-     - 18.25
-     - 19.20
-     - 17.56
-     - 20.97
-   * - K, least
+     - 20.33
+     - 19.81
+     - 19.34
+     - 19.62
+     - 18.72
+     - 20.69
+   * - sparam
+     - K, least
      - min 1
-     - 5.679
-     - 5.659
-     - 7.432
-     - 6.096
-     - 7.920
-     - 4.903
-   * - abs(Delta), greatest
-     - max 1
-     - 0.9694
-     - 0.9749
-     - 0.9623
-     - 0.9617
-     - 0.9622
-     - 0.9750
-   * - function gain, 1.95 GHz at -20 dBm (dB)
+     - 1.885
+     - 1.725
+     - 2.134
+     - 2.139
+     - 2.122
+     - 1.761
+   * - function
+     - gain, 1.95 GHz at -20 dBm (dB)
      - min 16
-     - 18.48
-     - 18.99
-     - 16.18
-     - 17.39
-     - 15.41 miss
-     - 20.42
-   * - quiescent current (mA)
-     -
-     - 44.0
-     - 44.1
-     - 47.3
-     - 44.0
-     - 45.7
-     - 47.8
-   * - VCAS shift at VDDD up (mV)
-     -
-     - 4.64
-     - 0.30
-     - 0.00
-     - 0.00
-     - 0.03
-     - 0.00
-   * - VB_MAIN shift at VDDD up (mV)
-     -
-     - 0.68
-     - 0.04
-     - 0.00
-     - 0.00
-     - 0.00
-     - 0.00
-   * - detector error, 3 to 14 dBm (dB)
+     - 21.02
+     - 22.37
+     - 18.17
+     - 19.13
+     - 17.49
+     - 23.22
+   * - function
+     - quiescent current (mA)
+     -  
+     - 44.5
+     - 44.4
+     - 47.4
+     - 44.5
+     - 45.9
+     - 47.6
+   * - function
+     - VCAS shift at VDDD up (mV)
+     -  
+     - 11.34
+     - 20.87
+     - 8.41
+     - 5.06
+     - 19.48
+     - 8.54
+   * - function
+     - VB_MAIN shift at VDDD up (mV)
+     -  
+     - 6.63
+     - 12.84
+     - 3.79
+     - 2.87
+     - 11.30
+     - 3.64
+   * - detector
+     - error, 3 to 14 dBm (dB)
      - max 3
-     - 1.17
-     - 1.12
-     - 1.25
-     - 1.22
-     - 1.21
-     - 1.15
-   * - test states outside limits
+     - 0.95
+     - 0.97
+     - 1.16
+     - 0.94
+     - 1.14
+     - 1.00
+   * - testmode
+     - states outside limits
      - max 0
      - 0
      - 0
@@ -229,17 +229,16 @@ with two at once. A value marked "miss" is outside the specification's limit.
 Every run finished. Every block works at every crossing, and the detector,
 the test mode, K and abs(Delta) meet their limits everywhere.
 
-Three gain figures miss. Each of them has fast passives. The 1.8 GHz gain is
-15.05 dB at ss_hot_bcs and 15.98 dB at ff_hot_low, and the ``function`` gain
-at ss_hot_bcs is 15.41 dB. Fast capacitors tune the balun, the interstage and
-the transformer higher, so the band moves up and its low edge loses gain.
-At ss_cold the 1.8 GHz gain drops from 20.95 dB with slow passives to
-18.56 dB with fast ones. At 105 C the slow transistors leave too little gain
-to absorb that shift. The sign-off corner ss_hot has slow passives, which
-move the band down instead, so it does not show this loss. These cases stay
-open as listed here until the redesigned circuit is run again.
+Two gain figures miss, both at 1.8 GHz with fast passives at 105 C: 14.97 dB
+with slow transistors (ss_hot_bcs) and 15.55 dB with fast ones at 1.65 V
+(ff_hot_low). Fast capacitors tune the balun, the interstage and the
+transformer higher, so the band moves up and its low edge loses gain, and at
+105 C the transistors leave too little gain to absorb that shift. The
+sign-off corner ss_hot has slow passives, which move the band down instead.
+Both cases are listed in the pending list.
 
-The VCAS shift at ss_cold_typ (4.64 mV, from 1.1732 V before VDDD to
-1.1686 V after) is larger than at the other crossings, where it is 0.30 mV
-at most. Both readings are below 1.18 V. No limit applies to the shift,
-and it is noted here for the bias work.
+The VCAS shift at VDDD up reads 5 to 21 mV. The function bench reads VCAS
+at 1.45 us, 0.95 us after the supply ramp, while the bias loop is still
+settling (the loops bench gives a start-up of up to 1.35 us), so the shift is
+mostly the loop's own settling rather than a switch closing. It is listed in
+the pending list as well.

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the
-requirements and the plan. Each row below is one fault they showed, with its
-failing case, how severe it is, the fix taken into the plan, and the test or
-run that covers it. "Open" means the test has not been run yet, or has been
+requirements and the plan, and again after the first whole circuit had run
+(DR15 onward). Each row below is one fault they showed, with its failing
+case, how severe it is, the fix taken into the plan, and the test or run that
+covers it. DR16, DR17 and DR27 belong to the test mode and are not answered
+here yet. "Open" means the test has not been run yet, or has been
 run and the fix does not hold, and the figures say which. All figures are on
 the schematic. Sign-off figures come from ``signoff run signoff/kotix.toml``
 on the tree that carries this table, and review figures from ``python3
@@ -30,8 +32,7 @@ scripts/review.py`` on the same tree.
        swept: peak 38.5 mA at tt and 36.5 mA at ss_cold against the 84 mA
        needed, rest drain 0.179 V and 0.152 V. The rest current is carried and
        the peak is not. ``ramp`` P1dB is -2.9 dBm at tt and -4.5 dBm at
-       ss_hot. Open: the fix does not hold, and three attempts are in the
-       failure notes
+       ss_hot. The fix did not hold and is superseded by DR15
    * - DR2
      - An 80 um driver cascode at VCAS leaves the driver CS in deep triode
      - Blocks gain, function
@@ -59,26 +60,25 @@ scripts/review.py`` on the same tree.
      - Blocks stress
      - 148 pF of cap_cmim at each tap in series with 1.4 ohm of rsil
      - Review script: tap impedance at most 0.79 ohm from 3.5 to 4.7 GHz at
-       tt. ``ramp`` at ff_cold: 2f0 on the tap 0.54 mV at P1dB and
-       stress_ratio 0.60. Both are small only because P1dB is -3.4 dBm there,
-       so the row stays open until the stage reaches its power
+       tt. ``ramp`` at ff_cold: 2f0 on the tap 18.3 mV at P1dB (16.4 dBm) and
+       stress_ratio 0.95. Met
    * - DR5
      - A detector tap sized only by an upper bound overstresses the sense gate
      - Risk for stress and detector error
      - Tap as a divider, 0.54 pF into 1 pF and the gate
      - ``ramp`` rates every MOS device of the circuit; the detector's worst is
-       0.54 (tt), 0.50 (ss_cold, ss_hot) and 0.60 (ff_cold). The sense gate
-       swings 0.22 to 0.25 V at 14 dBm. ``detector`` error at 14 dBm is within
-       the row at every corner
+       0.72 at ff_cold at P1dB. ``detector`` error at 14 dBm is within the
+       row at every corner
    * - DR6
      - The stress rule and the hv lengths at ff_cold
      - Blocks stress at ff_cold
      - Every pair rated as the kit rates it; hv devices that see more than
        1.65 V drawn at L of 0.6 um (nmos) or 0.5 um (pmos)
      - Known-answer tests of the ratings in ``tests/test_measure.py``;
-       ``ramp`` stress_ratio 0.54 (tt) to 0.60 (ff_cold). The crossing with
-       bcs passives at ff, -40 C, 1.95 V is the ff_cold corner itself; the
-       other crossings are open
+       ``ramp`` stress_ratio 0.82 (tt), 0.74 (ss_cold), 0.59 (ss_hot) and
+       0.95 (ff_cold, the main cascode). With C1 at 0.6 pF the driver's
+       cascode reached 1.0002 there, which set C1 at 0.73 pF. The crossings
+       are in doc/crossings.rst
    * - DR7
      - A trim at the corner's own temperature hides the temperature error
      - Risk, the bench passes while the circuit fails
@@ -127,15 +127,121 @@ scripts/review.py`` on the same tree.
      - ngspice holds its largest step at TSTEP
      - Risk
      - TSTEP of 1 ns in ``function`` and 10 ns in ``testmode``
-     - ``function`` takes 24.2k to 26.5k transient time points a corner, most
-       of them in its 200 ns of RF, against about 10k expected; ``testmode``
-       8.2k to 8.4k
+     - ``function`` takes 27.7k to 29.3k transient time points a corner, most
+       of them in its kicks and 200 ns of RF, against about 10k expected
    * - DR14
      - The gain budget misses the stretch window
      - Stretch rows only
      - 19 dB at tt, 17 dB at the worst band edge, gain flattened through the
        bias
-     - ``sparam`` at 1.8/2.05/2.3 GHz: 20.1/21.6/20.5 dB (tt),
-       20.9/21.6/19.6 dB (ss_cold), 17.2/18.7/16.3 dB (ss_hot),
-       19.9/20.7/20.1 dB (ff_cold). Spread 5.3 dB. The model's gain rows are
+     - ``sparam`` at 1.8/2.05/2.3 GHz: 19.5/21.8/20.6 dB (tt),
+       21.5/22.6/19.8 dB (ss_cold), 19.0/20.9/16.9 dB (ss_hot),
+       18.2/20.1/20.3 dB (ff_cold). Spread 5.7 dB. The model's gain rows are
        open
+   * - DR15
+     - The first cut's cascode could not carry the current: P1dB -2.93 dBm at
+       tt and -4.52 dBm at ss_hot, the CS drain at its saturation voltage at
+       rest and the cascode gate following its CS gate by only 0.02 V
+     - Blocks P1dB, PAE
+     - Cascode gate tied to its own CS gate through 10 pF with 0.45 pF of
+       cross-coupled neutralization, VCAS from the bias loop at 1.15 to 1.18 V,
+       and each cascode drawn as 100 um devices, because the kit's hv model
+       puts a fixed 35 ohm on the gate of every instance
+     - ``ramp``, P1dB 14.29 dBm at tt, 12.94 at ss_cold, 8.61 at ss_hot and
+       16.37 at ff_cold, against -2.93 and -4.52 dBm before; PAE 20.9, 19.2,
+       8.5 and 25.0 %. Open at ss_cold and ss_hot, listed with the analysis
+       in The power limit and the attempts in the design failures
+   * - DR18
+     - VCASD was the supply through a pmos source in triode
+     - Blocks gain at ss_hot, risk for stability
+     - VCASD from an hv diode at the driver cascode's density over an rsil
+       carrying a bandgap current, fed by a pmos in weak inversion, with
+       16 pF of decoupling
+     - ``loops``: VCASD 1.56 V (tt), 1.53 (ss_cold), 1.56 (ss_hot), 1.48 V
+       (ff_cold), and the driver's gain rows hold. Open in part: at 1.65 V
+       and 105 C the pmos source sits below its saturation voltage, because
+       the driver CS needs VCASD near 1.56 V there
+   * - DR19
+     - The benches tied VSS to the ideal ground
+     - Risk for stability
+     - VSS through four 0.8 nH wires in every bench. That showed K of -0.27 at
+       tt, since the balun's primary and the transformer's secondary returned
+       their f0 current through the same wires, so both now return to their
+       own pins beside RFIN and RFOUT
+     - ``sparam`` with the wires: K of 1.72 to 2.18 and abs(Delta) of at
+       most 0.949 at every corner (K was -0.27 at tt before the ground
+       pins). ``function`` prints the differential ring a common-mode kick
+       leaves, 0.30 mV at tt
+   * - DR20
+     - P1dB was checked at 1.95 GHz alone
+     - Blocks P1dB over the band
+     - The ramp also at 1.8 and 2.3 GHz, rows p1db_1800 and p1db_2300 held to
+       14 dBm at every corner
+     - ``ramp`` at 1.8 GHz: 14.30, 13.09, 8.08 and 16.31 dBm at tt, ss_cold,
+       ss_hot and ff_cold; at 2.3 GHz: 13.05, 12.87, 8.39 and 15.56 dBm.
+       Open with p1db
+   * - DR21
+     - A common-mode oscillation could pass every stability row
+     - Risk
+     - Common-mode and differential kicks into the main drains at idle in
+       ``function``, a common-mode kick in the ramp's hold above P1dB, and
+       rows on the ring's decay and on any tone that is neither the drive nor
+       a harmonic
+     - ``function``: the ring 40 ns after a kick is at most 1.4e-5 of itself
+       (common mode) and 6.5e-9 (differential), and the largest spur in CW is
+       -70.1 dBc at worst. ``ramp``: ring ratio at most 0.017 and spur at most
+       -82.1 dBc in the hold. Met at every corner
+   * - DR22
+     - The binding rows were judged on the schematic core
+     - Blocks the release
+     - The drawn core gets its layout key in the configuration, so every bench
+       simulates its extraction
+     - Not built yet: the drawn core is listed in the pending list
+       (core_layout, extracted_benches)
+   * - DR23
+     - Every operating point needed gmin stepping
+     - Risk
+     - .nodeset on IREF, the bias nodes, the bandgap and the mux's level
+       shifters
+     - Open in part: signoff notes that ``sparam``, ``ramp`` and ``testmode``
+       still reach their operating point through ngspice's transient
+       fallback at some corners, while ``function`` and ``loops`` read every
+       idle figure from a transient. Listed in the pending list
+   * - DR24
+     - A 1 mm cascode cannot reach 14 dBm at ss_hot
+     - Blocks P1dB at ss_hot
+     - The cascode stays at 2 mm a side, tied to its CS gate. A 3 mm cascode
+       raised P1dB at ss_hot by about 1.8 dB but cost the gain rows
+     - ``ramp`` P1dB at ss_hot 8.61 dBm. The ``wide_cascode`` attempt of
+       ``make attempts`` shows the 3 mm cascode (results/attempts.md). Open
+   * - DR25
+     - The gain budget still counted the old stage
+     - Blocks gain at ss_hot
+     - Neutralization and the split cascodes recover the gain, and the driver's
+       feedback went from 690 ohm to 1 kohm
+     - ``sparam``: the least gain is 16.91 dB at 2.3 GHz at ss_hot and
+       18.22 dB at 1.8 GHz at ff_cold, so every gain row holds with
+       0.9 dB to spare
+   * - DR26
+     - Tying the cascode gate to the input removes the cascode's isolation
+     - Blocks K at ff_cold
+     - 0.45 pF from each drain to the opposite cascode gate. Without it K is
+       -1.4 at ff_cold, and with 1 pF it is -4.3
+     - ``sparam``: K 2.18 at ff_cold. ``function``: the differential kick at
+       idle decays to 6.5e-9 of itself in 40 ns
+   * - DR28
+     - A kick near P1dB would read as stress
+     - Risk, a false stress figure
+     - The kick sits in a 40 ns hold after the up-ramp, and P1dB and stress
+       are read from the up-ramp alone
+     - ``ramp``: stress 0.95 at ff_cold, read from the up-ramp alone, and the
+       kick's ring ratio at most 0.017
+   * - DR29
+     - The ramp's reference gain was taken while the networks rang up
+     - Blocks the truth of the P1dB row
+     - The input is held at -36 dBm for 40 ns and the reference is taken over
+       its last 10 ns; each output window is compared with the input one
+       envelope delay earlier
+     - ``python3 scripts/cw_check.py --corner tt`` and ``--corner ss_hot``:
+       the ramp reads 14.29 dBm against 14.54 dBm from settled CW steps at tt
+       (-0.25 dB) and 8.61 against 8.77 dBm at ss_hot (-0.16 dB)

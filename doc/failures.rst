@@ -54,7 +54,65 @@ P1dB far below the specification's 14 dBm
    For comparison, the CS alone driving the transformer reaches 17 dBm at
    1 dB compression. Lower drain loads (35 ohm instead of 51 ohm across the
    drains) and a cascode body tied to its source made no useful difference.
-   Not fixed; the row stays open with its figure.
+   Not fixed in the first cut. The tied, neutralized and split cascode below
+   replaced it.
+
+The hv model's gate resistance made the wide cascodes slow
+   The kit's sg13_hv_nmos card (rfmode 0) sets a gate resistance offset of
+   35 ohm, which the model puts once on each instance whatever its finger
+   count. The first cut's 2 mm cascode was one 200-finger instance, so its
+   gate saw 35.3 - j19.9 ohm at 1.95 GHz and was far from an AC ground, and
+   the cascode's current gain fell by 3 dB at 2.2 to 3.4 GHz (``make power``).
+   This, more than the thick oxide, is what earlier notes called a slow
+   cascode. Each cascode is now drawn as 100 um devices (twenty a side in the
+   main stage, four in the driver), whose gates read about 2 ohm. The same
+   stage as one instance is the ``one_device`` attempt of ``make attempts``
+   (results/attempts.md). The drawn core must check how the extraction
+   represents the gate, since a device for each finger would lower it again.
+
+The tied cascode gate needs neutralization
+   Tying the cascode gate to its own CS gate puts the cascode's drain-gate
+   capacitance across the whole stage. In exploration runs at ff_cold, whose
+   scripts are not kept in the tree, K fell to -1.4 without neutralization
+   and to -4.3 with 1 pF from each drain to the opposite gate. 0.45 pF keeps
+   K at 2.18 there (``signoff run signoff/kotix.toml``). The
+   ``no_neutralization`` attempt of ``make attempts`` shows the tie alone at
+   tt and ss_hot.
+
+The driver's cascode at its rating with C1 at 0.6 pF
+   C1 at 0.6 pF, the pair with the lowest IMD3 on the interstage map at
+   L1 = 12.2 nH, left the driver's drain so lightly loaded that at P1dB its
+   cascode reached 1.0002 of its 3.3 V rating at ff_cold (``signoff run
+   signoff/kotix.toml`` on commit 4a1188c). C1 is 0.73 pF, between the map's
+   -27.6 and -24.9 dBc, and the stress at ff_cold fell to 0.95.
+
+P1dB at ss_hot still short of 14 dBm
+   With the tie, the neutralization, the split cascodes and VCAS at 1.15 to
+   1.18 V, P1dB is 14.29 dBm at tt, 12.94 at ss_cold, 8.61 at ss_hot and
+   16.37 at ff_cold, and PAE is 20.9, 19.2, 8.5 and 25.0 % (``signoff run
+   signoff/kotix.toml`` on commit af86593). At ss_hot the cascode under a
+   gate of at most 1.18 V is at its weakest and the main stage compresses
+   first (The power limit). ``make attempts`` (results/attempts.md) applies
+   each attempt to a copy of that tree and runs the sparam and ramp benches at
+   tt and ss_hot. Each is recorded with its figures at ss_hot:
+
+   1. Each cascode as one 200-finger device, as the first cut drew it: P1dB
+      -0.90 dBm, PAE 1.1 %, gain 12.8 dB at 2.3 GHz.
+   2. The first cut's divider of 2 pF against 6 pF in place of the tie: gain
+      23.0 dB at 2.05 GHz but P1dB 2.10 dBm and PAE 2.1 %.
+   3. The tie without neutralization: P1dB 8.95 dBm and PAE 9.0 %, but the
+      gain at 2.3 GHz falls to 14.8 dB, and K is below 1 at ff_cold in the
+      exploration runs noted above.
+   4. A 3 mm cascode (thirty devices): P1dB 9.25 dBm and PAE 9.3 %, the best
+      at ss_hot, but the gain at 2.3 GHz falls to 13.1 dB. Retuning L1, C1 and
+      L2 in exploration runs did not bring the worst gain over the band and
+      corners above 15.5 dB (runs not kept in the tree).
+   5. The cascode gate fed through 2 pF from the driver's drain: P1dB -4.39
+      dBm and gain 7.4 to 10.0 dB, since the feed loads the driver's drain.
+   6. The transformer sized for 60 ohm (2.3 nH a winding): P1dB 8.51 dBm and
+      PAE 8.3 %, no better than 2.4 nH.
+
+   Not fixed at ss_hot; the rows stay in the pending list with these figures.
 
 Gain below 16 dB at ss_hot
    The first whole-circuit run gave 15.4 dB of transient gain at ss_hot and

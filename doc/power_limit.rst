@@ -1,6 +1,12 @@
 The power limit
 ===============
 
+The figures in this section come from ``make power`` on commit 2f79385, when
+the tie was 10 pF and L2 was 3.5 nH. The tie is now 20 pF and L2 3.2 nH, which
+raised the whole circuit's P1dB by about 1.3 dB at tt, and ``make power`` has
+not been run again on that circuit. The sign-off figures of the circuit as it
+stands are in the README.
+
 Each side of the main stage stacks a 640 µm sg13_lv CS (64 fingers, L =
 0.13 µm) at 14 mA of rest current under a 2 mm sg13_hv CG at L = 0.6 µm,
 drawn as twenty devices of 100 µm with ten fingers each. The CG gate sits at
