@@ -1,50 +1,60 @@
 Simulation cost
 ===============
 
-CPU time of each bench at tt on the schematic, one ngspice thread. "Alone"
-was measured with ``time signoff sim signoff/kotix.toml BENCH --corner tt`` on
-the 8-core design machine while other simulations shared it, on the first
-cut with the driver at 5 mA a side. "In the whole
-run" is ngspice's own analysis time from the logs of one ``signoff run
-signoff/kotix.toml``, where up to eight runs share the cores.
+CPU time of each bench on the schematic, one ngspice thread, from the logs of
+a clean run of ``.ci/run`` on commit 379f9a6 (2026-12-22, 03:17 to 03:28
+UTC, 8 cores, nothing else running). The figures are ngspice's own transient
+analysis time; the detector's are its sweep and trim decks.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Target
-     - Alone (s)
-     - In the whole run (s)
-     - Finding
+     - Per run (s)
+     - Runs
+     - Time points
    * - sparam
      - 60 s
-     - 9
      - not printed
+     - 4
      -
    * - function
      - 120 s
-     - 101
-     - 130 to 140
-     - over its target when the cores are shared
-   * - ramp
+     - 81 to 92
+     - 4
+     - 27.7k to 29.3k
+   * - ramp, at 1.95 GHz and at the band edges
      - 240 s
-     - 247
-     - not printed
-     - 3 % over its target alone
+     - 196 to 255
+     - 12
+     - 61.6k to 77.5k
    * - testmode
      - 120 s
-     - 39
      - not printed
+     - 4
+     -
+   * - loops
+     -
+     - not printed
+     - 4
      -
    * - detector
      - 60 s a sample
-     - 46 to 57 a sample (sweep 38 to 50, trim 8)
-     - not printed
+     - 43 and 38 (sweep 36 and 32, trim 7 and 6) for the two samples read, sample 1 at tt and ss_hot
+     - 32
      -
 
-The whole ``signoff run signoff/kotix.toml`` took 10 min 10 s of wall time
-and 54 min 47 s of CPU on 8 cores, with 32 detector samples (8 at each corner).
-The circuit has 108 MOS devices (counted by the ramp's stress check from
-ngspice's expanded listing). ``function`` takes 24.2k to 26.5k transient time
-points a corner and ``testmode`` 8.2k to 8.4k. The ramp runs its transient
-from a control block, where ngspice prints no count.
+The ramp at ff_cold takes 255 s, 6 % over its target, because the tied
+stage's drains reach P1dB near 16 dBm there. The whole ``signoff run
+signoff/kotix.toml`` took 651 s of wall time, and the whole of ``.ci/run``
+11 min 6 s, within the 30 minutes that CI aims at. The circuit has 167 MOS
+devices (counted by the ramp's stress check). The drawn core's extraction,
+which will multiply the cascodes' devices, is not built yet, so no bench has
+been timed on it.
+
+The make targets outside CI took, on the same machine while other runs shared
+it: ``make interstage`` 1349 s of ngspice CPU, ``make crossings`` 1118 s of CPU
+in 935 s of wall time, ``make attempts`` 28 runs at four at once, and ``python3
+scripts/cw_check.py`` 415 to 460 s for the CW steps and 232 to 265 s for the
+ramp.

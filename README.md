@@ -56,7 +56,10 @@ mismatch samples at each corner.
 The project's own rows on the kicks, the spurs, the ramp's reference, VCAS
 and the bias loops are met at every corner (build/signoff/kotix/spec/
 table.md). That run ended SIGNOFF FAIL only because the pending list still
-held a row for K, which the ground pins had fixed, so the row was removed.
+held a row for K, which the ground pins had fixed. With that row removed, a
+clean run of `.ci/run` on commit 379f9a6 (2026-12-22, 03:17 to 03:28 UTC)
+gave the same figures and ended SIGNOFF OPEN: every failing item is on the
+pending list.
 
 P1dB and PAE meet the specification at tt and ff_cold and miss at ss_hot,
 where the main stage's 2 mm cascode, under a gate that may not rise above
