@@ -9,7 +9,7 @@ xcs_n mid_n inn vss vss sg13_lv_nmos w=640u l=0.13u ng=64
 * cascode, 2 mm a side at L = 0.6 um
 * Thick oxide rated to 3.3 V carries the drain swing. The kit's hv model puts a fixed
 * 35 ohm in series with the gate of every instance whatever its finger count, so one
-* 200-finger device has a gate far from an AC ground and cuts the stage's gain by 4 dB.
+* 200-finger device has a gate far from an AC ground and costs 3 to 4 dB of gain.
 * Each side is twenty devices of ten fingers, as the layout draws it.
 xcg_p01 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
 xcg_p02 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
