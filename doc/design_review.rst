@@ -103,9 +103,13 @@ scripts/review.py`` on the same tree.
      - Risk
      - Shifters without a latch, whose weak pull-up holds every switch open
        from VDD alone
-     - ``function`` ramps VDD with VDDD at 0 and brings VDDD up 1 us later.
-       Before VDDD against settled: VCAS moves at most 0.30 mV and VB_MAIN
-       0.04 mV (ss_cold), and VDDD draws no current at rest
+     - ``function`` ramps VDD with VDDD at 0 and brings VDDD up 1 us later;
+       VDDD draws no current at rest. Before VDDD against settled, VCAS
+       moves 11.8 mV (tt), 20.9 (ss_cold), 53.8 (ss_hot) and 1.0 mV
+       (ff_cold). The bias loop now needs up to 1.35 us after the ramp to
+       settle (``loops``), so the reading at 1.45 us falls inside its start-up
+       and no longer shows whether a switch leaks. Open: the bench must read
+       after the bias has settled; listed in the pending list
    * - DR10
      - The CPU budget ignored the extracted core
      - Blocks CI time
@@ -151,6 +155,19 @@ scripts/review.py`` on the same tree.
        16.37 at ff_cold, against -2.93 and -4.52 dBm before; PAE 20.9, 19.2,
        8.5 and 25.0 %. Open at ss_cold and ss_hot, listed with the analysis
        in The power limit and the attempts in the design failures
+   * - DR16
+     - No test-mode state sees the RF stages
+     - Blocks the test mode's purpose
+     - IDD read in OFF, DRV_OFF and MAIN_OFF states, replica stacks on the
+       stages' own nets
+     - Not built yet: the test-mode work takes it, listed in the pending list
+   * - DR17
+     - The production limits pass a dead clamp and a broken detector
+     - Blocks the screen
+     - VCAS at most 1.18 V, the detector zero limited as VDET - VDREF
+     - Not built yet in full: VCAS's production limits are now 1.12 to
+       1.21 V around the clamp's level; the detector zero and the defect runs
+       are listed in the pending list
    * - DR18
      - VCASD was the supply through a pmos source in triode
      - Blocks gain at ss_hot, risk for stability
@@ -229,6 +246,13 @@ scripts/review.py`` on the same tree.
        -1.4 at ff_cold, and with 1 pF it is -4.3
      - ``sparam``: K 2.18 at ff_cold. ``function``: the differential kick at
        idle decays to 6.5e-9 of itself in 40 ns
+   * - DR27
+     - The VCAS reading cannot see a missing clamp
+     - Blocks the clamp screen
+     - Read VCAS in MAIN_OFF, where only the clamp holds it
+     - Not built yet: needs the MAIN_OFF state of the test-mode work, listed
+       in the pending list. Note that the clamp now sets VCAS at every corner
+       (1.159 to 1.177 V in ``loops``)
    * - DR28
      - A kick near P1dB would read as stress
      - Risk, a false stress figure

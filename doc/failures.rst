@@ -206,6 +206,21 @@ ngspice hides a node behind a measure of the same name
    A measure named ``vcas`` hid ``v(vcas)`` in later expressions. Measures and
    nodes get different names.
 
+The bandgap's start-up outlasts the function bench's early reading
+   The bias block now starts from a bandgap, and VCAS needs up to 1.35 us
+   after the supply ramp to settle at ss_hot (``loops``). The function bench
+   reads VCAS before VDDD at 1.45 us, 0.95 us after the ramp, so the shift it
+   prints (53.8 mV at ss_hot) is the loop settling, not a switch closing.
+   Not fixed: the reading must move after the bias has settled, which the
+   pending list carries.
+
+The VCASD source below its saturation voltage at ss_hot
+   The driver CS needs VCASD near 1.56 V at 1.65 V and 105 C to keep 50 mV
+   over its saturation voltage, and a pmos source from the supply needs about
+   0.13 V even in weak inversion, so both cannot hold. The driver's margin
+   was kept, since VCASD at 1.52 V cost the 2.3 GHz gain row; the source runs
+   at about 80 mV there. Not fixed.
+
 Detector
 --------
 
