@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check deps cosim unit signoff typ interstage testmode crossings attempts power aclr layout clean
+.PHONY: all check deps cosim unit signoff typ interstage testmode defects crossings attempts power aclr layout clean
 
 all: check
 
@@ -36,6 +36,9 @@ interstage: deps
 
 testmode: cosim
 	$(PYTHON) scripts/testmode.py
+
+defects: deps cosim
+	$(PYTHON) scripts/testmode_defects.py
 
 crossings: deps cosim
 	$(PYTHON) scripts/crossings.py

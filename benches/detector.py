@@ -69,7 +69,7 @@ def deck(header, netlist, plan, title):
         *(line for wire in range(1, 5) for line in (f"lvss{wire} vss vss_{wire} 0.8n", f"rvss{wire} vss_{wire} 0 0.1")),
         "",
         "* bias and detector",
-        "xbias iref vdd vss vb_drv vb_main vcas vcasd ibdet rep_drv rep_main kotix_bias",
+        "xbias iref vdd vss vss vss vb_drv vb_main vcas vcasd vcas vcas ibdet rep_drv rep_main kotix_bias",
         "xdetector rfout vdd vss ibdet vdet vdref kotix_detector",
         "",
         "* open mux on the outputs",

@@ -5,22 +5,22 @@
 .param fc = 1.95g
 .param pin_dbm = -20
 .param vsrc = '2*sqrt(2*50*1e-3*10**(pin_dbm/10))'
-.param t_rf = 3u
+.param t_rf = 4u
 
 * common-mode kick, then differential, into the main drains at idle
-.param t_kick_cm = 2.3u
-.param t_kick_diff = 2.4u
+.param t_kick_cm = 3.3u
+.param t_kick_diff = 3.4u
 .param kick_edge = 0.2n
 .param kick_width = 1n
 .param i_kick = 5m
 .csparam fc={fc} vsrc={vsrc} t_rf={t_rf} t_kick_cm={t_kick_cm} t_kick_diff={t_kick_diff}
 .csparam kick_edge={kick_edge} kick_width={kick_width} i_kick={i_kick}
 
-* supplies: VDD through 1 nH and 0.2 ohm, VDDD 1 us later
+* supplies: VDD through 1 nH and 0.2 ohm, VDDD 2 us later, once the bias has settled
 vvdd vdd_src 0 pwl(0 0 0.5u {vdd})
 rvdd vdd_src vdd_feed 0.2
 lvdd vdd_feed vdd 1n
-vvddd vddd_src 0 pwl(0 0 1.5u 0 1.6u {vddd})
+vvddd vddd_src 0 pwl(0 0 2.5u 0 2.6u {vddd})
 rvddd vddd_src vddd 1
 iiref vdd iref_feed 50u
 viref iref_feed iref 0
@@ -43,6 +43,8 @@ rsel2 sel_src sel2 1k
 rsel3 sel_src sel3 1k
 rsel4 sel_src sel4 1k
 rsel5 sel_src sel5 1k
+rdrv_off sel_src drv_off 1k
+rmain_off sel_src main_off 1k
 
 * RF source, 50 ohm, starts at t_rf
 vrf rf_src 0 dc 0 sin(0 {vsrc} {fc} {t_rf} 0 0)
@@ -55,11 +57,11 @@ ikick_cmn 0 xkotix.outn pulse(0 {i_kick} {t_kick_cm} {kick_edge} {kick_edge} {ki
 ikick_dp 0 xkotix.outp pulse(0 {i_kick} {t_kick_diff} {kick_edge} {kick_edge} {kick_width})
 ikick_dn xkotix.outn 0 pulse(0 {i_kick} {t_kick_diff} {kick_edge} {kick_edge} {kick_width})
 
-xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 0 0 kotix
+xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 drv_off main_off 0 0 kotix
 
 .option method=gear
 .save v(rfout) v(xkotix.outp) v(xkotix.outn) v(xkotix.vcas) v(xkotix.vb_main) i(vvdd) i(vvddd)
-.tran 1n 3.2u
+.tran 1n 4.2u
 
 * Deck .meas lines next to a control block make batch ngspice run the
 * transient twice, so every measure is made here.
@@ -69,8 +71,8 @@ rusage trantime
 rusage tranpoints
 
 * quiescent current, every supply
-meas tran idd_idle avg i(vvdd) from=2.6u to=2.9u
-meas tran iddd_idle avg i(vvddd) from=2.6u to=2.9u
+meas tran idd_idle avg i(vvdd) from=3.6u to=3.9u
+meas tran iddd_idle avg i(vvddd) from=3.6u to=3.9u
 let iq_ma = -1000*(idd_idle + iddd_idle)
 
 * power gain over 200 cycles once the bias has settled
@@ -81,13 +83,13 @@ let pout_w = vout_rms*vout_rms/50
 let gain_db = 10*log10(pout_w/(vsrc*vsrc/400))
 
 * bias nodes before VDDD and after: the switches must stay open
-meas tran vcas_early find v(xkotix.vcas) at=1.45u
-meas tran vcas_settled find v(xkotix.vcas) at=2.9u
-meas tran vbmain_early find v(xkotix.vb_main) at=1.45u
-meas tran vbmain_settled find v(xkotix.vb_main) at=2.9u
+meas tran vcas_early find v(xkotix.vcas) at=2.45u
+meas tran vcas_settled find v(xkotix.vcas) at=3.9u
+meas tran vbmain_early find v(xkotix.vb_main) at=2.45u
+meas tran vbmain_settled find v(xkotix.vb_main) at=3.9u
 let vcas_shift_mv = 1000*abs(vcas_early - vcas_settled)
 let vbmain_shift_mv = 1000*abs(vbmain_early - vbmain_settled)
-meas tran idd_early avg i(vvdd) from=1.3u to=1.45u
+meas tran idd_early avg i(vvdd) from=2.3u to=2.45u
 let iq_early_ma = -1000*idd_early
 
 echo "iq_ma = $&iq_ma"

@@ -32,6 +32,8 @@ rsel2 sel_src sel2 1k
 rsel3 sel_src sel3 1k
 rsel4 sel_src sel4 1k
 rsel5 sel_src sel5 1k
+rdrv_off sel_src drv_off 1k
+rmain_off sel_src main_off 1k
 
 rrfin rfin 0 50
 rload rfout 0 50
@@ -46,14 +48,15 @@ rstep_vbmain kick_vbmain xkotix.vb_main 1meg
 vstep_vbg kick_vbg 0 pulse(0 5 {t_vbg} 10n 10n {t_on} 1)
 rstep_vbg kick_vbg xkotix.xbias.vbg 1meg
 
-xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 0 0 kotix
+xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 drv_off main_off 0 0 kotix
 
-* The run starts from zero with every capacitor empty, as at power-up, so no operating point is solved.
+* The operating point is solved with VDD at 0, so the run starts as at power-up with only IREF's own
+* diode charged. Started with uic instead, the kit's pnp fails its first time step at ss_cold.
 .option method=gear
 .control
 save v(xkotix.vcas) v(xkotix.vb_main) v(xkotix.vb_drv) v(xkotix.vcasd) v(xkotix.xbias.vref)
 + v(xkotix.xbias.main_mid) v(xkotix.xbias.vbg)
-tran 1n $&t_end 0 5n uic
+tran 1n $&t_end 0 5n
 
 * start-up: last time each node leaves a 1 % band around its value just before the VCAS step
 let t_set = t_vcas - 50n

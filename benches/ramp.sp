@@ -54,6 +54,8 @@ rsel2 sel_src sel2 1k
 rsel3 sel_src sel3 1k
 rsel4 sel_src sel4 1k
 rsel5 sel_src sel5 1k
+rdrv_off sel_src drv_off 1k
+rmain_off sel_src main_off 1k
 ctest test 0 2p
 
 * envelope: low hold, up, high hold, down
@@ -66,7 +68,7 @@ rload rfout 0 50
 ikick_p 0 xkotix.outp pulse(0 {i_kick} {t_low + t_up + t_kick} {kick_edge} {kick_edge} {kick_width})
 ikick_n 0 xkotix.outn pulse(0 {i_kick} {t_low + t_up + t_kick} {kick_edge} {kick_edge} {kick_width})
 
-xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 0 0 kotix
+xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 drv_off main_off 0 0 kotix
 
 .option method=gear
 .tran 20p {t_stop} 0 20p

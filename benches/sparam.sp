@@ -26,6 +26,8 @@ rsel2 sel_src sel2 1k
 rsel3 sel_src sel3 1k
 rsel4 sel_src sel4 1k
 rsel5 sel_src sel5 1k
+rdrv_off sel_src drv_off 1k
+rmain_off sel_src main_off 1k
 ctest test 0 2p
 
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -36,7 +38,7 @@ iprobe_vdd vss vdd dc 0 ac 0
 iprobe_vbmain vss xkotix.vb_main dc 0 ac 0
 iprobe_vcas vss xkotix.vcas dc 0 ac 0
 
-xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 0 0 kotix
+xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 drv_off main_off 0 0 kotix
 
 .control
 sp dec 40 0.1g 10g

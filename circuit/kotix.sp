@@ -9,16 +9,16 @@
 .include kotix_detector.sp
 .include kotix_mux.sp
 
-.subckt kotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 rfin_gnd rfout_gnd
+.subckt kotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 drv_off main_off rfin_gnd rfout_gnd
 
 * RF path
 xpassives rfin drv_inp drv_inn vb_drv drvp drvn tap_drv mainp mainn vb_main outp outn tap_out rfout vss
 + rfin_gnd rfout_gnd kotix_passives
-xcore drv_inp drv_inn drvp drvn mainp mainn outp outn vcasd vcas vss kotix_core
+xcore drv_inp drv_inn drvp drvn mainp mainn outp outn vcasd vcas cgs_p cgs_n vss kotix_core
 xwires drv_inp drv_inn drvp drvn mainp mainn outp outn tap_drv tap_out vdd rfin rfout vss kotix_wires
 
 * bias, detector, test mux
-xbias iref vdd vss vb_drv vb_main vcas vcasd ibdet rep_drv rep_main kotix_bias
+xbias iref vdd vss drv_off main_off vb_drv vb_main vcas vcasd cgs_p cgs_n ibdet rep_drv rep_main kotix_bias
 xdetector rfout vdd vss ibdet vdet vdref kotix_detector
 xmux vdd vddd vss sel0 sel1 sel2 sel3 sel4 sel5 rep_drv rep_main vcas vb_main vdet vdref test kotix_mux
 

@@ -1,6 +1,6 @@
 * kotix_bias: stage biases, replica stacks and detector current, from IREF and a bandgap
 
-.subckt kotix_bias iref vdd vss vb_drv vb_main vcas vcasd ibdet rep_drv rep_main
+.subckt kotix_bias iref vdd vss drv_off main_off vb_drv vb_main vcas vcasd cgs_p cgs_n ibdet rep_drv rep_main
 
 * reference diode and pmos master
 xn_ref iref iref vss vss sg13_hv_nmos w=40u l=1u ng=4
@@ -20,6 +20,13 @@ xn_drv_cg vb_drv vcasd drv_mid vss sg13_hv_nmos w=12.5u l=0.6u ng=1 $ 1/32 of th
 * main gate bias
 xn_main_cs main_mid vb_main vss vss sg13_lv_nmos w=10u l=0.13u ng=1 $ 1/64 of the main CS, same finger
 xn_main_cg vb_main vcas main_mid vss sg13_hv_nmos w=31.25u l=0.6u ng=4 $ 1/64 of the main CG
+
+* the VCAS loop's own copy of the main gate bias
+* The test mode grounds VB_MAIN, so the loop compares a copy that keeps running.
+xp_loopref vb_loop pbias vdd vdd sg13_hv_pmos w=218.75u l=2u ng=22
+xn_loopref_cs loop_mid vb_loop vss vss sg13_lv_nmos w=10u l=0.13u ng=1
+xn_loopref_cg vb_loop vcas loop_mid vss sg13_hv_nmos w=31.25u l=0.6u ng=4
+xc_vb_loop vb_loop vss cap_cmim w=30u l=30u
 
 * bandgap core
 * VBG is VBE + 8.2 dVBE, about 1.26 V. The amplifier's offset comes out 9 times larger at VBG, hence the
@@ -41,21 +48,21 @@ xp_bgout vbg bg_g vdd vdd sg13_hv_pmos w=150u l=1u ng=15 $ 60 uA at the load's d
 xc_vbg vbg vss cap_cmim w=20u l=20u
 
 * VCAS reference
-* 0.93 of VBG. The divider's 40 uA is what keeps VCASD's current two-thirds constant and one third PTAT.
-xr_div_top vbg vref vss rsil w=0.5u l=164.5u
-xr_div_bot vref vss vss rsil w=0.5u l=2063.5u
+* 0.92 of VBG. The divider's 40 uA is what keeps VCASD's current two-thirds constant and one third PTAT.
+xr_div_top vbg vref vss rsil w=0.5u l=173.5u
+xr_div_bot vref vss vss rsil w=0.5u l=2054.5u
 xc_ref vref vss cap_cmim w=30u l=30u
 
 * bandgap amplifier
 xn_bgtail bg_tail iref vss vss sg13_hv_nmos w=8u l=1u ng=1 $ 10 uA
-xn_bgin_a bg_g bg_a bg_tail vss sg13_lv_nmos w=20u l=2u ng=2
-xn_bgin_b bg_m bg_b bg_tail vss sg13_lv_nmos w=20u l=2u ng=2
-xp_bgm bg_m bg_m vdd vdd sg13_hv_pmos w=12.5u l=1u ng=1
-xp_bgo bg_g bg_m vdd vdd sg13_hv_pmos w=12.5u l=1u ng=1
+xn_bgin_a bg_g bg_a bg_tail vss sg13_lv_nmos w=80u l=8u ng=8 $ 640 um2 a side, with the mirror's 200 um2 VCAS spreads 4 mV rms
+xn_bgin_b bg_m bg_b bg_tail vss sg13_lv_nmos w=80u l=8u ng=8
+xp_bgm bg_m bg_m vdd vdd sg13_hv_pmos w=50u l=4u ng=4
+xp_bgo bg_g bg_m vdd vdd sg13_hv_pmos w=50u l=4u ng=4
 * Cc to vdd keeps the output pmos gate on the supply, so a supply step does not reach VBG. The rsil
-* puts a zero near the 4 MHz crossover and lifts the phase margin from 36 to 78 degrees at tt.
-xc_bg bg_cz vdd cap_cmim w=36u l=36u $ 1.9 pF
-xr_bgz bg_g bg_cz vss rsil w=0.5u l=1500u $ 21 kohm
+* puts a zero near the crossover. The wide pair and mirror brought poles close to it, so Cc is doubled.
+xc_bg bg_cz vdd cap_cmim w=51u l=51u $ 3.8 pF
+xr_bgz bg_g bg_cz vss rsil w=0.5u l=1071u $ 15 kohm
 
 * start-up
 * About 40 nA out of bg_g removes the zero-current state in DC without a comparator; a comparator made the
@@ -66,13 +73,18 @@ xc_pon vdd pon cap_cmim w=36u l=36u $ 1.9 pF, 7 uA from a 0.5 us ramp
 xn_ponsink pon iref vss vss sg13_hv_nmos w=0.8u l=1u ng=1 $ 1 uA
 xn_ponrel pon vbg vss vss sg13_hv_nmos w=4u l=1u ng=1
 xn_kick bg_g pon vss vss sg13_hv_nmos w=4u l=1u ng=1
+* The bleed alone left the zero state standing at ff_cold once VDD was up, so a detector pulls bg_g down
+* whenever VBG sits below an nmos threshold, from a pbias leg that does not need the bandgap.
+xp_stsrc bg_low pbias vdd vdd sg13_hv_pmos w=1u l=2u ng=1 $ 1 uA
+xn_stsense bg_low vbg vss vss sg13_hv_nmos w=4u l=1u ng=1
+xn_stkick bg_g bg_low vss vss sg13_hv_nmos w=4u l=1u ng=1
 
 * vcas loop
 * The loop pushes VCAS up until the replica CS drain reaches the replica's gate voltage. That is more
 * headroom than 1.18 V allows at any corner, so the loop delivers its full 120 uA and the clamp sets VCAS.
 xp_lptail lp_tail pbias vdd vdd sg13_hv_pmos w=120u l=2u ng=12 $ 2.4x, 120 uA
-xp_lpmid lp_n main_mid lp_tail vdd sg13_hv_pmos w=300u l=1u ng=30 $ weak inversion, so the pair steers fully
-xp_lpgate vss vb_main lp_tail vdd sg13_hv_pmos w=300u l=1u ng=30
+xp_lpmid lp_n loop_mid lp_tail vdd sg13_hv_pmos w=300u l=1u ng=30 $ weak inversion, so the pair steers fully
+xp_lpgate vss vb_loop lp_tail vdd sg13_hv_pmos w=300u l=1u ng=30
 xn_lpd lp_n lp_n vss vss sg13_hv_nmos w=120u l=4u ng=12
 xn_lpo lp_p lp_n vss vss sg13_hv_nmos w=120u l=4u ng=12
 xp_lpd lp_p lp_p vdd vdd sg13_hv_pmos w=240u l=4u ng=24
@@ -103,12 +115,33 @@ xn_casd_cg vcasd vcasd casd_bot vss sg13_hv_nmos w=2.5u l=0.6u ng=1 $ driver CG 
 xr_casd casd_bot vss vss rsil w=0.5u l=560u $ 7.8 kohm
 
 * replica stacks for the test pin
-* A single narrow finger carries about 12 % less per micron than the stages' fingers, so the replica CS
-* widths are set from simulation over the four corners rather than by the bare ratio.
+* They sit on the stages' own gate and cascode nets, so a stage's gate bias cut off or its cascode
+* gate lost shows at the pin as well as in IDD. The main replica's cascode is split between the two
+* sides' gate nets. A single narrow finger carries about 12 % less per micron than the stages'
+* fingers, so the replica CS widths are set from simulation over the four corners rather than by
+* the bare ratio.
 xn_rdrv_cs rdrv_mid vb_drv vss vss sg13_lv_nmos w=6.05u l=0.13u ng=1 $ 1/25 of a driver CS side is 6.4u; one 6u finger runs denser than the stage's 5u fingers
 xn_rdrv_cg rep_drv vcasd rdrv_mid vss sg13_hv_nmos w=16u l=0.6u ng=2 $ 1/25 of a driver CG side
 xn_rmain_cs rmain_mid vb_main vss vss sg13_lv_nmos w=7.2u l=0.13u ng=1 $ 1/100 of a main CS side, see above
-xn_rmain_cg rep_main vcas rmain_mid vss sg13_hv_nmos w=20u l=0.6u ng=2 $ 1/100 of a main CG side
+xn_rmain_cg_p rep_main cgs_p rmain_mid vss sg13_hv_nmos w=10u l=0.6u ng=1 $ 1/100 of a main CG side, in two halves
+xn_rmain_cg_n rep_main cgs_n rmain_mid vss sg13_hv_nmos w=10u l=0.6u ng=1
+
+* stage gate bias off for the test mode
+* Level shifters as in the mux: a weak pull-up holds each switch in its normal state whenever the
+* line is low or VDDD is missing, so the stages stay biased from VDD alone.
+xn_doff_keep drv_off vdd vss vss sg13_hv_nmos w=1u l=10u ng=1
+xp_doff_pull doff_shift vss vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+xn_doff_down doff_shift drv_off vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xp_doff_on doff_on doff_shift vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xn_doff_on doff_on doff_shift vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xn_doff vb_drv doff_on vss vss sg13_hv_nmos w=20u l=0.6u ng=2 $ takes the 250 uA of the driver's diode with VB_DRV under 0.1 V
+
+xn_moff_keep main_off vdd vss vss sg13_hv_nmos w=1u l=10u ng=1
+xp_moff_pull moff_shift vss vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+xn_moff_down moff_shift main_off vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xp_moff_on moff_on moff_shift vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xn_moff_on moff_on moff_shift vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xn_moff vb_main moff_on vss vss sg13_hv_nmos w=20u l=0.6u ng=2 $ takes the 219 uA of the main diode with VB_MAIN under 0.1 V
 
 * decoupling
 xc_drv vb_drv vss cap_cmim w=50u l=50u
@@ -122,8 +155,10 @@ xc_casd1 vcasd vss cap_cmim w=74u l=74u
 xc_casd2 vcasd vss cap_cmim w=74u l=74u
 
 * operating point
-.nodeset v(iref)=0.8 v(vbg)=1.25 v(vcas)=1.17 v(vcasd)=1.5 v(vb_main)=0.64 v(vb_drv)=0.72
+.nodeset v(iref)=0.8 v(vbg)=1.25 v(vcas)=1.17 v(vcasd)=1.5 v(vb_main)=0.64 v(vb_loop)=0.64 v(vb_drv)=0.72
 .nodeset v(ibdet)=0.46 v(cl_bias)=0.8 v(lp_n)=0.9
-.nodeset v(bg_g)={vdd-0.78} v(lp_p)={vdd-1.03}
+.nodeset v(bg_g)={vdd-0.78} v(lp_p)={vdd-1.03} v(bg_low)=0
+.nodeset v(doff_shift)={vdd-0.01} v(doff_on)=0
+.nodeset v(moff_shift)={vdd-0.01} v(moff_on)=0
 
 .ends kotix_bias

@@ -2,9 +2,9 @@
 
 .param c1_side = 22u
 
-.subckt kotix_core inp inn drvp drvn mainp mainn outp outn vcasd vcas vss
+.subckt kotix_core inp inn drvp drvn mainp mainn outp outn vcasd vcas cgs_p cgs_n vss
 xdriver inp inn drvp drvn vcasd vss kotix_driver
-xmain mainp mainn outp outn vcas vss kotix_main
+xmain mainp mainn outp outn vcas cgs_p cgs_n vss kotix_main
 
 * interstage C1
 * 0.73 pF, between the map's -27.6 dBc at 0.6 pF and -24.9 dBc at 1 pF with L1

@@ -1,6 +1,6 @@
 * Kotix main stage: class-AB cascode whose cascode gate follows its own CS gate
 
-.subckt kotix_main inp inn outp outn vcas vss
+.subckt kotix_main inp inn outp outn vcas cgs_p cgs_n vss
 
 * common source, 14 mA a side at rest
 xcs_p mid_p inp vss vss sg13_lv_nmos w=640u l=0.13u ng=64 $ 0.2 V of VDSAT at rest; the cascode limits the peak first
@@ -57,6 +57,9 @@ xcg_n20 outn cgg_n mid_n vss sg13_hv_nmos w=100u l=0.6u ng=10
 * current peak the cascode's gate rises with the CS gate instead of its source falling.
 xrg_p vcas cgg_p vss rsil w=0.5u l=357u $ 5 kohm, 100 ns with the tie
 xrg_n vcas cgg_n vss rsil w=0.5u l=357u
+* taps for the test-pin replica, whose gates carry no DC; the rsil keeps the RF off the bias wiring
+xrs_p cgg_p cgs_p vss rsil w=0.5u l=357u
+xrs_n cgg_n cgs_n vss rsil w=0.5u l=357u
 xtie_p cgg_p inp cap_cmim w=115.4u l=115.4u $ 20 pF: 1.3 dB more P1dB at tt than 10 pF, whose gate followed at about 0.6
 xtie_n cgg_n inn cap_cmim w=115.4u l=115.4u
 

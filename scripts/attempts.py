@@ -48,13 +48,13 @@ ATTEMPTS = {
         ("circuit/kotix_main.sp", cascode_lines("n", 20), cascode_lines("n", 30)),
     ]),
     "feed": ("cascode gate fed through 2 pF from the driver's drain with 4 pF to VSS, in place of the tie", [
-        ("circuit/kotix_main.sp", ".subckt kotix_main inp inn outp outn vcas vss", ".subckt kotix_main inp inn outp outn vcas vss drvp drvn"),
+        ("circuit/kotix_main.sp", ".subckt kotix_main inp inn outp outn vcas cgs_p cgs_n vss", ".subckt kotix_main inp inn outp outn vcas cgs_p cgs_n vss drvp drvn"),
         ("circuit/kotix_main.sp", "xtie_p cgg_p inp cap_cmim w=115.4u l=115.4u",
          "xtie_p cgg_p drvp cap_cmim w=36.5u l=36.5u\nxcdn_p cgg_p vss cap_cmim w=51.6u l=51.6u"),
         ("circuit/kotix_main.sp", "xtie_n cgg_n inn cap_cmim w=115.4u l=115.4u",
          "xtie_n cgg_n drvn cap_cmim w=36.5u l=36.5u\nxcdn_n cgg_n vss cap_cmim w=51.6u l=51.6u"),
-        ("circuit/kotix_core.sp", "xmain mainp mainn outp outn vcas vss kotix_main",
-         "xmain mainp mainn outp outn vcas vss drvp drvn kotix_main"),
+        ("circuit/kotix_core.sp", "xmain mainp mainn outp outn vcas cgs_p cgs_n vss kotix_main",
+         "xmain mainp mainn outp outn vcas cgs_p cgs_n vss drvp drvn kotix_main"),
     ]),
     "transformer": ("output transformer sized for 60 ohm at the drains, 2.3 nH a winding", [
         ("circuit/kotix_passives.sp", ".param xfmr_l = 2.4n", ".param xfmr_l = 2.3n"),

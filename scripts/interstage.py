@@ -109,7 +109,7 @@ def gate_impedance(header, bias):
     # Only the transformer of this passives copy is used; its other windings end
     # on spare nodes, and the wire loads away from the main stage are shorted.
     deck = "* Kotix main-stage gate impedance\n" + block_supplies(header, bias) + f"""
-xmain mainp mainn outp outn vcas 0 kotix_main
+xmain mainp mainn outp outn vcas cgs_p cgs_n 0 kotix_main
 xpassives spare_rfin spare_inp spare_inn vb_drv spare_drvp spare_drvn tap_drv spare_mainp spare_mainn vb_main
 + outp outn tap_out rfout 0 0 0 kotix_passives
 xwires 0 0 0 0 0 0 outp outn tap_drv tap_out vdd 0 rfout 0 kotix_wires

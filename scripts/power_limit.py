@@ -280,7 +280,7 @@ def cascode_deck(corner):
 * bias block from the reference
 vbvdd bvdd 0 {vdd}
 ibref bvdd iref {IREF:g}
-xbias iref bvdd 0 bvb_drv bvb_main bvcas bvcasd bibdet brep_drv brep_main kotix_bias
+xbias iref bvdd 0 0 0 bvb_drv bvb_main bvcas bvcasd bvcas bvcas bibdet brep_drv brep_main kotix_bias
 
 * CS alone
 vcsg csg 0 0.6
@@ -495,7 +495,7 @@ def stage_deck(corner, case, vb, envelope=None, stop=HOLD + RAMP, options=OPTION
              f"bsrc_n src_n 0 v='{vb:.6f} - v(env)*sin(2*3.141592654*{FREQUENCY:g}*time)'",
              "xpass 0 bal_p bal_n 0 l1_p l1_n tapd in_p in_n vb out_p out_n tap rfout 0 0 0 kotix_passives",
              "xwires bal_p bal_n l1_p l1_n in_p in_n drn_p drn_n tapd tap vdd 0 rfout 0 kotix_wires",
-             f"xmain in_p in_n drn_p drn_n vcas 0 {case.subckt}",
+             f"xmain in_p in_n drn_p drn_n vcas cgs_p cgs_n 0 {case.subckt}",
              f"rload rfout 0 {LOAD}"]
     for side in "pn":
         lines += [f"rsrc_{side} src_{side} port_{side} {STAGE_SERIES_OHM}",
@@ -812,7 +812,7 @@ def chain_deck(corner, vb_driver, vb_main, vcasd):
              f"rrf rf_src rfin {LOAD}",
              "xpass rfin drv_inp drv_inn vb_drv drvp drvn tap_drv mainp mainn vb_main outp outn tap_out rfout 0 0 0 "
              "kotix_passives",
-             "xcore drv_inp drv_inn drvp drvn mainp mainn outp outn vcasd vcas 0 kotix_core_probed",
+             "xcore drv_inp drv_inn drvp drvn mainp mainn outp outn vcasd vcas cgs_p cgs_n 0 kotix_core_probed",
              "xwires drv_inp drv_inn drvp drvn mainp mainn outp outn tap_drv tap_out vdd rfin rfout 0 kotix_wires",
              f"rload rfout 0 {LOAD}",
              OPTIONS, f".tran {STEP:g} {HOLD + RAMP:g} 0 {STEP:g}", ".control", "run",

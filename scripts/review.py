@@ -83,7 +83,7 @@ def dr4_tap(corner="tt"):
     """Impedance at the output transformer's centre tap, 3.5 to 4.7 GHz, whole circuit."""
     deck = kit.corner_header(corner) + f"""
 {WHOLE_CIRCUIT}iprobe 0 xkotix.tap_out dc 0 ac 1
-xkotix rfin rfout vdd vddd 0 iref test 0 0 0 0 0 0 0 0 kotix
+xkotix rfin rfout vdd vddd 0 iref test 0 0 0 0 0 0 0 0 0 0 kotix
 .control
 ac lin 25 3.5g 4.7g
 let z = mag(v(xkotix.tap_out))
@@ -101,7 +101,7 @@ def dr2_stacks(corner):
     for stage, instance in devices.items():
         probes.append(f"print v(xkotix.xcore.{instance}.mid_p) @n.xkotix.xcore.{instance}.xcs_p.nsg13_lv_nmos[vdss]")
     deck = kit.corner_header(corner) + f"""
-{WHOLE_CIRCUIT}xkotix rfin rfout vdd vddd 0 iref test 0 0 0 0 0 0 0 0 kotix
+{WHOLE_CIRCUIT}xkotix rfin rfout vdd vddd 0 iref test 0 0 0 0 0 0 0 0 0 0 kotix
 .control
 op
 """ + "\n".join(probes) + """

@@ -8,8 +8,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from kotix import kit  # noqa: E402
 
-READINGS = [("iq_drv_ua", "uA", "iq_drv"), ("iq_main_ua", "uA", "iq_main"), ("vcas_v", "V", "vcas"),
-            ("vb_main_v", "V", "vb_main"), ("vdet_v", "V", "vdet"), ("vdref_v", "V", "vdref")]
+READINGS = [("OFF", "idd_off_ma", "mA", "idd_off"), ("DRV_OFF", "drv_step_ma", "mA", "drv_step"),
+            ("MAIN_OFF", "main_step_ma", "mA", "main_step"), ("VCAS", "vcas_v", "V", "vcas"),
+            ("IQ_DRV", "iq_drv_ua", "uA", "iq_drv"), ("IQ_MAIN", "iq_main_ua", "uA", "iq_main"),
+            ("VB_MAIN", "vb_main_v", "V", "vb_main"), ("DET-DREF", "det_zero_mv", "mV", "det_zero"),
+            ("VDD-DREF", "vdref_drop_v", "V", "vdref_drop")]
 
 
 def main(corner="tt"):
@@ -22,15 +25,11 @@ def main(corner="tt"):
     limits = {match[1]: float(match[2]) for match in re.finditer(r"(\w+_(?:min|max))=([-+0-9.eE]+)", body)}
     print(f"Test mode at {corner}, schematic")
     print(f"{'state':10} {'reading':>10}  {'unit':4} {'limits':>16}")
-    for name, unit, key in READINGS:
+    for state, name, unit, key in READINGS:
         if name not in found:
             sys.exit(f"testmode: the deck printed no {name}")
-        if key in ("vdet", "vdref"):
-            low, high = limits[f"{key}_drop_min"], limits[f"{key}_drop_max"]
-            bounds = f"VDD-{high:g} .. VDD-{low:g}"
-        else:
-            bounds = f"{limits[key + '_min']:g} .. {limits[key + '_max']:g}"
-        print(f"{key.upper():10} {found[name]:10.4g}  {unit:4} {bounds:>16}")
+        bounds = f"{limits[key + '_min']:g} .. {limits[key + '_max']:g}"
+        print(f"{state:10} {found[name]:10.4g}  {unit:4} {bounds:>16}")
     print(f"states outside their limits: {found['fails']:g}")
 
 

@@ -67,7 +67,7 @@ def bench(header, parameters=None):
     lines += [
         "ctest test 0 2p",
         "rload rfout 0 50",
-        "xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 0 0 kotix",
+        "xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 drv_off main_off 0 0 kotix",
         SPICE_OPTIONS,
     ]
     return "\n".join(lines) + "\n"
