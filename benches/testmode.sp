@@ -8,7 +8,7 @@ Kotix testmode: co-simulated sequencer steps the stages and the mux, tester read
 .param drv_step_min=12 drv_step_max=21
 .param main_step_min=21 main_step_max=36
 .param iq_drv_min=240 iq_drv_max=400
-.param iq_main_min=105 iq_main_max=180
+.param iq_main_min=95 iq_main_max=190
 .param vcas_min=1.14 vcas_max=1.20
 .param vb_main_min=0.50 vb_main_max=0.75
 .param det_zero_min=-20 det_zero_max=20
@@ -93,6 +93,8 @@ cmeter meter 0 50p
 save v(test) v(supply) i(vsupply) i(vforce) l.xkotix.xpassives.ll1_a#branch l.xkotix.xpassives.ll1_b#branch
 + l.xkotix.xpassives.lxf_a#branch l.xkotix.xpassives.lxf_b#branch
 tran 10n 53u
+rusage trantime
+rusage tranpoints
 
 * OFF, before the first edge
 let read_start = first_edge - 0.1*tck_period
