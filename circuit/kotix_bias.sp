@@ -65,16 +65,14 @@ xc_bg bg_cz vdd cap_cmim w=51u l=51u $ 3.8 pF
 xr_bgz bg_g bg_cz vss rsil w=0.5u l=1071u $ 15 kohm
 
 * start-up
-* About 40 nA out of bg_g removes the zero-current state in DC without a comparator; a comparator made the
-* operating point fail to converge at most corners. The power-up kick pulls bg_g down while VDD rises and
-* lets go once VBG is up. In DC pon sits at vss.
+* The power-up kick pulls bg_g down while VDD rises and lets go once VBG is up; in DC pon sits at vss.
+* With VDD already up, a 40 nA bleed alone left the zero state standing at ff_cold, so a detector fed
+* from a pbias leg, which needs no bandgap, also pulls bg_g down whenever VBG is below an nmos threshold.
 xn_bgstart bg_g iref vss vss sg13_hv_nmos w=0.3u l=10u ng=1
 xc_pon vdd pon cap_cmim w=36u l=36u $ 1.9 pF, 7 uA from a 0.5 us ramp
 xn_ponsink pon iref vss vss sg13_hv_nmos w=0.8u l=1u ng=1 $ 1 uA
 xn_ponrel pon vbg vss vss sg13_hv_nmos w=4u l=1u ng=1
 xn_kick bg_g pon vss vss sg13_hv_nmos w=4u l=1u ng=1
-* The bleed alone left the zero state standing at ff_cold once VDD was up, so a detector pulls bg_g down
-* whenever VBG sits below an nmos threshold, from a pbias leg that does not need the bandgap.
 xp_stsrc bg_low pbias vdd vdd sg13_hv_pmos w=1u l=2u ng=1 $ 1 uA
 xn_stsense bg_low vbg vss vss sg13_hv_nmos w=4u l=1u ng=1
 xn_stkick bg_g bg_low vss vss sg13_hv_nmos w=4u l=1u ng=1

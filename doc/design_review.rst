@@ -5,8 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and again after the first whole circuit had run
 (DR15 onward). Each row below is one fault they showed, with its failing
 case, how severe it is, the fix taken into the plan, and the test or run that
-covers it. DR16, DR17 and DR27 belong to the test mode and are not answered
-here yet. "Open" means the test has not been run yet, or has been
+covers it. "Open" means the test has not been run yet, or has been
 run and the fix does not hold, and the figures say which. All figures are on
 the schematic. Sign-off figures come from ``signoff run signoff/kotix.toml``
 on the tree that carries this table, and review figures from ``python3
@@ -103,13 +102,12 @@ scripts/review.py`` on the same tree.
      - Risk
      - Shifters without a latch, whose weak pull-up holds every switch open
        from VDD alone
-     - ``function`` ramps VDD with VDDD at 0 and brings VDDD up 1 us later;
-       VDDD draws no current at rest. Before VDDD against settled, VCAS
-       moves 11.8 mV (tt), 20.9 (ss_cold), 53.8 (ss_hot) and 1.0 mV
-       (ff_cold). The bias loop now needs up to 1.35 us after the ramp to
-       settle (``loops``), so the reading at 1.45 us falls inside its start-up
-       and no longer shows whether a switch leaks. Open: the bench must read
-       after the bias has settled; listed in the pending list
+     - ``function`` ramps VDD with VDDD at 0 and brings VDDD up 2 us later,
+       once the bias has settled; VDDD draws no current at rest. Before VDDD
+       against settled, VCAS moves 0.06 mV (tt), 0.13 (ss_cold), 1.58
+       (ss_hot) and 0.001 mV (ff_cold), VB_MAIN at most 0.85 mV, and the
+       quiescent current at most 0.04 mA. The stage-off switches of the test
+       mode sit behind shifters of the same kind
    * - DR10
      - The CPU budget ignored the extracted core
      - Blocks CI time
@@ -147,27 +145,39 @@ scripts/review.py`` on the same tree.
        tt and -4.52 dBm at ss_hot, the CS drain at its saturation voltage at
        rest and the cascode gate following its CS gate by only 0.02 V
      - Blocks P1dB, PAE
-     - Cascode gate tied to its own CS gate through 10 pF with 0.45 pF of
+     - Cascode gate tied to its own CS gate through 20 pF with 0.45 pF of
        cross-coupled neutralization, VCAS from the bias loop at 1.15 to 1.18 V,
        and each cascode drawn as 100 um devices, because the kit's hv model
        puts a fixed 35 ohm on the gate of every instance
-     - ``ramp``, P1dB 14.29 dBm at tt, 12.94 at ss_cold, 8.61 at ss_hot and
-       16.37 at ff_cold, against -2.93 and -4.52 dBm before; PAE 20.9, 19.2,
-       8.5 and 25.0 %. Open at ss_cold and ss_hot, listed with the analysis
+     - ``ramp``, P1dB 14.37 dBm at tt, 13.23 at ss_cold, 8.55 at ss_hot and
+       16.39 at ff_cold, against -2.93 and -4.52 dBm before; PAE 21.0, 20.0,
+       8.3 and 24.9 %. Open at ss_cold and ss_hot, listed with the analysis
        in The power limit and the attempts in the design failures
    * - DR16
      - No test-mode state sees the RF stages
      - Blocks the test mode's purpose
-     - IDD read in OFF, DRV_OFF and MAIN_OFF states, replica stacks on the
-       stages' own nets
-     - Not built yet: the test-mode work takes it, listed in the pending list
+     - IDD read in OFF, DRV_OFF and MAIN_OFF, where the sequencer grounds a
+       stage's gate bias through a switch in the bias block; replica stacks
+       on the stages' own gate and cascode nets
+     - ``make defects`` (results/testmode_defects.md): a missing CS half and
+       a grounded cascode gate of either stage each leave at least one
+       reading outside its limit at every corner, for example the main step
+       at 13.7 to 14.6 mA against 21 to 36 mA. Good dies pass at every
+       corner and over eight samples at tt and ss_cold (``testmode`` and
+       ``testmode_mismatch``), each stage back within 0.1 % of its rest
+       current one state later (``testmode_drv_return``,
+       ``testmode_main_return``), and the planted fault that returns one
+       main cascode gate to VSS is caught by ``testmode`` in the faults check
    * - DR17
      - The production limits pass a dead clamp and a broken detector
      - Blocks the screen
-     - VCAS at most 1.18 V, the detector zero limited as VDET - VDREF
-     - Not built yet in full: VCAS's production limits are now 1.12 to
-       1.21 V around the clamp's level; the detector zero and the defect runs
-       are listed in the pending list
+     - VCAS limited to 1.14 to 1.20 V, the detector zero limited as VDET -
+       VDREF to -20 to 20 mV. The bandgap amplifier grew so that VCAS spreads
+       about 4 mV rms over mismatch and fits those limits
+     - ``make defects``: without the clamp's VCAS input or its tail VCAS
+       reads 1.65 to 1.95 V, without its reference input 0.71 to 0.81 V;
+       half the detector's sense device reads 193 to 353 mV of zero and the
+       whole device 388 to 712 mV, at every corner
    * - DR18
      - VCASD was the supply through a pmos source in triode
      - Blocks gain at ss_hot, risk for stability
@@ -185,8 +195,8 @@ scripts/review.py`` on the same tree.
        tt, since the balun's primary and the transformer's secondary returned
        their f0 current through the same wires, so both now return to their
        own pins beside RFIN and RFOUT
-     - ``sparam`` with the wires: K of 1.72 to 2.18 and abs(Delta) of at
-       most 0.949 at every corner (K was -0.27 at tt before the ground
+     - ``sparam`` with the wires: K of 1.81 to 2.32 and abs(Delta) of at
+       most 0.944 at every corner (K was -0.27 at tt before the ground
        pins). ``function`` prints the differential ring a common-mode kick
        leaves, 0.30 mV at tt
    * - DR20
@@ -220,39 +230,46 @@ scripts/review.py`` on the same tree.
      - Risk
      - .nodeset on IREF, the bias nodes, the bandgap and the mux's level
        shifters
-     - Open in part: signoff notes that ``sparam``, ``ramp`` and ``testmode``
-       still reach their operating point through ngspice's transient
-       fallback at some corners, while ``function`` and ``loops`` read every
-       idle figure from a transient. Listed in the pending list
+     - Open in part: no run of the sign-off fell back to ngspice's transient
+       operating point, but ``sparam``, ``ramp``, ``function`` and
+       ``testmode`` still need gmin stepping at ss_cold (``function`` at tt
+       too), and ``loops``, whose operating point is solved with VDD at 0, at
+       three corners. ``function`` and ``loops`` read every idle figure from a
+       transient. Listed in the pending list
    * - DR24
      - A 1 mm cascode cannot reach 14 dBm at ss_hot
      - Blocks P1dB at ss_hot
      - The cascode stays at 2 mm a side, tied to its CS gate. A 3 mm cascode
        raised P1dB at ss_hot by about 1.8 dB but cost the gain rows
-     - ``ramp`` P1dB at ss_hot 8.61 dBm. The ``wide_cascode`` attempt of
+     - ``ramp`` P1dB at ss_hot 8.55 dBm. The ``wide_cascode`` attempt of
        ``make attempts`` shows the 3 mm cascode (results/attempts.md). Open
    * - DR25
      - The gain budget still counted the old stage
      - Blocks gain at ss_hot
      - Neutralization and the split cascodes recover the gain, and the driver's
        feedback went from 690 ohm to 1 kohm
-     - ``sparam``: the least gain is 16.91 dB at 2.3 GHz at ss_hot and
-       18.22 dB at 1.8 GHz at ff_cold, so every gain row holds with
-       0.9 dB to spare
+     - ``sparam``: the least gain is 16.88 dB at 2.3 GHz at ss_hot and
+       18.17 dB at 1.8 GHz at ff_cold, so every gain row holds with
+       0.88 dB to spare
    * - DR26
      - Tying the cascode gate to the input removes the cascode's isolation
      - Blocks K at ff_cold
      - 0.45 pF from each drain to the opposite cascode gate. Without it K is
        -1.4 at ff_cold, and with 1 pF it is -4.3
-     - ``sparam``: K 2.18 at ff_cold. ``function``: the differential kick at
-       idle decays to 6.5e-9 of itself in 40 ns
+     - ``sparam``: K 2.32 at ff_cold. ``function``: the differential kick at
+       idle decays to 6.4e-9 of itself in 40 ns
    * - DR27
      - The VCAS reading cannot see a missing clamp
      - Blocks the clamp screen
-     - Read VCAS in MAIN_OFF, where only the clamp holds it
-     - Not built yet: needs the MAIN_OFF state of the test-mode work, listed
-       in the pending list. Note that the clamp now sets VCAS at every corner
-       (1.159 to 1.177 V in ``loops``)
+     - Read VCAS in the VCAS state, with the main stage still off from
+       MAIN_OFF. Our replica loop never regulates, since its target lies
+       above what 1.18 V allows at every corner, so it only pushes 120 uA
+       into VCAS and the clamp alone sets the level in every state; the VCAS
+       loop compares its own copy of the main gate bias, so grounding the
+       stage's gate net leaves it running
+     - ``make defects``: each missing clamp device moves VCAS outside 1.14 to
+       1.20 V at every corner (DR17). Good dies read 1.153 to 1.176 V over
+       the corners and samples
    * - DR28
      - A kick near P1dB would read as stress
      - Risk, a false stress figure
@@ -266,6 +283,7 @@ scripts/review.py`` on the same tree.
      - The input is held at -36 dBm for 40 ns and the reference is taken over
        its last 10 ns; each output window is compared with the input one
        envelope delay earlier
-     - ``python3 scripts/cw_check.py --corner tt`` and ``--corner ss_hot``:
-       the ramp reads 14.29 dBm against 14.54 dBm from settled CW steps at tt
+     - ``python3 scripts/cw_check.py --corner tt`` and ``--corner ss_hot``,
+       run on the circuit of commit af86593 before the test mode changed the
+       bias: the ramp reads 14.29 dBm against 14.54 dBm from settled CW steps at tt
        (-0.25 dB) and 8.61 against 8.77 dBm at ss_hot (-0.16 dB)

@@ -75,7 +75,7 @@ The tied cascode gate needs neutralization
    capacitance across the whole stage. In exploration runs at ff_cold, whose
    scripts are not kept in the tree, K fell to -1.4 without neutralization
    and to -4.3 with 1 pF from each drain to the opposite gate. 0.45 pF keeps
-   K at 2.18 there (``signoff run signoff/kotix.toml``). The
+   K at 2.32 there (``signoff run signoff/kotix.toml`` on commit 237af97). The
    ``no_neutralization`` attempt of ``make attempts`` shows the tie alone at
    tt and ss_hot.
 
@@ -206,13 +206,58 @@ ngspice hides a node behind a measure of the same name
    A measure named ``vcas`` hid ``v(vcas)`` in later expressions. Measures and
    nodes get different names.
 
-The bandgap's start-up outlasts the function bench's early reading
-   The bias block now starts from a bandgap, and VCAS needs up to 1.35 us
-   after the supply ramp to settle at ss_hot (``loops``). The function bench
-   reads VCAS before VDDD at 1.45 us, 0.95 us after the ramp, so the shift it
-   prints (53.8 mV at ss_hot) is the loop settling, not a switch closing.
-   Not fixed: the reading must move after the bias has settled, which the
-   pending list carries.
+The bandgap's start-up outlasted the function bench's early reading
+   The bias block starts from a bandgap, and VCAS needs up to 1.4 us after
+   the supply ramp to settle at ss_hot (``loops``). The function bench read
+   VCAS before VDDD at 1.45 us, 0.95 us after the ramp, so the shift it
+   printed (53.8 mV at ss_hot) was the loop settling, not a switch closing.
+   VDDD now comes up 2 us after the ramp and the reading is taken 1.95 us
+   after it.
+
+VCAS spread 13 mV rms over mismatch
+   With the clamp holding VCAS at 0.93 of the bandgap, eight fixed-seed
+   samples of the testmode bench put VCAS between 1.130 and 1.184 V at tt and
+   ss_cold, and a plain operating-point sweep of 32 seeds gave 12.7 mV rms.
+   The bandgap amplifier's offset reaches VBG about nine times larger, and
+   its 40 um2 input devices and 12.5 um2 mirror set most of it. The input
+   pair is now 640 um2 a side and the mirror 200 um2, which leaves 4.0 mV rms
+   over the same 32 seeds, and the divider moved to 0.92 of VBG to keep the
+   corners between 1.160 and 1.175 V.
+
+The wider bandgap amplifier rang after a kick
+   The larger pair and mirror added poles near the 4 MHz crossover, and the
+   loops bench read 37 % undershoot after a kick on VBG at ss_cold (30 %
+   allowed). Cc is now 3.8 pF with a 15 kohm zero resistor, which reads 6 to
+   14 % over the corners.
+
+The bandgap held its zero state with VDD already up
+   A defect run whose operating point failed at ss_cold came out of ngspice's
+   transient fallback with the bandgap off, so VCASD was 0 and VCAS sat at
+   the supply. Started with VDD up and the bandgap off, the bias came up only
+   after more than 5 us at tt and not within 30 us at ff_cold: the 40 nA
+   bleed cannot charge the compensation capacitor against the output
+   device's leakage, and the power-up kick only works while VDD ramps. A
+   detector now pulls the amplifier's output down whenever VBG sits below
+   an nmos threshold, fed from a 1 uA pbias leg that does not need the
+   bandgap. From the same state the bias is up within 11 ns at tt, ss_hot
+   and ff_cold. The same start at ss_cold stops ngspice in its first time
+   steps (the kit's pnp at zero current and -40 C), so at ss_cold it was
+   checked with a 50 us supply ramp instead, which the kick cannot help.
+
+A series switch in VB_MAIN did not close at ss_cold
+   The first way to turn the main stage off kept the VB_MAIN diode running
+   and cut the stage's gate net from it with an hv nmos. With its gate at VDD
+   and VB_MAIN at 0.68 V, the switch had about 1 V of VGS at 1.65 V and
+   -40 C, near its threshold, so VB_MAIN's start-up took 1.88 us (1.5 allowed)
+   and its low-frequency impedance rose. The stage's gate net is now grounded
+   by a shunt switch, as the driver's is, and the VCAS loop compares its own
+   copy of the main gate bias, which the test mode never touches.
+
+The loops bench's first time step at ss_cold
+   Started from zero with uic, the loops bench stopped at its first time step
+   at ss_cold with the wider bandgap amplifier (the kit's pnp at zero current
+   and -40 C). The operating point is now solved with VDD at 0, which differs
+   from the old start only in IREF's own diode being charged.
 
 The VCASD source below its saturation voltage at ss_hot
    The driver CS needs VCASD near 1.56 V at 1.65 V and 105 C to keep 50 mV
@@ -285,6 +330,14 @@ A plain thick-oxide TG barely conducts at 0.9 V
    From 1.65 V at ss, -40 C, a TG of 10 um devices is 1.9 Mohm at 0.9 V
    because of thresholds and body effect. Each switch is an nmos beside two
    series pmos in their own well, which follows the signal while closed.
+
+Replica readings could not see the stages
+   With only replica stacks behind the test pin, a missing main CS half, a
+   grounded main cascode gate, a missing driver CS half and a grounded driver
+   cascode gate each read fails = 0, while the supply current moved by 14 mA
+   for a dead main half. The sequencer now turns each stage's gate bias off
+   in its own state, so the tester reads each stage's current as a step in
+   IDD, and the replicas sit on the stages' own gate and cascode nets.
 
 vlnggen names its library after the first .v source
    With .sv sources it wrote a hidden library. The build script hands it .v

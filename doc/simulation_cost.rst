@@ -31,9 +31,9 @@ analysis time; the detector's are its sweep and trim decks.
      - 61.6k to 77.5k
    * - testmode
      - 120 s
-     - not printed
-     - 4
-     -
+     - 39 to 50
+     - 4, and 16 mismatch samples, and 4 for the planted fault
+     - 13.3k to 15.6k
    * - loops
      -
      - not printed
@@ -45,10 +45,15 @@ analysis time; the detector's are its sweep and trim decks.
      - 32
      -
 
-The ramp at ff_cold takes 255 s, 6 % over its target, because the tied
+The testmode figures are from ``signoff sim signoff/kotix.toml testmode``
+on commit d981946 (four corners at once, nothing else running), since the
+deck printed no time before. The ramp at ff_cold takes 255 s, 6 % over its target, because the tied
 stage's drains reach P1dB near 16 dBm there. The whole ``signoff run
 signoff/kotix.toml`` took 651 s of wall time, and the whole of ``.ci/run``
-11 min 6 s, within the 30 minutes that CI aims at. The circuit has 167 MOS
+11 min 6 s, within the 30 minutes that CI aims at. With the test mode's
+samples and planted fault, ``signoff run signoff/kotix.toml`` on commit
+237af97 took 13 min 45 s of wall time, of which the spec check took 732 s
+and the faults check 40 s. The circuit has 167 MOS
 devices (counted by the ramp's stress check). The drawn core's extraction,
 which will multiply the cascodes' devices, is not built yet, so no bench has
 been timed on it.

@@ -6,8 +6,9 @@ into a cascode driver with RC shunt feedback, which drives a class-AB cascode
 main stage through an interstage matched for linearity rather than gain. A 1:1
 transformer combines the drains into the 50 ohm output. The bias comes from
 cascode mirrors fed by a bench reference current, a square-law detector watches
-the output, and a test mode lets a DC-only production tester read the stage
-currents, the bias voltages and the detector zero on one pin.
+the output, and a test mode lets a DC-only production tester screen every die
+by the supply current with each stage turned off in turn, and by the bias
+voltages, replica currents and detector zero on one pin.
 
 ```
  RFIN - balun = driver =+= C1 =+= main = transformer - RFOUT -+- 50 ohm
@@ -15,6 +16,7 @@ currents, the bias voltages and the detector zero on one pin.
                    (CT: VDD)   (CT: VB_MAIN)
  IREF - bias - VB_DRV, VB_MAIN, VCAS, VCASD, IBDET, replica stacks
  TCK, TEN - sequencer - SEL[5:0] - mux (level shifters, 6 switches) - TEST
+                      - DRV_OFF, MAIN_OFF - bias (stage gate bias off)
 ```
 
 The target is at least 14 dBm at 1 dB compression from 1.8 to 2.3 GHz, from a
@@ -29,37 +31,35 @@ to their own ground pins beside RFIN and RFOUT.
 ## Results
 
 All figures are on the schematic, from `signoff run signoff/kotix.toml` on
-2026-12-22, finished at 03:13 UTC on commit af86593 (build/signoff/kotix/
-spec/values.csv). "Worst" is the worst corner of tt, ss_cold (1.65 V, -40 C),
-ss_hot (1.65 V, 105 C) and ff_cold (1.95 V, -40 C); the detector row has 8
-mismatch samples at each corner.
+2026-12-22, finished at 04:51 UTC on commit 237af97 (build/signoff/kotix/
+spec/values.csv); it ended SIGNOFF OPEN, every failing item being on the
+pending list, and the planted fault was caught. The columns are tt (1.80 V,
+27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V, 105 C) and ff_cold (1.95 V,
+-40 C); the detector row has 8 mismatch samples at each corner.
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Whole circuit gain, 1.95 GHz CW at -20 dBm (function) | at least 16 dB | 21.32 dB | 22.37 | 20.58 | 19.69 | met |
-| Gain at 1.8 GHz | at least 16 dB | 19.52 dB | 21.49 | 18.99 | 18.22 | met |
-| Gain at 2.05 GHz | at least 16 dB | 21.85 dB | 22.57 | 20.88 | 20.13 | met |
-| Gain at 2.3 GHz | at least 16 dB | 20.61 dB | 19.81 | 16.91 | 20.30 | met |
-| Output P1dB at 1.95 GHz | at least 14 dBm | 14.29 dBm | 12.94 | 8.61 | 16.37 | open at ss_cold and ss_hot |
-| Output P1dB at 1.8 GHz (project row) | at least 14 dBm | 14.30 dBm | 13.09 | 8.08 | 16.31 | open at ss_cold and ss_hot |
-| Output P1dB at 2.3 GHz (project row) | at least 14 dBm | 13.05 dBm | 12.87 | 8.39 | 15.56 | open but at ff_cold |
-| PAE at P1dB | at least 15 % | 20.88 % | 19.19 | 8.46 | 25.00 | open at ss_hot |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.90 | 1.72 | 1.72 | 2.18 | met |
-| abs(Delta), 0.1 to 10 GHz | below 1 | 0.943 | 0.948 | 0.949 | 0.935 | met |
-| Worst terminal voltage over rating at P1dB | at most 1 | 0.82 | 0.74 | 0.59 | 0.95 | met |
-| Detector error, 3 to 14 dBm after one trim (worst sample) | at most 3 dB | 0.69 dB | 1.32 | 1.86 | 1.46 | met |
-| Quiescent current, every supply | at most 65 mA at tt | 46.5 mA | | | | met |
+| Whole circuit gain, 1.95 GHz CW at -20 dBm (function) | at least 16 dB | 21.30 dB | 22.35 | 20.55 | 19.66 | met |
+| Gain at 1.8 GHz | at least 16 dB | 19.49 dB | 21.46 | 18.95 | 18.17 | met |
+| Gain at 2.05 GHz | at least 16 dB | 21.83 dB | 22.55 | 20.85 | 20.10 | met |
+| Gain at 2.3 GHz | at least 16 dB | 20.60 dB | 19.79 | 16.88 | 20.28 | met |
+| Output P1dB at 1.95 GHz | at least 14 dBm | 14.37 dBm | 13.23 | 8.55 | 16.39 | open at ss_cold and ss_hot |
+| Output P1dB at 1.8 GHz (project row) | at least 14 dBm | 14.33 dBm | 13.25 | 8.00 | 16.32 | open at ss_cold and ss_hot |
+| Output P1dB at 2.3 GHz (project row) | at least 14 dBm | 13.28 dBm | 13.55 | 8.45 | 15.65 | open but at ff_cold |
+| PAE at P1dB | at least 15 % | 20.98 % | 19.96 | 8.31 | 24.92 | open at ss_hot |
+| Rollett K, 0.1 to 10 GHz | above 1 | 2.01 | 1.82 | 1.81 | 2.32 | met |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.938 | 0.943 | 0.944 | 0.930 | met |
+| Worst terminal voltage over rating at P1dB | at most 1 | 0.82 | 0.75 | 0.59 | 0.95 | met |
+| Detector error, 3 to 14 dBm after one trim (worst sample) | at most 3 dB | 0.44 dB | 1.08 | 1.71 | 1.16 | met |
+| Quiescent current, every supply | at most 65 mA at tt | 46.8 mA | | | | met |
 | Test states outside their production limits | 0 | 0 | 0 | 0 | 0 | met |
+| The same over 8 mismatch samples (project row) | 0 | 0 | 0 | | | met |
 | IMD3 at 6 dBm per tone (model) | at most -25 dBc | | | | | open, no model yet |
 | Model P1dB against the transistors' | within 1 dB | | | | | open, no model yet |
 
-The project's own rows on the kicks, the spurs, the ramp's reference, VCAS
-and the bias loops are met at every corner (build/signoff/kotix/spec/
-table.md). That run ended SIGNOFF FAIL only because the pending list still
-held a row for K, which the ground pins had fixed. With that row removed, a
-clean run of `.ci/run` on commit 379f9a6 (2026-12-22, 03:17 to 03:28 UTC)
-gave the same figures and ended SIGNOFF OPEN: every failing item is on the
-pending list.
+The project's own rows on the kicks, the spurs, the ramp's reference, VCAS,
+the bias loops and the test mode's return to rest are met at every corner
+(build/signoff/kotix/spec/table.md).
 
 P1dB and PAE meet the specification at tt and ff_cold and miss at ss_hot,
 where the main stage's 2 mm cascode, under a gate that may not rise above
@@ -67,6 +67,54 @@ where the main stage's 2 mm cascode, under a gate that may not rise above
 design failures note the attempts (`make attempts`, results/attempts.md). A
 settled stepped CW run agrees with the ramp within 0.25 dB at tt and 0.16 dB
 at ss_hot (`python3 scripts/cw_check.py --corner tt`, then `ss_hot`).
+
+## Test mode
+
+The tester holds TEN high and steps the sequencer with TCK. Each rising edge
+moves to the next state, every switch to TEST opens while TCK is high, and
+the tester reads in the low half of the period, so a new source reaches the
+pin only after the old one has let go. In DRV_OFF and MAIN_OFF the sequencer
+grounds that stage's gate bias through a switch in the bias block, and the
+tester reads the stage's own current as the drop in IDD from OFF. The main
+stage stays off through the VCAS state. After DREF the sequencer returns to
+OFF, and TEN low resets it from any state with every switch open and both
+stages biased. A missing or late VDDD leaves every switch open and both
+stages on, since each level shifter holds its switch from VDD alone.
+
+| State | Stages | TEST carries | Tester reads | Production limit | Screens |
+|---|---|---|---|---|---|
+| OFF | both on | nothing | IDD | 39 to 53 mA | the whole quiescent current |
+| DRV_OFF | driver off | nothing | IDD(OFF) - IDD | 12 to 21 mA | the driver's current, both halves and both cascodes |
+| MAIN_OFF | main off | nothing | IDD(OFF) - IDD | 21 to 36 mA | the main stage's current, both halves and both cascodes |
+| VCAS | main off | VCAS | voltage, 10 Mohm and 50 pF | 1.14 to 1.20 V | the clamp against the bandgap |
+| IQ_DRV | both on | driver replica current | current at 0.9 V forced | 240 to 400 uA | VB_DRV and VCASD, as the driver sees them |
+| IQ_MAIN | both on | main replica current | current at 0.9 V forced | 95 to 190 uA | VB_MAIN and each side's cascode gate net |
+| VB_MAIN | both on | VB_MAIN | voltage | 0.50 to 0.75 V | the main gate bias |
+| DET, DREF | both on | VDET, then VDREF, no RF | voltage | VDET - VDREF -20 to 20 mV; VDD - VDREF 0.30 to 0.90 V | the detector's sense device and its replica, IBDET and the loads |
+
+The main replica's cascode is split between the two sides' cascode gate
+nets, which it reaches through 5 kohm taps inside the main stage. The limits
+are the spread of the four corners widened by four standard deviations of
+the mismatch samples at tt and ss_cold. The testmode bench counts the
+readings outside them (row testmode at every corner, row testmode_mismatch
+over eight fixed-seed samples at tt and ss_cold), and prints how far each
+stage's current is from rest one state after it was turned back on.
+
+`make defects` plants one die defect at a time in a copy of the tree and
+runs the bench at every corner (results/testmode_defects.md). A missing CS
+half or a grounded cascode gate of either stage, a missing clamp device and
+a missing or half-missing detector sense device each leave at least one
+reading outside its limit at every corner. A DC screen cannot see:
+
+- a single missing finger of a wide device. One of the 64 fingers of a main
+  CS side moves the main step by 0.2 mA (28.54 to 28.34 mA at tt), against
+  a mismatch spread of 1.2 mA rms, and `make defects` reads it inside every
+  limit;
+- a missing or open capacitor on the RF path: C1, the cascode tie and
+  neutralization capacitors, the driver's feedback capacitor, the tuning and
+  decoupling capacitors and the detector's tap carry no DC;
+- shorted turns in the lumped inductors, and gain, compression and
+  stability in general, which need an RF test.
 
 ## Pins
 
@@ -79,7 +127,9 @@ at ss_hot (`python3 scripts/cw_check.py --corner tt`, then `ss_hot`).
 | VSS | 0 V | ground, through its own bond wires |
 | IREF | 50 uA into the pin | bench reference current |
 | TEST | 0 to VDD | test pin, high impedance in normal mode |
+| TCK, TEN | VDDD logic | tester clock and test enable of the sequencer (rtl/kotix_seq.sv); TEN low resets it |
 | SEL0 to SEL5 | VDDD logic | test-mux selects from the sequencer |
+| DRV_OFF, MAIN_OFF | VDDD logic | from the sequencer, ground the driver's or the main stage's gate bias |
 
 ## Use
 
@@ -88,6 +138,7 @@ at ss_hot (`python3 scripts/cw_check.py --corner tt`, then `ss_hot`).
 | `make typ` | the whole circuit at typical: S-parameters (build/typ/kotix_tt.s2p), gain, the ramped-envelope transient at 1.95 GHz and the two-tone run at 1.9 and 2.0 GHz |
 | `make interstage` | sweeps L1 and C1 at typical, marks the conjugate point, writes results/interstage.csv and results/interstage.png |
 | `make testmode` | steps the tester sequence with the co-simulated sequencer and prints each state's reading |
+| `make defects` | runs the testmode bench at every corner on copies of the tree, each with one die defect from tests/cases/defects, writes results/testmode_defects.md |
 | `make crossings` | runs the sparam, function, detector and testmode benches once at each corner crossing (doc/crossings.rst), writes results/crossings.md |
 | `make attempts` | applies each recorded P1dB attempt to a copy of the tree and runs the sparam and ramp benches at tt and ss_hot, writes results/attempts.md |
 | `make power` | runs the power-limit analysis of the main stage, its cascode, the driver, the transformer and the whole chain on ideal bias at every corner (doc/power_limit.rst), writes results/power_limit.md |
@@ -124,6 +175,6 @@ the PATH, runs `make check` and prints the pending list.
 | kotix/ | measurement code (measure.py) and plain ngspice runs on the kit (kit.py) |
 | scripts/ | the make targets, the stepped CW check (cw_check.py) and the design-review checks (review.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| results/ | generated tables and plots: the interstage map, the crossings, the attempts and the power limit |
+| results/ | generated tables and plots: the interstage map, the crossings, the attempts, the power limit and the defect runs |
 | doc/ | design review, design failures, the power limit, the crossings, simulation cost |
-| tests/ | unit tests of the measurement code |
+| tests/ | unit tests of the measurement code, the die defects of `make defects` (tests/cases/defects) and the planted sign-off fault (tests/faults) |
