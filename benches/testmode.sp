@@ -1,7 +1,7 @@
 Kotix testmode: co-simulated sequencer steps the stages and the mux, tester reads IDD and TEST
 
-* Production limits for the datasheet: the corners' spread widened by four sigma of the mismatch
-* samples at tt and ss_cold, and rounded out.
+* Production limits for the datasheet: the spread of the corners and the crossings widened by four
+* sigma of the mismatch samples at tt and ss_cold, and rounded out.
 * Currents in mA from VDD, or in uA into TEST at 0.9 V forced; voltages in V through 10 Mohm || 50 pF.
 * VDREF hangs a load drop below VDD, so its limit is on that drop.
 .param idd_off_min=39 idd_off_max=53
@@ -10,7 +10,7 @@ Kotix testmode: co-simulated sequencer steps the stages and the mux, tester read
 .param iq_drv_min=240 iq_drv_max=400
 .param iq_main_min=95 iq_main_max=190
 .param vcas_min=1.14 vcas_max=1.20
-.param vb_main_min=0.50 vb_main_max=0.75
+.param vb_main_min=0.45 vb_main_max=0.75
 .param det_zero_min=-20 det_zero_max=20
 .param vdref_drop_min=0.30 vdref_drop_max=0.90
 .csparam idd_off_min={idd_off_min} idd_off_max={idd_off_max}

@@ -339,6 +339,12 @@ Replica readings could not see the stages
    in its own state, so the tester reads each stage's current as a step in
    IDD, and the replicas sit on the stages' own gate and cascode nets.
 
+VB_MAIN's production limit missed a crossing
+   Set from the four sign-off corners alone, VB_MAIN's lower limit of 0.50 V
+   failed a good die at the ff_hot_low crossing, fast transistors at 105 C
+   and 1.65 V, where VB_MAIN reads 0.498 V (``make crossings``). The limits
+   now cover the crossings too, and VB_MAIN's is 0.45 to 0.75 V.
+
 vlnggen names its library after the first .v source
    With .sv sources it wrote a hidden library. The build script hands it .v
    links.

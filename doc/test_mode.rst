@@ -1,0 +1,168 @@
+Test mode
+=========
+
+A production tester with only DC instruments has to screen every die. It can
+force and read the TEST pin and read the supply current IDD, and it clocks
+the sequencer through TCK with TEN high. The sequencer (rtl/kotix_seq.sv)
+does two things in each state: it closes at most one switch of the mux to
+TEST, and it can ground the gate bias of one stage. The second is what lets
+the tester see the RF stages themselves. Replica stacks alone only tell us
+that the bias chain works; a dead half of the main stage moves IDD by 14 mA
+and no replica at all.
+
+States and limits
+-----------------
+
+Each rising TCK edge enters the next state. Every TEST switch opens while TCK
+is high and the new one closes after TCK falls, and the tester reads near the
+end of the low half. The stage-off lines come from flops, so they do not
+glitch while the state changes, and MAIN_OFF stays asserted through the VCAS
+state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Stages
+     - Reading
+     - Limit
+   * - OFF
+     - both on
+     - IDD
+     - 39 to 53 mA
+   * - DRV_OFF
+     - driver off
+     - IDD(OFF) - IDD
+     - 12 to 21 mA
+   * - MAIN_OFF
+     - main off
+     - IDD(OFF) - IDD
+     - 21 to 36 mA
+   * - VCAS
+     - main off
+     - VCAS on TEST, 10 Mohm and 50 pF
+     - 1.14 to 1.20 V
+   * - IQ_DRV
+     - both on
+     - current into TEST at 0.9 V
+     - 240 to 400 uA
+   * - IQ_MAIN
+     - both on
+     - current into TEST at 0.9 V
+     - 95 to 190 uA
+   * - VB_MAIN
+     - both on
+     - VB_MAIN on TEST
+     - 0.45 to 0.75 V
+   * - DET, DREF
+     - both on
+     - VDET, then VDREF, with no RF
+     - VDET - VDREF -20 to 20 mV, VDD - VDREF 0.30 to 0.90 V
+
+The limits come from the spread of good dies. The table below gives the
+nominal readings at the four corners and the standard deviation over the
+eight mismatch samples at tt and ss_cold, all from ``signoff run
+signoff/kotix.toml`` on commit 237af97 (schematic), and the extremes over
+the six crossings of ``make crossings`` where they lie further out. Each
+limit covers those readings widened by four standard deviations, rounded
+outward.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - Corners, nominal
+     - Sigma at tt, ss_cold
+   * - IDD in OFF
+     - 44.64 to 47.90 mA
+     - 1.08, 1.02 mA
+   * - Driver step
+     - 15.50 to 16.69 mA
+     - 0.67, 0.68 mA
+   * - Main step
+     - 27.31 to 29.18 mA
+     - 1.18, 1.11 mA
+   * - VCAS
+     - 1.160 to 1.175 V
+     - 4.7, 4.5 mV
+   * - IQ_DRV
+     - 302 to 326 uA
+     - 14.7, 14.8 uA
+   * - IQ_MAIN
+     - 136 to 148 uA
+     - 9.6, 8.9 uA
+   * - VB_MAIN
+     - 0.571 to 0.678 V; 0.498 V with fast transistors at 105 C and 1.65 V
+     - 4.4, 4.4 mV
+   * - VDET - VDREF
+     - -0.11 to 0.00 mV
+     - 0.91, 0.94 mV
+   * - VDD - VDREF
+     - 0.398 to 0.723 V; 0.353 V with slow transistors and fast passives
+       at -40 C
+     - 8.9, 8.6 mV
+
+Circuits
+--------
+
+The switches that turn a stage off are in the bias block. Each is an hv nmos
+from the stage's gate bias net (VB_DRV at the balun's centre tap, VB_MAIN at
+L2's) to VSS, sized to take the whole current of that net's diode with the
+gates below 0.1 V. They sit behind the same level shifter as the mux
+channels: a weak pmos pull-up holds the switch open whenever its line is low
+or VDDD is missing, so VDD alone keeps both stages biased.
+
+VCAS comes from a clamp against 0.92 of the bandgap, and a replica loop
+pushes 120 uA into it. The loop's target lies above what 1.18 V allows at
+every corner, so it never regulates and the clamp alone sets VCAS in every
+state. The loop compares its own copy of the main gate bias, so grounding
+VB_MAIN in MAIN_OFF leaves it running. A first version kept one diode and
+cut the stage from it with a series switch instead, which barely conducted
+at ss_cold (see the design failures).
+
+The replica stacks sit on the nets that the stages see. The driver replica's
+gate is VB_DRV and its cascode gate VCASD. The main replica's gate is VB_MAIN
+and its cascode is split in two halves, one on each side's cascode gate net,
+which the main stage brings out through 5 kohm rsil taps so that the RF stays
+off the bias wiring.
+
+The testmode bench runs the sequencer in ngspice through d_cosim, and each
+of its outputs reaches the chip through 4 kohm, about a sg13g2_buf_1's
+drive. The bench's TCK period is 5 us. After each stage is turned back on,
+the bench compares its current one state later with its current in OFF: the
+driver is within 0.10 % and the main stage within 0.001 % at every corner
+(rows testmode_drv_return and testmode_main_return).
+
+Defects
+-------
+
+``make defects`` applies one die defect at a time to a copy of the tree and
+runs the testmode bench at every corner. The patches are in
+tests/cases/defects, and results/testmode_defects.md holds the last run with
+the readings that left their limits. Every defect below is caught at every
+corner:
+
+- the P-side CS device of the main stage or of the driver missing;
+- the P-side cascode gate of the main stage shorted to VSS, which also pulls
+  VCAS down through its 5 kohm and so kills both sides;
+- the P-side cascode gates of the driver cut from VCASD and grounded;
+- the clamp's VCAS input, reference input or tail missing;
+- the detector's sense device missing, or half of it.
+
+The sign-off run plants one more, a designer's slip: the main stage's P-side
+cascode gate resistor returned to VSS instead of VCAS
+(tests/faults/main_cascode_gate_off_bias.patch). The faults check counts it
+caught when the testmode row fails.
+
+What a DC screen cannot see
+---------------------------
+
+A single missing finger of a wide device is below the screen. One of the 64
+fingers of a main CS side lowers the main step from 28.54 to 28.34 mA at tt,
+against a mismatch spread of about 1.2 mA rms, and ``make defects`` reads it
+inside every limit at every corner. Nor can the screen see a missing or open
+capacitor on the RF path (C1, the cascode tie and neutralization capacitors,
+the driver's feedback capacitor, the tuning and decoupling capacitors and the
+detector's tap), or shorted turns in the inductors, since none of them
+carries DC. Gain, compression and stability need an RF test on a sample of
+dies.

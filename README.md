@@ -89,7 +89,7 @@ stages on, since each level shifter holds its switch from VDD alone.
 | VCAS | main off | VCAS | voltage, 10 Mohm and 50 pF | 1.14 to 1.20 V | the clamp against the bandgap |
 | IQ_DRV | both on | driver replica current | current at 0.9 V forced | 240 to 400 uA | VB_DRV and VCASD, as the driver sees them |
 | IQ_MAIN | both on | main replica current | current at 0.9 V forced | 95 to 190 uA | VB_MAIN and each side's cascode gate net |
-| VB_MAIN | both on | VB_MAIN | voltage | 0.50 to 0.75 V | the main gate bias |
+| VB_MAIN | both on | VB_MAIN | voltage | 0.45 to 0.75 V | the main gate bias |
 | DET, DREF | both on | VDET, then VDREF, no RF | voltage | VDET - VDREF -20 to 20 mV; VDD - VDREF 0.30 to 0.90 V | the detector's sense device and its replica, IBDET and the loads |
 
 The main replica's cascode is split between the two sides' cascode gate
@@ -101,7 +101,8 @@ over eight fixed-seed samples at tt and ss_cold), and prints how far each
 stage's current is from rest one state after it was turned back on.
 
 `make defects` plants one die defect at a time in a copy of the tree and
-runs the bench at every corner (results/testmode_defects.md). A missing CS
+runs the bench at every corner (results/testmode_defects.md, and
+doc/test_mode.rst for the design and the limits' derivation). A missing CS
 half or a grounded cascode gate of either stage, a missing clamp device and
 a missing or half-missing detector sense device each leave at least one
 reading outside its limit at every corner. A DC screen cannot see:
@@ -176,5 +177,5 @@ the PATH, runs `make check` and prints the pending list.
 | scripts/ | the make targets, the stepped CW check (cw_check.py) and the design-review checks (review.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | results/ | generated tables and plots: the interstage map, the crossings, the attempts, the power limit and the defect runs |
-| doc/ | design review, design failures, the power limit, the crossings, simulation cost |
+| doc/ | design review, design failures, the test mode, the power limit, the crossings, simulation cost |
 | tests/ | unit tests of the measurement code, the die defects of `make defects` (tests/cases/defects) and the planted sign-off fault (tests/faults) |
