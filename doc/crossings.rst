@@ -117,11 +117,11 @@ agreed in every printed digit.
 Results
 -------
 
-The figures below are from ``make crossings`` on 2026-12-22 at 03:01 UTC, on
-commit af86593, the circuit that the README's results describe. The 24 runs
-took 1118 s of CPU and 935 s of wall time with two at once, on a machine
-shared with other runs. A value marked "miss" is outside the specification's
-limit.
+The figures below are from ``make crossings``, started on 2026-12-22 at 05:11 UTC on
+commit 50b81f3, the circuit of the test-mode work (results/crossings.md).
+The 24 runs took 1297 s of CPU and 675 s of wall time with two at once, on a
+machine shared with ``make defects`` for part of the time. A value marked
+"miss" is outside the specification's limit.
 
 .. list-table::
    :header-rows: 1
@@ -138,84 +138,93 @@ limit.
    * - sparam
      - S21 at 1.8 GHz (dB)
      - min 16
-     - 19.78
-     - 21.48
-     - 15.55 miss
-     - 17.73
-     - 14.97 miss
-     - 22.15
+     - 19.74
+     - 21.46
+     - 15.53 miss
+     - 17.68
+     - 14.93 miss
+     - 22.12
    * - sparam
      - S21 at 2.05 GHz (dB)
      - min 16
-     - 21.42
-     - 22.57
-     - 19.11
-     - 19.63
-     - 18.50
-     - 23.32
+     - 21.40
+     - 22.55
+     - 19.09
+     - 19.60
+     - 18.48
+     - 23.30
    * - sparam
      - S21 at 2.3 GHz (dB)
      - min 16
-     - 20.33
-     - 19.81
-     - 19.34
-     - 19.62
-     - 18.72
-     - 20.69
+     - 20.31
+     - 19.79
+     - 19.32
+     - 19.60
+     - 18.70
+     - 20.67
    * - sparam
      - K, least
      - min 1
-     - 1.885
-     - 1.725
-     - 2.134
-     - 2.139
-     - 2.122
-     - 1.761
+     - 1.993
+     - 1.819
+     - 2.269
+     - 2.258
+     - 2.248
+     - 1.861
+   * - sparam
+     - abs(Delta), greatest
+     - max 1
+     - 0.9382
+     - 0.9429
+     - 0.9317
+     - 0.9312
+     - 0.9322
+     - 0.9413
    * - function
      - gain, 1.95 GHz at -20 dBm (dB)
      - min 16
-     - 21.02
-     - 22.37
-     - 18.17
-     - 19.13
-     - 17.49
-     - 23.22
+     - 21.00
+     - 22.35
+     - 18.14
+     - 19.10
+     - 17.46
+     - 23.20
    * - function
      - quiescent current (mA)
      -  
-     - 44.5
-     - 44.4
-     - 47.4
-     - 44.5
-     - 45.9
+     - 44.7
+     - 44.6
      - 47.6
+     - 44.7
+     - 46.1
+     - 47.8
    * - function
      - VCAS shift at VDDD up (mV)
      -  
-     - 11.34
-     - 20.87
-     - 8.41
-     - 5.06
-     - 19.48
-     - 8.54
+     - 0.03
+     - 0.13
+     - 0.04
+     - 0.00
+     - 0.12
+     - 0.04
    * - function
      - VB_MAIN shift at VDDD up (mV)
      -  
-     - 6.63
-     - 12.84
-     - 3.79
-     - 2.87
-     - 11.30
-     - 3.64
+     - 0.02
+     - 0.07
+     - 0.02
+     - 0.00
+     - 0.07
+     - 0.01
    * - detector
      - error, 3 to 14 dBm (dB)
      - max 3
      - 0.95
-     - 0.97
+     - 0.96
      - 1.16
-     - 0.94
+     - 0.95
      - 1.14
-     - 1.00
+     - 1.01
    * - testmode
      - states outside limits
      - max 0
@@ -229,16 +238,16 @@ limit.
 Every run finished. Every block works at every crossing, and the detector,
 the test mode, K and abs(Delta) meet their limits everywhere.
 
-Two gain figures miss, both at 1.8 GHz with fast passives at 105 C: 14.97 dB
-with slow transistors (ss_hot_bcs) and 15.55 dB with fast ones at 1.65 V
+Two gain figures miss, both at 1.8 GHz with fast passives at 105 C: 14.93 dB
+with slow transistors (ss_hot_bcs) and 15.53 dB with fast ones at 1.65 V
 (ff_hot_low). Fast capacitors tune the balun, the interstage and the
 transformer higher, so the band moves up and its low edge loses gain, and at
 105 C the transistors leave too little gain to absorb that shift. The
 sign-off corner ss_hot has slow passives, which move the band down instead.
 Both cases are listed in the pending list.
 
-The VCAS shift at VDDD up reads 5 to 21 mV. The function bench reads VCAS
-at 1.45 us, 0.95 us after the supply ramp, while the bias loop is still
-settling (the loops bench gives a start-up of up to 1.35 us), so the shift is
-mostly the loop's own settling rather than a switch closing. It is listed in
-the pending list as well.
+The function bench now brings VDDD up 2 us after the supply ramp, once the
+bias has settled, and VCAS moves at most 0.13 mV when it does. An earlier run
+of this table, with VB_MAIN's production limit at 0.50 V, failed the test mode
+at ff_hot_low, where VB_MAIN reads 0.498 V; the limit is now 0.45 V (see the
+design failures).

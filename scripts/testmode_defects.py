@@ -96,11 +96,15 @@ def main():
             results[name, corner] = (values, error)
             kit.announce(f"{name} at {corner}: " + (error or f"fails = {values['fails']:g}"))
 
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)results"],
+                             cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    if changed:
+        commit += "-dirty"
     lines = ["# Test mode against planted die defects", "",
              f"Run by `make defects` on {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC "
-             f"from commit {commit} (a -dirty suffix marks uncommitted changes), schematic. Each defect is a patch "
+             f"from commit {commit} (a -dirty suffix marks uncommitted changes outside results/), schematic. Each defect is a patch "
              "under tests/cases/defects applied to a copy of the project, and the testmode bench runs once at "
              "each corner with no mismatch. A defect is caught where at least one reading leaves its "
              "production limit.", "",
