@@ -80,9 +80,9 @@ rmain_off main_off_o main_off 4k
 cpad test 0 2p
 vforce force 0 0.9
 sforce test force force_relay 0 relay
-vforce_relay force_relay 0 pwl(0 0 {force_start} 0 {force_start + 0.1u} 1 {force_end} 1 {force_end + 0.1u} 0)
+vforce_relay force_relay 0 pwl(0 0 {force_start + 0.1u} 0 {force_start + 0.2u} 1 {force_end} 1 {force_end + 0.1u} 0)
 ssense test meter sense_relay 0 relay
-vsense_relay sense_relay 0 pwl(0 1 {force_start - 0.1u} 1 {force_start} 0 {force_end + 0.1u} 0 {force_end + 0.2u} 1)
+vsense_relay sense_relay 0 pwl(0 1 {force_start} 1 {force_start + 0.1u} 0 {force_end + 0.1u} 0 {force_end + 0.2u} 1)
 rmeter meter 0 10meg
 cmeter meter 0 50p
 .model relay sw vt=0.5 vh=0.1 ron=1 roff=1e12

@@ -23,10 +23,10 @@ xn_main_cg vb_main vcas main_mid vss sg13_hv_nmos w=31.25u l=0.6u ng=4 $ 1/64 of
 
 * the VCAS loop's own copy of the main gate bias
 * The test mode grounds VB_MAIN, so the loop compares a copy that keeps running.
-xp_loopref vb_loop pbias vdd vdd sg13_hv_pmos w=218.75u l=2u ng=22
-xn_loopref_cs loop_mid vb_loop vss vss sg13_lv_nmos w=10u l=0.13u ng=1
+xp_loopref vb_loop pbias vdd vdd sg13_hv_pmos w=218.75u l=2u ng=22 $ as xp_main, so the copy sits at the stage's density
+xn_loopref_cs loop_mid vb_loop vss vss sg13_lv_nmos w=10u l=0.13u ng=1 $ as the main diode above
 xn_loopref_cg vb_loop vcas loop_mid vss sg13_hv_nmos w=31.25u l=0.6u ng=4
-xc_vb_loop vb_loop vss cap_cmim w=30u l=30u
+xc_vb_loop vb_loop vss cap_cmim w=30u l=30u $ as xc_ref, keeps the loop's inputs quiet
 
 * bandgap core
 * VBG is VBE + 8.2 dVBE, about 1.26 V. The amplifier's offset comes out 9 times larger at VBG, hence the
@@ -74,8 +74,8 @@ xn_ponsink pon iref vss vss sg13_hv_nmos w=0.8u l=1u ng=1 $ 1 uA
 xn_ponrel pon vbg vss vss sg13_hv_nmos w=4u l=1u ng=1
 xn_kick bg_g pon vss vss sg13_hv_nmos w=4u l=1u ng=1
 xp_stsrc bg_low pbias vdd vdd sg13_hv_pmos w=1u l=2u ng=1 $ 1 uA
-xn_stsense bg_low vbg vss vss sg13_hv_nmos w=4u l=1u ng=1
-xn_stkick bg_g bg_low vss vss sg13_hv_nmos w=4u l=1u ng=1
+xn_stsense bg_low vbg vss vss sg13_hv_nmos w=4u l=1u ng=1 $ sinks far more than 1 uA once VBG is up, so bg_low sits near 0
+xn_stkick bg_g bg_low vss vss sg13_hv_nmos w=4u l=1u ng=1 $ as xn_kick
 
 * vcas loop
 * The loop pushes VCAS up until the replica CS drain reaches the replica's gate voltage. That is more

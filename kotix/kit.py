@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import threading
 import time
@@ -59,6 +60,22 @@ def corner_header(name="tt", temp=None, res=None, cap=None, hbt=None, process=No
              f".temp {corner_temp if temp is None else temp}",
              f".param vdd={corner_vdd if vdd is None else vdd} vddd={corner_vddd if vddd is None else vddd}"]
     return "\n".join(lines) + "\n"
+
+
+def tree_copy(folder, built=()):
+    """The project's tracked files as they are in the working tree, and the built files named, in folder."""
+    root = LIMITS.parent.parent
+    folder = pathlib.Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    files = subprocess.run(["git", "ls-files"], cwd=root, capture_output=True, text=True, check=True).stdout.split()
+    for relative in [*files, *built]:
+        if not (root / relative).is_file():
+            raise FileNotFoundError(f"{root / relative} is missing")
+        target = folder / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(root / relative, target)
+    return folder
 
 
 def timed(label, function, *args, **kwargs):

@@ -2,15 +2,16 @@
 
 import concurrent.futures
 import datetime
-import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from kotix import kit  # noqa: E402
+
 FOLDER = ROOT / "build" / "attempts"
 TABLE = ROOT / "results" / "attempts.md"
 CORNERS = ("tt", "ss_hot")
@@ -64,14 +65,7 @@ ATTEMPTS = {
 
 def copy_tree(name, edits):
     """The committed tree with the attempt's edits, in its own folder; an edit that finds no text fails."""
-    tree = FOLDER / name
-    if tree.exists():
-        shutil.rmtree(tree)
-    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
-    for relative in files:
-        target = tree / relative
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / relative, target)
+    tree = kit.tree_copy(FOLDER / name)
     for relative, old, new in edits:
         path = tree / relative
         text = path.read_text()

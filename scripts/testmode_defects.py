@@ -2,8 +2,6 @@
 
 import concurrent.futures
 import datetime
-import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,47 +9,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from kotix import kit, measure  # noqa: E402
+from testmode import READINGS, deck_limits  # noqa: E402
 
 DEFECTS = ROOT / "tests" / "cases" / "defects"
 FOLDER = ROOT / "build" / "defects"
 RESULTS = ROOT / "results" / "testmode_defects.md"
-DECK = ROOT / "benches" / "testmode.sp"
 WORKERS = 8
-COPIED = ["circuit", "benches", "signoff", "rtl", "kotix", "build/cosim/kotix_seq_cosim.so"]
-
-# reading printed by the deck, its limit's name in the deck, unit
-READINGS = [("idd_off_ma", "idd_off", "mA"), ("drv_step_ma", "drv_step", "mA"), ("main_step_ma", "main_step", "mA"),
-            ("vcas_v", "vcas", "V"), ("iq_drv_ua", "iq_drv", "uA"), ("iq_main_ua", "iq_main", "uA"),
-            ("vb_main_v", "vb_main", "V"), ("det_zero_mv", "det_zero", "mV"), ("vdref_drop_v", "vdref_drop", "V")]
 
 # the defect that a DC screen is not expected to see
 UNSEEN = {"main_cs_one_finger_missing"}
 
 
-def deck_limits():
-    text = DECK.read_text()
-    found = {name: float(value) for name, value in re.findall(r"(\w+_(?:min|max))=([-+0-9.eE]+)", text)}
-    missing = [key for _, key, _ in READINGS for end in ("_min", "_max") if key + end not in found]
-    if missing:
-        raise SystemExit(f"defects: {DECK} sets no {', '.join(missing)}")
-    return {key: (found[key + "_min"], found[key + "_max"]) for _, key, _ in READINGS}
-
-
 # A copy of the project with one patch applied
 
 def project_copy(name, patch):
-    copy = FOLDER / name / "project"
-    shutil.rmtree(copy, ignore_errors=True)
-    for part in COPIED:
-        source = ROOT / part
-        if not source.exists():
-            raise SystemExit(f"defects: {source} is missing (make cosim builds the sequencer)")
-        target = copy / part
-        target.parent.mkdir(parents=True, exist_ok=True)
-        if source.is_dir():
-            shutil.copytree(source, target, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy(source, target)
+    copy = kit.tree_copy(FOLDER / name / "project", built=["build/cosim/kotix_seq_cosim.so"])
     if patch is not None:
         result = subprocess.run(["patch", "-p1", "--quiet", "--input", str(patch)], cwd=copy,
                                 capture_output=True, text=True)
@@ -67,7 +39,7 @@ def run(name, copy, corner):
     result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
     log = out / "spec" / "testmode" / corner / "run.log"
     try:
-        values = measure.read_printed(log, [reading for reading, _, _ in READINGS] + ["fails"])
+        values = measure.read_printed(log, [reading for _, reading, _, _ in READINGS] + ["fails"])
     except measure.MeasureError as error:
         tail = (result.stdout + result.stderr).strip().splitlines()[-1:]
         return name, corner, None, f"{error}; {' '.join(tail)}"
@@ -75,7 +47,7 @@ def run(name, copy, corner):
 
 
 def outside(values, limits):
-    return [(reading, values[reading], unit) for reading, key, unit in READINGS
+    return [(reading, values[reading], unit) for _, reading, unit, key in READINGS
             if not limits[key][0] <= values[reading] <= limits[key][1]]
 
 
@@ -136,7 +108,7 @@ def main():
             misses.append(name)
         lines.append(f"| {name} | " + " | ".join(cells) + f" | {verdict} |")
     lines += ["", "Limits: " + "; ".join(f"{reading} {limits[key][0]:g} to {limits[key][1]:g} {unit}"
-                                           for reading, key, unit in READINGS) + "."]
+                                           for _, reading, unit, key in READINGS) + "."]
     RESULTS.parent.mkdir(exist_ok=True)
     RESULTS.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
