@@ -93,10 +93,11 @@ scripts/review.py`` on the same tree.
      - Risk
      - ``sparam`` prints the impedance peaks at VDD, VB_MAIN and VCAS; the
        decoupling is damped
-     - ``sparam``: VDD peaks at 2.4 to 3.7 ohm near 0.3 GHz; VB_MAIN 111 to
-       126 ohm and VCAS 325 to 352 ohm, both at the 0.1 GHz end of the sweep
-       (the bias nodes are resistive there). The loop probe and the idle
-       spectrum after a VDD step are open
+     - ``sparam`` in the CI run of commit 782d6e7: VDD peaks at 2.7 to
+       4.0 ohm near 0.3 GHz; VB_MAIN 84 to 86 ohm and VCAS 42 to 51 ohm,
+       both at the 0.1 GHz end of the sweep (the bias nodes are resistive
+       there). The loop probe and the idle spectrum after a VDD step are
+       open and in the pending list
    * - DR9
      - Level shifters with no VDDD can close two or more switches
      - Risk
@@ -113,12 +114,15 @@ scripts/review.py`` on the same tree.
      - Blocks CI time
      - Budget on the extracted netlist, plain devices with wide fingers
      - Schematic CPU times are in the simulation cost notes; the circuit has
-       108 MOS devices. Open until the core is drawn and extracted
+       186 MOS devices. Open until the core is drawn and extracted
    * - DR11
      - Planted faults rerun their rows on a share of the cores
      - Blocks CI time
      - Faults budgeted, the model fault aimed at imd3
-     - Open: no fault is planted yet
+     - Open in part: the test mode's circuit fault is planted and its four
+       testmode runs took 38 to 40 s of the faults check in the sign-off and
+       CI runs; the model, layout and logic faults are not built yet and are
+       in the pending list
    * - DR12
      - The detector bench could not fit a trim and thirteen points into 20 s
      - Blocks CI time

@@ -53,8 +53,9 @@ signoff/kotix.toml`` took 651 s of wall time, and the whole of ``.ci/run``
 11 min 6 s, within the 30 minutes that CI aims at. With the test mode's
 samples and planted fault, ``signoff run signoff/kotix.toml`` on commit
 237af97 took 13 min 45 s of wall time, of which the spec check took 732 s
-and the faults check 40 s. The circuit has 167 MOS
-devices (counted by the ramp's stress check). The drawn core's extraction,
+and the faults check 40 s, and the whole of ``.ci/run`` on commit 782d6e7
+took 868 s. The circuit has 186 MOS devices (``devices_rated`` of the
+ramp's stress check in that CI run). The drawn core's extraction,
 which will multiply the cascodes' devices, is not built yet, so no bench has
 been timed on it.
 

@@ -158,9 +158,10 @@ What a DC screen cannot see
 ---------------------------
 
 A single missing finger of a wide device is below the screen. One of the 64
-fingers of a main CS side lowers the main step from 28.54 to 28.34 mA at tt,
-against a mismatch spread of about 1.2 mA rms, and ``make defects`` reads it
-inside every limit at every corner. Nor can the screen see a missing or open
+fingers of a main CS side lowers the main step from 28.54 to 28.34 mA at tt
+in the ``make defects`` run of results/testmode_defects.md, against a
+mismatch spread of about 1.2 mA rms in the sign-off samples above, and that
+run reads it inside every limit at every corner. Nor can the screen see a missing or open
 capacitor on the RF path (C1, the cascode tie and neutralization capacitors,
 the driver's feedback capacitor, the tuning and decoupling capacitors and the
 detector's tap), or shorted turns in the inductors, since none of them

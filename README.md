@@ -108,9 +108,10 @@ a missing or half-missing detector sense device each leave at least one
 reading outside its limit at every corner. A DC screen cannot see:
 
 - a single missing finger of a wide device. One of the 64 fingers of a main
-  CS side moves the main step by 0.2 mA (28.54 to 28.34 mA at tt), against
-  a mismatch spread of 1.2 mA rms, and `make defects` reads it inside every
-  limit;
+  CS side moves the main step by 0.2 mA (28.54 to 28.34 mA at tt in the
+  `make defects` run of results/testmode_defects.md), against a mismatch
+  spread of 1.2 mA rms (the sign-off run's samples), and that run reads it
+  inside every limit;
 - a missing or open capacitor on the RF path: C1, the cascode tie and
   neutralization capacitors, the driver's feedback capacitor, the tuning and
   decoupling capacitors and the detector's tap carry no DC;

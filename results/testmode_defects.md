@@ -1,6 +1,6 @@
 # Test mode against planted die defects
 
-Run by `make defects` on 2026-12-22 05:29 UTC from commit 23caeef (a -dirty suffix marks uncommitted changes outside results/), schematic. Each defect is a patch under tests/cases/defects applied to a copy of the project, and the testmode bench runs once at each corner with no mismatch. A defect is caught where at least one reading leaves its production limit.
+Run by `make defects` on 2026-12-22 05:52 UTC from commit 6338898 (a -dirty suffix marks uncommitted changes outside results/), schematic. Each defect is a patch under tests/cases/defects applied to a copy of the project, and the testmode bench runs once at each corner with no mismatch. A defect is caught where at least one reading leaves its production limit.
 
 | Defect | tt | ss_cold | ss_hot | ff_cold | Verdict |
 |---|---|---|---|---|---|
@@ -12,7 +12,7 @@ Run by `make defects` on 2026-12-22 05:29 UTC from commit 23caeef (a -dirty suff
 | detector_sense_missing | det_zero_mv 531 mV | det_zero_mv 455.4 mV | det_zero_mv 712.2 mV | det_zero_mv 388.2 mV | caught at every corner |
 | driver_cascode_gate_grounded | idd_off_ma 38.6 mA; drv_step_ma 8.157 mA | idd_off_ma 36.89 mA; drv_step_ma 7.749 mA | idd_off_ma 38.01 mA; drv_step_ma 8.032 mA | drv_step_ma 8.344 mA | caught at every corner |
 | driver_cs_half_missing | idd_off_ma 38.6 mA; drv_step_ma 8.157 mA | idd_off_ma 36.89 mA; drv_step_ma 7.749 mA | idd_off_ma 38.01 mA; drv_step_ma 8.032 mA | drv_step_ma 8.344 mA | caught at every corner |
-| main_cascode_gate_grounded | idd_off_ma 18.06 mA; main_step_ma -0.05975 mA; vcas_v 0.5725 V; iq_main_ua 0.5948 uA; vb_main_v 1.794 V | idd_off_ma 17.01 mA; main_step_ma -0.2139 mA; vcas_v 0.4921 V; iq_main_ua 0.0004445 uA; vb_main_v 1.646 V | idd_off_ma 22.67 mA; main_step_ma 4.816 mA; vcas_v 0.7754 V; iq_main_ua 22.99 uA; vb_main_v 1.583 V | idd_off_ma 18.38 mA; main_step_ma -0.2301 mA; vcas_v 0.4065 V; iq_main_ua 0.0009144 uA; vb_main_v 1.945 V | caught at every corner |
+| main_cascode_gate_grounded | idd_off_ma 18.06 mA; main_step_ma -0.05975 mA; vcas_v 0.5724 V; iq_main_ua 0.5948 uA; vb_main_v 1.794 V | idd_off_ma 17.01 mA; main_step_ma -0.2139 mA; vcas_v 0.4921 V; iq_main_ua 0.0004445 uA; vb_main_v 1.646 V | idd_off_ma 22.67 mA; main_step_ma 4.816 mA; vcas_v 0.7753 V; iq_main_ua 22.99 uA; vb_main_v 1.583 V | idd_off_ma 18.38 mA; main_step_ma -0.2301 mA; vcas_v 0.4065 V; iq_main_ua 0.0009144 uA; vb_main_v 1.945 V | caught at every corner |
 | main_cs_half_missing | idd_off_ma 32.49 mA; main_step_ma 14.27 mA | idd_off_ma 30.99 mA; main_step_ma 13.66 mA | idd_off_ma 31.96 mA; main_step_ma 14.09 mA | idd_off_ma 33.31 mA; main_step_ma 14.59 mA | caught at every corner |
 | main_cs_one_finger_missing | all within | all within | all within | all within | not seen, as expected of a DC screen |
 
