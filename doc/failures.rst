@@ -345,6 +345,12 @@ VB_MAIN's production limit missed a crossing
    and 1.65 V, where VB_MAIN reads 0.498 V (``make crossings``). The limits
    now cover the crossings too, and VB_MAIN's is 0.45 to 0.75 V.
 
+The tester's meter left TEST inside a reading
+   The testmode deck opened its voltmeter relay 50 ns before the end of the
+   VCAS state's low half, while TCK was low, although its comment said every
+   relay moves while TCK is high. The relays now move in the first 0.2 us
+   of the next state's high half; the readings moved by at most 0.002 mV.
+
 vlnggen names its library after the first .v source
    With .sv sources it wrote a hidden library. The build script hands it .v
    links.
