@@ -1,4 +1,6 @@
-"""Figures of the sparam bench: band gain, Rollett K and |Delta|, node impedance peaks."""
+"""Figures of the sparam bench: band gain, Rollett K and |Delta|, node impedance peaks.
+
+With --core (the core bench) there are no node impedances to read."""
 
 import os
 import sys
@@ -16,7 +18,7 @@ def complex_columns(path, names):
     return columns.pop("x"), columns
 
 
-def main(folder):
+def main(folder, nodes=True):
     frequency, s = complex_columns(os.path.join(folder, "sparam.txt"), ["s11", "s12", "s21", "s22"])
     for name, point in BAND.items():
         if not frequency.min() <= point <= frequency.max():
@@ -27,7 +29,7 @@ def main(folder):
     print(f"k_min = {k.min():.4f}")
     print(f"k_min_at_ghz = {frequency[np.argmin(k)] / 1e9:.3f}")
     print(f"delta_max = {delta.max():.4f}")
-    for node in ("vdd", "vbmain", "vcas"):
+    for node in ("vdd", "vbmain", "vcas") if nodes else ():
         points, z = complex_columns(os.path.join(folder, f"z_{node}.txt"), ["z"])
         magnitude = np.abs(z["z"])
         print(f"z_{node}_peak_ohm = {magnitude.max():.3f}")
@@ -36,7 +38,7 @@ def main(folder):
 
 if __name__ == "__main__":
     try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
+        main(os.environ.get("SIGNOFF_DIR", "."), nodes="--core" not in sys.argv[1:])
     except measure.MeasureError as error:
         print(f"sparam_post: {error}", file=sys.stderr)
         sys.exit(1)

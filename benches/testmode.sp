@@ -87,6 +87,11 @@ rmeter meter 0 10meg
 cmeter meter 0 50p
 .model relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
+* 1e12 ohm from every node to ground (a picoampere at VDD): with the drawn core's extraction,
+* ss_cold mismatch sample 2 stopped with 'timestep too small' in the output decoupling's damping
+* rsil at the first state change, and ran with it.
+.option rshunt=1e12
+
 .control
 * The stage currents, for the bench's own tracking figures, come from the centre-tap windings of L1
 * and the output transformer.

@@ -10,7 +10,9 @@ xcs_n mid_n inn vss vss sg13_lv_nmos w=640u l=0.13u ng=64
 * Thick oxide rated to 3.3 V carries the drain swing. The kit's hv model puts a fixed
 * 35 ohm in series with the gate of every instance whatever its finger count, so one
 * 200-finger device has a gate far from an AC ground and costs 3 to 4 dB of gain.
-* Each side is twenty devices of ten fingers, as the layout draws it.
+* Each side is twenty devices of ten 10 um fingers; the layout draws four rows of
+* 50 fingers a side. Wider fingers raise the model's gate resistance (PSP's RSHG
+* term grows with the finger width): at 50 um, P1dB fell by 3 dB at tt.
 xcg_p01 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
 xcg_p02 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
 xcg_p03 outp cgg_p mid_p vss sg13_hv_nmos w=100u l=0.6u ng=10
@@ -60,8 +62,18 @@ xrg_n vcas cgg_n vss rsil w=0.5u l=357u
 * taps for the test-pin replica, whose gates carry no DC; the rsil keeps the RF off the bias wiring
 xrs_p cgg_p cgs_p vss rsil w=0.5u l=357u
 xrs_n cgg_n cgs_n vss rsil w=0.5u l=357u
-xtie_p cgg_p inp cap_cmim w=115.4u l=115.4u $ 20 pF: 1.3 dB more P1dB at tt than 10 pF, whose gate followed at about 0.6
-xtie_n cgg_n inn cap_cmim w=115.4u l=115.4u
+* 20 pF a side: 1.3 dB more P1dB at tt than 10 pF, whose gate followed at about 0.6.
+* Four 5 pF units, since the kit allows at most 5625 um2 of MIM a device. The
+* top plates are on the CS gate, so the bottom plate's substrate capacitance
+* (about 0.5 %) loads the cascode gate, which the rsil holds, and not the RF input.
+xtie_p1 inp cgg_p cap_cmim w=57.7u l=57.7u
+xtie_p2 inp cgg_p cap_cmim w=57.7u l=57.7u
+xtie_p3 inp cgg_p cap_cmim w=57.7u l=57.7u
+xtie_p4 inp cgg_p cap_cmim w=57.7u l=57.7u
+xtie_n1 inn cgg_n cap_cmim w=57.7u l=57.7u
+xtie_n2 inn cgg_n cap_cmim w=57.7u l=57.7u
+xtie_n3 inn cgg_n cap_cmim w=57.7u l=57.7u
+xtie_n4 inn cgg_n cap_cmim w=57.7u l=57.7u
 
 * neutralization
 * The tie puts the cascode's drain-gate capacitance across the whole stage; 0.45 pF

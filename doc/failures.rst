@@ -359,3 +359,69 @@ A stale include next to the deck
    ngspice resolved ``.include kotix_mux.sp`` in the folder it was started
    from before the including file's own folder, so an old scratch copy was
    simulated. Runs start in an empty folder.
+
+The drawn core
+--------------
+
+Figures here are from the drawn core's extraction unless the schematic is named.
+
+Wide fingers cost the main stage 3 dB of P1dB
+   To keep Magic's one-device-a-finger extraction near 200 devices, a draw
+   used 50 um cascode fingers and 20 um CS fingers, with the schematic changed
+   to match. The ramp at tt gave 11.87 dBm (PAE 13.0 %), and the schematic with
+   the same fingers 11.33 dBm, against 14.37 dBm before. The model's gate
+   resistance grows with the finger width (PSP's RSHG term, one third of the
+   finger over two contacts a finger), so the cascode's gate was no longer an
+   AC ground. The fingers are back to the schematic's 5 and 10 um, and the
+   extraction's identical fingers are merged with m instead (scripts/
+   reduce_extraction.py), which keeps each finger's own gate resistance.
+
+Three metals of strips coupled the main drain to its mid node
+   With Metal1 to Metal3 on every strip (the 50 um draw), the extraction put
+   708 fF between each main drain and its cascode's source (the mid node), and
+   gain at 2.3 GHz fell to 15.81 dB at ss_hot. The cascode rows now have
+   Metal1 strips under Metal2 buses: 221 fF with the final 10 um fingers,
+   against 409 fF with Metal1 and Metal2 strips.
+
+The feedback resistor crossed the main stage's tap ring
+   Four 71 um segments reached into the ring, whose active and pSD cut the rsil
+   body in two: Magic saw a second, shorted resistor on each side and LVS
+   failed. The resistor is now six 47.6 um segments below the ring.
+
+The neutralization crossings shorted the two cascode gates
+   Each side's crossing ran through the other side's via stack on its way
+   across the axis, so LVS found cgg_p and cgg_n as one net. The crossings now
+   run below the stacks, one on Metal2 and one on Metal3.
+
+The substrate was a net of its own
+   The tap rings reached the Metal1 spine and the CS sources the Metal5 spine,
+   and nothing joined the two, so LVS reported the bodies on an untied
+   substrate. Via stacks now join the spines away from the crossings.
+
+Overlapping via fields
+   Two stacks that overlapped each placed its own centred via array, and the
+   misaligned vias broke V3.a, V3.b and M4.c1. Every via field now sits on the
+   cell's own grid for that via, so overlapping fields share their vias.
+
+An rsil length off the 5 nm grid
+   285.7 um in six segments is 47.6167 um; the PCell drew it off grid and the
+   DRC deck flagged GatPoly, Cont, Metal1, EXTBlock and PolyRes. Segment
+   lengths are rounded to 5 nm (LVS does not compare resistor bodies).
+
+The tie cap was too large for one MIM
+   The 20 pF tie at 115.4 um a side is 13,317 um2 of MIM, over the kit's
+   5625 um2 a device (MIM.g). Each tie is four 57.7 um caps, and the schematic
+   says so.
+
+Too little metal for the main CS's VSS current
+   The first draw took the CS source bus to the axis on Metal5 alone, 9.5 um
+   or 19 mA, against about 35 mA a side on average at P1dB. The source buses
+   now reach the axis on Metal4, Metal5 and TopMetal1, and VSS leaves the core
+   on TopMetal1 and TopMetal2 down the axis.
+
+Slit and latch-up rules
+   A 35 um Metal5 strap and a TopMetal1-2 plate over the four cascode rows
+   were wider than the 30 um allowed without slits (Slt.c), and the far end of
+   the main CS was 22 um from a tap (LU.b). The strap is 20 um, the plate is
+   one 4.5 um strip a row on a 28 um spine, and tap strips cross the ring
+   beside the CS and beyond the cascode rows.

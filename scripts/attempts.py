@@ -86,8 +86,10 @@ def simulate(name, tree, bench, corner):
     # The ramp's band-edge rows are left out: the attempts are compared at 1.95 GHz.
     extra = ["--at", "fc=1.95g"] if bench == "ramp" else []
     out = f"build/signoff/{bench}_{corner}"
+    # An attempt is a patch to the schematic, so it runs on the schematic: with the drawn core's
+    # layout key, signoff would simulate its unpatched extraction instead.
     result = subprocess.run(["signoff", "sim", "signoff/kotix.toml", bench, "--corner", corner, "--samples", "0", *extra,
-                             "--out", out], cwd=tree, capture_output=True, text=True)
+                             "--schematic", "--out", out], cwd=tree, capture_output=True, text=True)
     seconds = time.monotonic() - start
     line = re.search(rf"(?m)^{bench} {corner}(?: fc=1.95g)?: (.*)$", result.stdout)
     # signoff sim exits 1 when a row misses, which an attempt may well do; 2 is an error

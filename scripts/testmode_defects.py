@@ -34,8 +34,10 @@ def project_copy(name, patch):
 
 def run(name, copy, corner):
     out = FOLDER / name / corner
+    # A defect is a patch to the schematic, so the bench runs on the schematic: with the drawn
+    # core's layout key, signoff would simulate its unpatched extraction instead.
     command = ["signoff", "sim", "signoff/kotix.toml", "testmode", "--corner", corner, "--samples", "0",
-               "-j", "1", "--out", str(out)]
+               "--schematic", "-j", "1", "--out", str(out)]
     result = subprocess.run(command, cwd=copy, capture_output=True, text=True)
     log = out / "spec" / "testmode" / corner / "run.log"
     try:

@@ -144,11 +144,15 @@ reading outside its limit at every corner. A DC screen cannot see:
 | `make crossings` | runs the sparam, function, detector and testmode benches once at each corner crossing (doc/crossings.rst), writes results/crossings.md |
 | `make attempts` | applies each recorded P1dB attempt to a copy of the tree and runs the sparam and ramp benches at tt and ss_hot, writes results/attempts.md |
 | `make power` | runs the power-limit analysis of the main stage, its cascode, the driver, the transformer and the whole chain on ideal bias at every corner (doc/power_limit.rst), writes results/power_limit.md |
-| `make unit` | the unit tests of the measurement code alone, in a few seconds |
-| `make check` | the test command: builds the Verilator model of the sequencer, runs the unit tests, and runs `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the core (driver, main stage and C1) from the kit's PCells with scripts/layout_core.py, writes build/layout/kotix_core.gds and doc/kotix_core_layout.png (doc/layout.rst) |
+| `make extraction` | Magic's extraction of the drawn core (`signoff extract`, into build/magic) and its identical fingers merged by scripts/reduce_extraction.py into build/extracted/kotix_core_merged.spice, the netlist that every bench simulates |
+| `make unit` | the unit tests of the measurement code and of the finger merge, in a few seconds |
+| `make check` | the test command: builds the Verilator model of the sequencer and the drawn core with its extraction, runs the unit tests, and runs `signoff run` on every configuration in signoff/ |
 
-`make aclr` and `make layout` are not built yet. The long targets print a line
-as each run starts and ends.
+`make aclr` is not built yet. The long targets print a line as each run
+starts and ends. `make defects` and `make attempts` patch the schematic, so
+they run `signoff sim --schematic`; `make crossings`, `make typ` and
+`make testmode` run the schematic too.
 
 ## Tools
 
@@ -160,8 +164,11 @@ A new user needs:
 - ngspice 45 with the kit's OSDI models (psp103 and r3_cmc), and its vlnggen
   script for d_cosim.
 - Verilator, which vlnggen calls to build the sequencer's model.
-- The IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2/libs.tech/ngspice).
-- Python 3 with the packages in requirements.txt.
+- The IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2/libs.tech/ngspice, and
+  the KLayout PCells of ihp-sg13g2/libs.tech/klayout).
+- Python 3 with the packages in requirements.txt, which include the klayout
+  module that the layout script imports (`make layout` uses `$PYTHON_EXE`
+  where it is set). Magic and netgen are run by `signoff`.
 
 `.ci/run` installs the Python packages (and make and patch from Debian where
 they are missing), fails at once if ngspice, Verilator or `signoff` is not on
@@ -171,12 +178,12 @@ the PATH, runs `make check` and prints the pending list.
 
 | Path | Contents |
 |---|---|
-| circuit/ | one SPICE subcircuit a block (kotix_driver.sp, kotix_main.sp, kotix_core.sp, kotix_bias.sp, kotix_detector.sp, kotix_mux.sp), the passives (kotix_passives.sp), the wire-load estimates (kotix_wires.sp) and the top (kotix.sp) |
-| benches/ | the sign-off benches: sparam, function, ramp, testmode and loops decks, their post scripts, and the detector's command bench |
+| circuit/ | one SPICE subcircuit a block (kotix_driver.sp, kotix_main.sp, kotix_core.sp, kotix_bias.sp, kotix_detector.sp, kotix_mux.sp), the passives (kotix_passives.sp), the wire-load estimates of the runs outside the core (kotix_wires.sp) and the top (kotix.sp) |
+| benches/ | the sign-off benches: sparam, function, ramp, testmode and loops decks, their post scripts, the detector's command bench, and the drawn core's own S-parameter deck (core_sparam.sp) |
 | rtl/ | the test sequencer and its d_cosim wrapper |
 | kotix/ | measurement code (measure.py) and plain ngspice runs on the kit (kit.py) |
-| scripts/ | the make targets, the stepped CW check (cw_check.py) and the design-review checks (review.py) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| scripts/ | the make targets, the core's layout script (layout_core.py) and finger merge (reduce_extraction.py), the stepped CW check (cw_check.py) and the design-review checks (review.py) |
+| signoff/ | the sign-off configurations (kotix.toml for the whole circuit, kotix_core.toml for the drawn core), the locked limits and the pending list |
 | results/ | generated tables and plots: the interstage map, the crossings, the attempts, the power limit and the defect runs |
-| doc/ | design review, design failures, the test mode, the power limit, the crossings, simulation cost |
-| tests/ | unit tests of the measurement code, the die defects of `make defects` (tests/cases/defects) and the planted sign-off fault (tests/faults) |
+| doc/ | design review, design failures, the test mode, the drawn core and its picture, the power limit, the crossings, simulation cost |
+| tests/ | unit tests of the measurement code and of the finger merge (with its case in tests/cases/extraction), the die defects of `make defects` (tests/cases/defects) and the planted sign-off faults (tests/faults) |
