@@ -6,10 +6,14 @@ requirements and the plan, and again after the first whole circuit had run
 (DR15 onward). Each row below is one fault they showed, with its failing
 case, how severe it is, the fix taken into the plan, and the test or run that
 covers it. "Open" means the test has not been run yet, or has been
-run and the fix does not hold, and the figures say which. All figures are on
-the schematic. Sign-off figures come from ``signoff run signoff/kotix.toml``
-on the tree that carries this table, and review figures from ``python3
-scripts/review.py`` on the same tree.
+run and the fix does not hold, and the figures say which. Figures are on
+the schematic unless a row says "extracted"; the extracted figures of DR10,
+DR11 and DR22 come from ``make signoff`` on commit 523f4e7 (2026-12-22, 08:23
+to 08:37 UTC), and the schematic figures beside them from ``signoff sim
+signoff/kotix.toml sparam function ramp testmode loops detector --schematic``
+on the same commit (11:41 to 11:51 UTC). Other sign-off figures come from
+``signoff run signoff/kotix.toml`` on the tree that carries this table, and
+review figures from ``python3 scripts/review.py`` on the same tree.
 
 .. list-table::
    :header-rows: 1
@@ -113,16 +117,22 @@ scripts/review.py`` on the same tree.
      - The CPU budget ignored the extracted core
      - Blocks CI time
      - Budget on the extracted netlist, plain devices with wide fingers
-     - Schematic CPU times are in the simulation cost notes; the circuit has
-       186 MOS devices. Open until the core is drawn and extracted
+     - Extracted: Magic gives 700 MOS fingers in the core (28 dummies), which
+       scripts/reduce_extraction.py merges into 20 instances, so the extracted
+       circuit keeps the schematic's device count. Ramp 198 to 277 s a run
+       extracted against 171 to 227 s on the schematic, function 97 to 106 s
+       against 71 to 79 s, testmode 37 to 47 s against 27 to 36 s (8 runs at
+       once on 8 cores; Simulation cost). The whole ``make signoff`` took
+       13 min 48 s on 8 cores. Open in part: no run on 2 cores was made
    * - DR11
      - Planted faults rerun their rows on a share of the cores
      - Blocks CI time
      - Faults budgeted, the model fault aimed at imd3
-     - Open in part: the test mode's circuit fault is planted and its four
-       testmode runs took 38 to 40 s of the faults check in the sign-off and
-       CI runs; the model, layout and logic faults are not built yet and are
-       in the pending list
+     - Open in part: the test mode's circuit fault (the MAIN_OFF line
+       crossed in the bias block) took 52 s of kotix.toml's faults check on
+       the extracted core, and the layout fault 8 s of kotix_core.toml's;
+       the model and logic faults are not built yet and are in the pending
+       list, and no run on 2 cores was made
    * - DR12
      - The detector bench could not fit a trim and thirteen points into 20 s
      - Blocks CI time
@@ -168,10 +178,11 @@ scripts/review.py`` on the same tree.
        reading outside its limit at every corner, for example the main step
        at 13.7 to 14.6 mA against 21 to 36 mA. Good dies pass at every
        corner and over eight samples at tt and ss_cold (``testmode`` and
-       ``testmode_mismatch``), each stage back within 0.1 % of its rest
-       current one state later (``testmode_drv_return``,
-       ``testmode_main_return``), and the planted fault that returns one
-       main cascode gate to VSS is caught by ``testmode`` in the faults check
+       ``testmode_mismatch``, extracted), each stage back within 0.1 % of its
+       rest current one state later (``testmode_drv_return``,
+       ``testmode_main_return``), and the planted fault that wires the main
+       stage's shifter to DRV_OFF is caught by ``testmode`` in the faults
+       check. The defect runs are on the schematic
    * - DR17
      - The production limits pass a dead clamp and a broken detector
      - Blocks the screen
@@ -227,8 +238,23 @@ scripts/review.py`` on the same tree.
      - Blocks the release
      - The drawn core gets its layout key in the configuration, so every bench
        simulates its extraction
-     - Not built yet: the drawn core is listed in the pending list
-       (core_layout, extracted_benches)
+     - Extracted: every row of kotix.toml runs on the merged capacitance
+       extraction of the drawn core (kotix_core.toml: DRC 0, LVS match,
+       SIGNOFF PASS). Extracted minus schematic, tt / ss_cold / ss_hot /
+       ff_cold: function +0.51 / +0.55 / +0.80 / +0.34 dB; gain_1800
+       +0.27 / +0.34 / +0.43 / +0.20; gain_2050 +0.67 / +0.69 / +0.93 /
+       +0.44; gain_2300 +0.53 / +0.21 / -0.14 / +0.70; p1db +0.53 / +0.76 /
+       +0.83 / +0.21 dB (14.92 / 13.98 / 9.37 / 16.63 dBm); p1db_1800
+       +0.64 / +0.93 / +1.04 / +0.30; p1db_2300 -0.62 / -0.60 / +0.03 /
+       -0.40 (12.83 / 13.15 / 8.76 / 15.37 dBm); pae +2.5 / +3.1 / +1.6 /
+       +1.7 points; K within 0.001 and abs(Delta) within 0.0005; stress
+       +0.019 / +0.025 / +0.019 / +0.035 (0.99 at ff_cold); iq, testmode,
+       testmode_mismatch and the detector error unchanged. Higher P1dB at 1.8
+       and 1.95 GHz and lower at 2.3 GHz fits a tuning moved down by the
+       wiring capacitance; no separate run has checked that reading. Open in part:
+       the extraction holds capacitance only, so the wire resistance of the
+       failing case is not simulated (core_wire_resistance in the pending
+       list), and P1dB stays open at ss_cold and ss_hot as in DR15
    * - DR23
      - Every operating point needed gmin stepping
      - Risk

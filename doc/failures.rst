@@ -425,3 +425,9 @@ Slit and latch-up rules
    the main CS was 22 um from a tap (LU.b). The strap is 20 um, the plate is
    one 4.5 um strip a row on a 28 um spine, and tap strips cross the ring
    beside the CS and beyond the cascode rows.
+
+The extraction step on a fresh build tree
+   ``make extraction`` failed on a tree with no build/extracted folder, since
+   scripts/reduce_extraction.py opened its output without making the folder;
+   earlier builds had left the folder behind. The script now makes it, and the
+   clean clone of the final CI run builds it from nothing.

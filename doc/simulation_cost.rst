@@ -47,17 +47,57 @@ analysis time; the detector's are its sweep and trim decks.
 
 The testmode figures are from ``signoff sim signoff/kotix.toml testmode``
 on commit d981946 (four corners at once, nothing else running), since the
-deck printed no time before. The ramp at ff_cold takes 255 s, 6 % over its target, because the tied
-stage's drains reach P1dB near 16 dBm there. The whole ``signoff run
-signoff/kotix.toml`` took 651 s of wall time, and the whole of ``.ci/run``
-11 min 6 s, within the 30 minutes that CI aims at. With the test mode's
-samples and planted fault, ``signoff run signoff/kotix.toml`` on commit
-237af97 took 13 min 45 s of wall time, of which the spec check took 732 s
-and the faults check 40 s, and the whole of ``.ci/run`` on commit 782d6e7
-took 868 s. The circuit has 186 MOS devices (``devices_rated`` of the
-ramp's stress check in that CI run). The drawn core's extraction,
-which will multiply the cascodes' devices, is not built yet, so no bench has
-been timed on it.
+deck printed no time before. The ramp at ff_cold takes 255 s, 6 % over its
+target, because the tied stage's drains reach P1dB near 16 dBm there. With
+the test mode's samples and planted fault, ``signoff run
+signoff/kotix.toml`` on commit 237af97 took 13 min 45 s of wall time, and
+the whole of ``.ci/run`` on commit 782d6e7 took 868 s. The table's figures
+above are on the schematic.
+
+On the extracted core
+---------------------
+
+Magic extracts the drawn core as 700 MOS fingers, 28 of them dummies, where
+the schematic has 52 devices; scripts/reduce_extraction.py merges identical
+parallel fingers into 20 instances, so the extracted circuit has as many
+devices as the schematic (186 MOS devices in all, with the bias, detector
+and mux) plus Magic's wiring capacitances. A first draw simulated finger by
+finger (352 devices) took 742 s for the ramp at tt. Per run, ngspice's
+transient analysis time, all runs of a bench at once on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Extracted (s)
+     - Schematic (s)
+     - Extracted time points
+   * - function
+     - 97 to 106
+     - 71 to 79
+     - 28.4k to 29.6k
+   * - ramp, at 1.95 GHz and at the band edges
+     - 198 to 277
+     - 171 to 227
+     - 57.5k to 75.9k
+   * - testmode, corners and samples
+     - 26 to 47
+     - 27 to 36
+     - 12.2k to 16.2k
+   * - detector, sweep and trim a sample
+     - 40 to 58 and 6 to 10 (elapsed)
+     - 39 to 47 and 6 to 8 (elapsed)
+     -
+
+Extracted: ``make signoff`` on commit 523f4e7 (2026-12-22, 08:23 to 08:37
+UTC, 8 cores, nothing else running), 13 min 48 s of wall time with the
+extraction, ``signoff run signoff/kotix.toml`` (spec check 743 s, faults
+check 52 s) and ``signoff run signoff/kotix_core.toml`` (under a minute).
+Schematic: ``signoff sim signoff/kotix.toml sparam function ramp testmode
+loops detector --schematic`` on the same commit (11:41 to 11:51 UTC). The
+ramp runs up to 277 s extracted, 15 % over its 240 s target, at ss_cold and
+2.3 GHz. No run on 2 cores was made. The sparam and loops decks print no
+time.
 
 The make targets outside CI took, on the same machine while other runs shared
 it: ``make interstage`` 1349 s of ngspice CPU, ``make crossings`` 1118 s of CPU

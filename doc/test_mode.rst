@@ -149,10 +149,18 @@ corner:
 - the clamp's VCAS input, reference input or tail missing;
 - the detector's sense device missing, or half of it.
 
-The sign-off run plants one more, a designer's slip: the main stage's P-side
-cascode gate resistor returned to VSS instead of VCAS
-(tests/faults/main_cascode_gate_off_bias.patch). The faults check counts it
-caught when the testmode row fails.
+The sign-off run plants one more, a designer's slip in the bias block: the
+main stage's stage-off level shifter wired to DRV_OFF instead of MAIN_OFF, a
+crossed pair of control nets copied from the driver's shifter
+(tests/faults/main_off_line_crossed.patch). DRV_OFF then turns both stages
+off and MAIN_OFF neither, and the faults check counts it caught when the
+testmode row fails. The slip sits in the bias block rather than in the core
+because the benches simulate the core's extraction, and signoff refuses an
+extraction whose schematic has been patched.
+
+The defect runs patch the schematic, the core's netlists included, so ``make
+defects`` runs the testmode bench with ``signoff sim --schematic``: its
+figures are schematic figures, not extracted ones.
 
 What a DC screen cannot see
 ---------------------------

@@ -30,26 +30,35 @@ to their own ground pins beside RFIN and RFOUT.
 
 ## Results
 
-All figures are on the schematic, from `signoff run signoff/kotix.toml` on
-2026-12-22, finished at 04:51 UTC on commit 237af97 (build/signoff/kotix/
-spec/values.csv); it ended SIGNOFF OPEN, every failing item being on the
-pending list, and the planted fault was caught. The columns are tt (1.80 V,
-27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V, 105 C) and ff_cold (1.95 V,
--40 C); the detector row has 8 mismatch samples at each corner.
+All figures are on the drawn core's extraction, from `make signoff` on
+commit 523f4e7 (2026-12-22, 08:23 to 08:37 UTC, 8 cores): `signoff run
+signoff/kotix.toml` ended SIGNOFF OPEN, every failing item being on the
+pending list, and caught its planted fault; `signoff run
+signoff/kotix_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, core_gain
+and its planted layout fault). The core, the driver, the main stage and C1,
+is simulated from Magic's capacitance-only extraction with identical fingers
+merged (doc/layout.rst); the bias, detector and mux are SPICE netlists with
+no layout, which is why signoff's values.csv and table.md label each figure
+"schematic" while the run's notes and cells.spice show the extracted core.
+Wiring resistance inside the core is not extracted (pending list). The
+columns are tt (1.80 V, 27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V,
+105 C) and ff_cold (1.95 V, -40 C); the detector row has 8 mismatch samples
+at each corner. The extracted-against-schematic difference of each row is in
+the design review notes (DR22).
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Whole circuit gain, 1.95 GHz CW at -20 dBm (function) | at least 16 dB | 21.30 dB | 22.35 | 20.55 | 19.66 | met |
-| Gain at 1.8 GHz | at least 16 dB | 19.49 dB | 21.46 | 18.95 | 18.17 | met |
-| Gain at 2.05 GHz | at least 16 dB | 21.83 dB | 22.55 | 20.85 | 20.10 | met |
-| Gain at 2.3 GHz | at least 16 dB | 20.60 dB | 19.79 | 16.88 | 20.28 | met |
-| Output P1dB at 1.95 GHz | at least 14 dBm | 14.37 dBm | 13.23 | 8.55 | 16.39 | open at ss_cold and ss_hot |
-| Output P1dB at 1.8 GHz (project row) | at least 14 dBm | 14.33 dBm | 13.25 | 8.00 | 16.32 | open at ss_cold and ss_hot |
-| Output P1dB at 2.3 GHz (project row) | at least 14 dBm | 13.28 dBm | 13.55 | 8.45 | 15.65 | open but at ff_cold |
-| PAE at P1dB | at least 15 % | 20.98 % | 19.96 | 8.31 | 24.92 | open at ss_hot |
+| Whole circuit gain, 1.95 GHz CW at -20 dBm (function) | at least 16 dB | 21.86 dB | 22.96 | 21.37 | 20.07 | met |
+| Gain at 1.8 GHz | at least 16 dB | 19.82 dB | 21.87 | 19.43 | 18.46 | met |
+| Gain at 2.05 GHz | at least 16 dB | 22.55 dB | 23.30 | 21.81 | 20.61 | met |
+| Gain at 2.3 GHz | at least 16 dB | 21.23 dB | 20.16 | 16.92 | 21.04 | met |
+| Output P1dB at 1.95 GHz | at least 14 dBm | 14.92 dBm | 13.98 | 9.37 | 16.63 | open at ss_cold and ss_hot |
+| Output P1dB at 1.8 GHz (project row) | at least 14 dBm | 15.00 dBm | 14.19 | 9.07 | 16.66 | open at ss_hot |
+| Output P1dB at 2.3 GHz (project row) | at least 14 dBm | 12.83 dBm | 13.15 | 8.76 | 15.37 | open but at ff_cold |
+| PAE at P1dB | at least 15 % | 23.58 % | 23.07 | 9.89 | 26.67 | open at ss_hot |
 | Rollett K, 0.1 to 10 GHz | above 1 | 2.01 | 1.82 | 1.81 | 2.32 | met |
-| abs(Delta), 0.1 to 10 GHz | below 1 | 0.938 | 0.943 | 0.944 | 0.930 | met |
-| Worst terminal voltage over rating at P1dB | at most 1 | 0.82 | 0.75 | 0.59 | 0.95 | met |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.939 | 0.943 | 0.944 | 0.930 | met |
+| Worst terminal voltage over rating at P1dB | at most 1 | 0.84 | 0.77 | 0.61 | 0.99 | met |
 | Detector error, 3 to 14 dBm after one trim (worst sample) | at most 3 dB | 0.44 dB | 1.08 | 1.71 | 1.16 | met |
 | Quiescent current, every supply | at most 65 mA at tt | 46.8 mA | | | | met |
 | Test states outside their production limits | 0 | 0 | 0 | 0 | 0 | met |
@@ -61,11 +70,11 @@ The project's own rows on the kicks, the spurs, the ramp's reference, VCAS,
 the bias loops and the test mode's return to rest are met at every corner
 (build/signoff/kotix/spec/table.md).
 
-P1dB and PAE meet the specification at tt and ff_cold and miss at ss_hot,
-where the main stage's 2 mm cascode, under a gate that may not rise above
+P1dB meets the specification at tt and ff_cold, misses by 0.02 dB at
+ss_cold and by 4.6 dB at ss_hot, and PAE misses at ss_hot alone, where the main stage's 2 mm cascode, under a gate that may not rise above
 1.18 V at rest, is weakest. doc/power_limit.rst gives the analysis, and the
-design failures note the attempts (`make attempts`, results/attempts.md). A
-settled stepped CW run agrees with the ramp within 0.25 dB at tt and 0.16 dB
+design failures note the attempts (`make attempts`, results/attempts.md). On
+the schematic, a settled stepped CW run agrees with the ramp within 0.25 dB at tt and 0.16 dB
 at ss_hot (`python3 scripts/cw_check.py --corner tt`, then `ss_hot`).
 
 ## Test mode
@@ -100,7 +109,7 @@ readings outside them (row testmode at every corner, row testmode_mismatch
 over eight fixed-seed samples at tt and ss_cold), and prints how far each
 stage's current is from rest one state after it was turned back on.
 
-`make defects` plants one die defect at a time in a copy of the tree and
+`make defects` plants one die defect at a time in a copy of the tree (on the schematic) and
 runs the bench at every corner (results/testmode_defects.md, and
 doc/test_mode.rst for the design and the limits' derivation). A missing CS
 half or a grounded cascode gate of either stage, a missing clamp device and
