@@ -66,8 +66,8 @@ attempts: deps
 power: deps
 	$(PYTHON) scripts/power_limit.py
 
-aclr:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+aclr: deps build/extracted/kotix_core_merged.spice
+	$(PYTHON) scripts/aclr.py
 
 clean:
 	rm -rf build

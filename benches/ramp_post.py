@@ -27,34 +27,16 @@ def main(folder):
     frequency = plan["fc"]
     fall = plan["t_low"] + plan["t_up"] + plan["t_high"]
 
-    centres, source = measure.cycle_phasors(time, vectors["rf_src"], frequency, WINDOW_CYCLES)
-    _, output = measure.cycle_phasors(time, vectors["rfout"], frequency, WINDOW_CYCLES)
-    period = WINDOW_CYCLES / frequency
+    ramp = measure.RampWindows(time, vectors["rf_src"], vectors["rfout"], frequency, plan["t_low"], WINDOW_CYCLES,
+                               SETTLED, LOAD)
+    period = ramp.period
     supply = -(measure.window_means(time, vectors["vdd_src"] * vectors["i(vvdd)"], period)
                + measure.window_means(time, vectors["vddd_src"] * vectors["i(vvddd)"], period))
-    count = min(len(centres), len(supply))
-    centres, source, output, supply = centres[:count], source[:count], output[:count], supply[:count]
-
-    available = np.abs(source) ** 2 / (8 * LOAD)
-    delivered = np.abs(output) ** 2 / (2 * LOAD)
-    pin = 10 * np.log10(np.maximum(available, 1e-30) / 1e-3)
-    pout = 10 * np.log10(np.maximum(delivered, 1e-30) / 1e-3)
-
-    # reference gain and envelope delay from the low hold
-    hold = centres + period / 2 <= plan["t_low"]
-    settled = hold & (centres > plan["t_low"] - SETTLED)
-    if settled.sum() < 4:
-        raise measure.MeasureError("the low hold is too short for a reference")
-    reference = float(np.mean((pout - pin)[settled]))
-    settle = float(np.ptp((pout - pin)[settled]))
-    delay = measure.envelope_delay(centres[hold], source[hold], output[hold], int(settled.sum()))
-
-    # Each output window answers the input one envelope delay earlier. Without
-    # this the up-ramp reads low by the ramp's slope times the delay.
-    aligned = np.interp(centres - delay, centres, pin)
-    lag = centres - delay
-    up = (lag > plan["t_low"] + period) & (lag < plan["t_low"] + plan["t_up"] - period)
-    down = (lag > fall + period) & (lag < fall + plan["t_down"] - period)
+    count = min(len(ramp.centres), len(supply))
+    centres, aligned, pout, supply = ramp.centres[:count], ramp.pin[:count], ramp.pout[:count], supply[:count]
+    reference, settle, delay = ramp.reference_db, ramp.settle_db, ramp.delay
+    up = ramp.between(plan["t_low"], plan["t_low"] + plan["t_up"])[:count]
+    down = ramp.between(fall, fall + plan["t_down"])[:count]
     p1db_out, p1db_in, _ = measure.p1db(aligned[up], pout[up], reference_gain_db=reference)
 
     at_p1db = float(np.interp(p1db_in, aligned[up], centres[up]))

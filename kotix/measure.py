@@ -104,6 +104,47 @@ def envelope_delay(centres, source, output, final_windows):
     return float(np.real(areas[1] - areas[0]))
 
 
+class RampWindows:
+    """A ramped-envelope run cut into carrier windows, with the output aligned to the input.
+
+    pin is the available input power (dBm) one envelope delay before each
+    window, pout the delivered output power (dBm) and phase the output's phase
+    against the source's (rad, unwrapped). The reference gain and its spread
+    come from the last settle seconds of the low hold.
+    """
+
+    def __init__(self, time, source, output, frequency, low_hold, window_cycles=2, settle=10e-9, load=50.0):
+        self.period = window_cycles / frequency
+        centres, source_phasors = cycle_phasors(time, source, frequency, window_cycles)
+        _, output_phasors = cycle_phasors(time, output, frequency, window_cycles)
+        self.centres, self.source, self.output = centres, source_phasors, output_phasors
+
+        available = np.abs(source_phasors) ** 2 / (8 * load)
+        delivered = np.abs(output_phasors) ** 2 / (2 * load)
+        pin = 10 * np.log10(np.maximum(available, 1e-30) / 1e-3)
+        self.pout = 10 * np.log10(np.maximum(delivered, 1e-30) / 1e-3)
+
+        # reference gain and envelope delay from the low hold
+        hold = centres + self.period / 2 <= low_hold
+        settled = hold & (centres > low_hold - settle)
+        if settled.sum() < 4:
+            raise MeasureError("the low hold is too short for a reference")
+        self.reference_db = float(np.mean((self.pout - pin)[settled]))
+        self.settle_db = float(np.ptp((self.pout - pin)[settled]))
+        self.delay = envelope_delay(centres[hold], source_phasors[hold], output_phasors[hold], int(settled.sum()))
+
+        # Each output window answers the input one envelope delay earlier. Without
+        # this the up-ramp reads low by the ramp's slope times the delay.
+        self.lag = centres - self.delay
+        self.pin = np.interp(self.lag, centres, pin)
+        source_phase = np.unwrap(np.angle(source_phasors))
+        self.phase = np.unwrap(np.angle(output_phasors)) - np.interp(self.lag, centres, source_phase)
+
+    def between(self, start, stop):
+        """Windows whose input lies inside (start, stop), a window clear of each end."""
+        return (self.lag > start + self.period) & (self.lag < stop - self.period)
+
+
 # Compression
 
 def p1db(input_dbm, output_dbm, small_signal_points=5, reference_gain_db=None):
