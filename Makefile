@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check deps cosim unit signoff typ interstage testmode defects crossings attempts power aclr layout extraction clean
+.PHONY: all check deps cosim unit signoff typ interstage testmode defects crossings attempts power aclr datasheet layout extraction clean
 
 all: check
 
@@ -65,6 +65,10 @@ attempts: deps
 
 power: deps
 	$(PYTHON) scripts/power_limit.py
+
+# plots and characteristics table from the last signoff run of signoff/kotix.toml
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py
 
 aclr: deps build/extracted/kotix_core_merged.spice
 	$(PYTHON) scripts/aclr.py

@@ -155,10 +155,12 @@ reading outside its limit at every corner. A DC screen cannot see:
 | `make power` | runs the power-limit analysis of the main stage, its cascode, the driver, the transformer and the whole chain on ideal bias at every corner (doc/power_limit.rst), writes results/power_limit.md |
 | `make layout` | draws the core (driver, main stage and C1) from the kit's PCells with scripts/layout_core.py, writes build/layout/kotix_core.gds and doc/kotix_core_layout.png (doc/layout.rst) |
 | `make extraction` | Magic's extraction of the drawn core (`signoff extract`, into build/magic) and its identical fingers merged by scripts/reduce_extraction.py into build/extracted/kotix_core_merged.spice, the netlist that every bench simulates |
-| `make unit` | the unit tests of the measurement code and of the finger merge, in a few seconds |
+| `make aclr` | runs the model bench at every corner (`signoff sim`) and prints the model's ACLR at 1.8, 2.05 and 2.3 GHz, writes results/aclr.md |
+| `make datasheet` | redraws the datasheet's plots and its characteristics table (doc/datasheet_*.png, doc/datasheet_characteristics.rst) from the last `signoff run` of signoff/kotix.toml in build/signoff/kotix |
+| `make unit` | the unit tests of the measurement code, the model and the finger merge, in a few seconds |
 | `make check` | the test command: builds the Verilator model of the sequencer and the drawn core with its extraction, runs the unit tests, and runs `signoff run` on every configuration in signoff/ |
 
-`make aclr` is not built yet. The long targets print a line as each run
+The long targets print a line as each run
 starts and ends. `make defects` and `make attempts` patch the schematic, so
 they run `signoff sim --schematic`; `make crossings`, `make typ` and
 `make testmode` run the schematic too.
@@ -173,6 +175,11 @@ A new user needs:
 - ngspice 45 with the kit's OSDI models (psp103 and r3_cmc), and its vlnggen
   script for d_cosim.
 - Verilator, which vlnggen calls to build the sequencer's model.
+- Icarus Verilog 12 or later (iverilog -g2012), which runs the sequencer's
+  testbench and reset test.
+- OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2 platform, and the
+  Yosys, OpenROAD and KLayout that it calls, for the sequencer's flow
+  (benches/flow.py and flow/).
 - The IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2/libs.tech/ngspice, and
   the KLayout PCells of ihp-sg13g2/libs.tech/klayout).
 - Python 3 with the packages in requirements.txt, which include the klayout
@@ -180,19 +187,21 @@ A new user needs:
   where it is set). Magic and netgen are run by `signoff`.
 
 `.ci/run` installs the Python packages (and make and patch from Debian where
-they are missing), fails at once if ngspice, Verilator or `signoff` is not on
-the PATH, runs `make check` and prints the pending list.
+they are missing), fails at once if ngspice, Verilator, Icarus, Yosys,
+OpenROAD, KLayout or `signoff` is not on the PATH or `$PDK_ROOT` or
+`$FLOW_HOME` names no folder, runs `make check` and prints the pending list.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block (kotix_driver.sp, kotix_main.sp, kotix_core.sp, kotix_bias.sp, kotix_detector.sp, kotix_mux.sp), the passives (kotix_passives.sp), the wire-load estimates of the runs outside the core (kotix_wires.sp) and the top (kotix.sp) |
-| benches/ | the sign-off benches: sparam, function, ramp, testmode and loops decks, their post scripts, the detector's command bench, and the drawn core's own S-parameter deck (core_sparam.sp) |
+| benches/ | the sign-off benches: sparam, function, ramp, testmode and loops decks, their post scripts, the detector's and the model's command benches, the sequencer's testbench and reset test with their command (logic.py), the flow's command (flow.py), and the drawn core's own S-parameter deck (core_sparam.sp) |
+| flow/ | the sequencer's OpenROAD-flow-scripts configuration, constraints and timing script |
 | rtl/ | the test sequencer and its d_cosim wrapper |
-| kotix/ | measurement code (measure.py) and plain ngspice runs on the kit (kit.py) |
-| scripts/ | the make targets, the core's layout script (layout_core.py) and finger merge (reduce_extraction.py), the stepped CW check (cw_check.py) and the design-review checks (review.py) |
+| kotix/ | measurement code (measure.py), the behavioural model (model.py) and plain ngspice runs on the kit (kit.py) |
+| scripts/ | the make targets, the core's layout script (layout_core.py) and finger merge (reduce_extraction.py), the stepped CW check (cw_check.py), the datasheet's plots (datasheet.py) and the design-review checks (review.py) |
 | signoff/ | the sign-off configurations (kotix.toml for the whole circuit, kotix_core.toml for the drawn core), the locked limits and the pending list |
-| results/ | generated tables and plots: the interstage map, the crossings, the attempts, the power limit and the defect runs |
-| doc/ | design review, design failures, the test mode, the drawn core and its picture, the power limit, the crossings, simulation cost |
-| tests/ | unit tests of the measurement code and of the finger merge (with its case in tests/cases/extraction), the die defects of `make defects` (tests/cases/defects) and the planted sign-off faults (tests/faults) |
+| results/ | generated tables and plots: the interstage map, the crossings, the attempts, the power limit, the model's ACLR and the defect runs |
+| doc/ | the datasheet with its plots, design review, design failures, the test mode, the drawn core and its picture, the power limit, the crossings, simulation cost |
+| tests/ | unit tests of the measurement code, the model and the finger merge (with its case in tests/cases/extraction), the die defects of `make defects` (tests/cases/defects) and the planted sign-off faults (tests/faults) |
