@@ -128,11 +128,17 @@ review figures from ``python3 scripts/review.py`` on the same tree.
      - Planted faults rerun their rows on a share of the cores
      - Blocks CI time
      - Faults budgeted, the model fault aimed at imd3
-     - Open in part: the test mode's circuit fault (the MAIN_OFF line
-       crossed in the bias block) took 52 s of kotix.toml's faults check on
-       the extracted core, and the layout fault 8 s of kotix_core.toml's;
-       the model and logic faults are not built yet and are in the pending
-       list, and no run on 2 cores was made
+     - Open in part. In ``make signoff`` on commit c60f5c4 (19:26 to 19:52
+       UTC, extracted core, 8 cores shared with other runs) kotix.toml's
+       faults check took 451 s for its four entries: the test mode's circuit
+       fault caught at every corner, the logic fault (select gate dropped)
+       caught with 336 failed checks, and the model fault (main replica CS
+       drawn with four fingers), which moved the model's IMD3 to -22.5 to
+       -21.2 dBc at every corner, the longest at 450 s since it reruns the
+       model bench four times. That fault cannot count as caught while imd3
+       misses at ss_hot without it (pending list). The layout fault took 8 s
+       of kotix_core.toml's check on commit 523f4e7. No run on 2 cores was
+       made
    * - DR12
      - The detector bench could not fit a trim and thirteen points into 20 s
      - Blocks CI time
@@ -152,8 +158,12 @@ review figures from ``python3 scripts/review.py`` on the same tree.
        bias
      - ``sparam`` at 1.8/2.05/2.3 GHz: 19.5/21.8/20.6 dB (tt),
        21.5/22.6/19.8 dB (ss_cold), 19.0/20.9/16.9 dB (ss_hot),
-       18.2/20.1/20.3 dB (ff_cold). Spread 5.7 dB. The model's gain rows are
-       open
+       18.2/20.1/20.3 dB (ff_cold). Spread 5.7 dB. The model's gain over the
+       band, from S21 at 10 MHz steps on commit c60f5c4: 19.86 to 22.92 dB
+       (tt), 20.34 to 23.41 (ss_cold), 16.99 to 22.05 (ss_hot), 18.49 to
+       21.21 (ff_cold), so gain_min_db holds the 16 dB floor and gain_max_db
+       misses the 19 dB top at every corner; the spread over band and corners
+       is 6.43 dB. Stretch rows, printed and unmet
    * - DR15
      - The first cut's cascode could not carry the current: P1dB -2.93 dBm at
        tt and -4.52 dBm at ss_hot, the CS drain at its saturation voltage at

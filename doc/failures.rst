@@ -431,3 +431,28 @@ The extraction step on a fresh build tree
    scripts/reduce_extraction.py opened its output without making the folder;
    earlier builds had left the folder behind. The script now makes it, and the
    clean clone of the final CI run builds it from nothing.
+
+Model and faults
+----------------
+
+The model's in-channel response ran past its S21 sweep
+   The first model bench run at tt stopped: the 16-QAM record at 16 samples a
+   symbol spans +/-64 MHz, so at 1.8 GHz the response was asked for at
+   1.736 GHz while S21 had been swept from 1.75 to 2.35 GHz. The bench now
+   sweeps S21 from 1.7 to 2.4 GHz at 10 MHz steps, and the model raises an
+   error rather than hold the edge value.
+
+A replica slip that halves the main current hardly moves IMD3
+   The first planted model fault drew the main replica CS with two fingers,
+   which rests the main stage at about half its current. At tt the model's
+   IMD3 went from -30.9 to -25.6 dBc, still inside the -25 dBc row, and the
+   stage's P1dB rose to 16.1 dBm with 3 dB less gain. With four fingers (a
+   quarter of the current) IMD3 reads -22.5 to -21.2 dBc at every corner.
+
+The model fault cannot be caught while imd3 misses at ss_hot
+   The sign-off counts a fault as caught only where its row passes without
+   it, and the imd3 row misses at ss_hot by 0.3 dB (the slow, hot main stage
+   droops from small signal). A second entry aimed at the stretch ACLR row
+   judged nothing, because a fault run leaves stretch rows out. We removed
+   that entry and listed the fault as pending; it counts once imd3 is met at
+   every corner.

@@ -30,21 +30,21 @@ to their own ground pins beside RFIN and RFOUT.
 
 ## Results
 
-All figures are on the drawn core's extraction, from `make signoff` on
-commit 523f4e7 (2026-12-22, 08:23 to 08:37 UTC, 8 cores): `signoff run
-signoff/kotix.toml` ended SIGNOFF OPEN, every failing item being on the
-pending list, and caught its planted fault; `signoff run
-signoff/kotix_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, core_gain
-and its planted layout fault). The core, the driver, the main stage and C1,
-is simulated from Magic's capacitance-only extraction with identical fingers
-merged (doc/layout.rst); the bias, detector and mux are SPICE netlists with
-no layout, which is why signoff's values.csv and table.md label each figure
-"schematic" while the run's notes and cells.spice show the extracted core.
-Wiring resistance inside the core is not extracted (pending list). The
-columns are tt (1.80 V, 27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V,
-105 C) and ff_cold (1.95 V, -40 C); the detector row has 8 mismatch samples
-at each corner. The extracted-against-schematic difference of each row is in
-the design review notes (DR22).
+The figures are from `make signoff` on commit c60f5c4 (2026-12-22, 19:26 to
+19:52 UTC, 8 cores shared with other runs). Every transistor figure equals
+that of the run on commit 523f4e7, before the model and the logic were added.
+The RF core (the driver, the main stage and C1) is simulated from Magic's
+capacitance-only extraction with identical fingers merged (doc/layout.rst).
+The bias, detector and mux are SPICE netlists with no layout, which is why
+signoff's values.csv and table.md label each figure "schematic" while the
+run's notes and cells.spice show the extracted core. Model rows come from the
+behavioural model fitted to each corner's up-ramp on that extraction. Wiring
+resistance inside the core is not extracted (pending list). The columns are
+tt (1.80 V, 27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V, 105 C) and
+ff_cold (1.95 V, -40 C), and the detector row has 8 mismatch samples at each
+corner. The extracted-against-schematic difference of each row is in the
+design review notes (DR22). The datasheet (doc/datasheet.rst) carries the
+same run as a table with min, typical and max, and its curves.
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -63,12 +63,27 @@ the design review notes (DR22).
 | Quiescent current, every supply | at most 65 mA at tt | 46.8 mA | | | | met |
 | Test states outside their production limits | 0 | 0 | 0 | 0 | 0 | met |
 | The same over 8 mismatch samples (project row) | 0 | 0 | 0 | | | met |
-| IMD3 at 6 dBm per tone (model) | at most -25 dBc | | | | | open, no model yet |
-| Model P1dB against the transistors' | within 1 dB | | | | | open, no model yet |
+| IMD3 at 6 dBm per tone (model) | at most -25 dBc | -30.88 dBc | -28.04 | -24.69 | -32.93 | open at ss_hot |
+| Model P1dB against the transistors' | within 1 dB | 0.01 dB | 0.45 | 0.04 | 0.18 | met |
+| ACLR at 8 dBm, worst over the band (model, stretch) | at most -30 dBc | -37.29 dBc | -34.66 | -31.49 | -39.00 | met |
+| Gain spread over the band (model, stretch) | at most 3 dB | 3.06 dB | 3.07 | 5.06 | 2.72 | missed but at ff_cold |
+| Lowest and highest gain over the band (model, stretch) | 16 to 19 dB | 19.86 to 22.92 dB | 20.34 to 23.41 | 16.99 to 22.05 | 18.49 to 21.21 | top missed |
+| Sequencer testbench and reset test, failed checks | 0 | 0 | | | | met |
+| Routed sequencer: slack slow / fast, 5 % derate; violations | 0 ns, 0 ns; 0 | 0.44 / 0.16 ns; 0 | | | | met |
 
 The project's own rows on the kicks, the spurs, the ramp's reference, VCAS,
 the bias loops and the test mode's return to rest are met at every corner
-(build/signoff/kotix/spec/table.md).
+(build/signoff/kotix/spec/table.md). The stretch rows gate nothing; the gain
+window misses by the driver's surplus gain at tt and ss_cold, and the gain
+spread over band and corners is 6.43 dB.
+
+The run ended SIGNOFF FAIL on its faults check. The testmode and logic
+faults were caught. The model fault, the main replica CS drawn with four
+fingers, cannot be caught while the imd3 row misses at ss_hot without it, and
+a second entry aimed at the stretch ACLR row judged nothing, since a fault
+run does not judge stretch rows. That entry is gone and the model fault is
+on the pending list; in a trial at ss_cold it moved the model's IMD3 from
+-28.0 to -21.2 dBc.
 
 P1dB meets the specification at tt and ff_cold, misses by 0.02 dB at
 ss_cold and by 4.6 dB at ss_hot, and PAE misses at ss_hot alone, where the main stage's 2 mm cascode, under a gate that may not rise above
