@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check deps cosim unit signoff typ interstage testmode defects crossings attempts power aclr datasheet layout extraction clean
+.PHONY: all check deps cosim unit signoff typ interstage testmode defects crossings attempts power aclr memory datasheet layout extraction clean
 
 all: check
 
@@ -72,6 +72,11 @@ datasheet: deps
 
 aclr: deps build/extracted/kotix_core_merged.spice
 	$(PYTHON) scripts/aclr.py
+
+# two-tone IMD3 of the extracted core at 5, 20 and 100 MHz spacing beside the model's (results/memory.md);
+# three ngspice runs at once for about a quarter of an hour, so make check leaves it out
+memory: deps build/extracted/kotix_core_merged.spice
+	$(PYTHON) scripts/memory.py
 
 clean:
 	rm -rf build

@@ -100,6 +100,6 @@ echo "vbmain_shift_mv = $&vbmain_shift_mv"
 echo "iq_early_ma = $&iq_early_ma"
 
 print fc t_rf t_kick_cm t_kick_diff kick_edge kick_width i_kick > timing.txt
-write function.raw
+write function.raw v(rfout) v(xkotix.outp) v(xkotix.outn)
 .endc
 .end

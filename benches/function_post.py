@@ -15,11 +15,17 @@ HIGHEST = 10e9
 TIMING = ("fc", "t_rf", "t_kick_cm", "t_kick_diff", "kick_edge", "kick_width", "i_kick")
 
 
+def vector(vectors, name):
+    if name not in vectors:
+        raise measure.MeasureError(f"{name} is not in the raw file")
+    return vectors[name]
+
+
 def main(folder):
     plan = measure.read_printed(os.path.join(folder, "timing.txt"), TIMING)
     vectors = measure.read_raw(os.path.join(folder, "function.raw"))
-    time = vectors["time"]
-    outp, outn = vectors["xkotix.outp"], vectors["xkotix.outn"]
+    time = vector(vectors, "time")
+    outp, outn = vector(vectors, "xkotix.outp"), vector(vectors, "xkotix.outn")
     if plan["t_kick_diff"] < plan["t_kick_cm"] + LATE + 2 * KICK_WINDOW or plan["t_rf"] < plan["t_kick_diff"] + LATE + 2 * KICK_WINDOW:
         raise measure.MeasureError("the kicks are too close to each other or to the RF")
 
@@ -34,7 +40,7 @@ def main(folder):
             # common-mode kick seen differentially
             print(f"kick_cm_to_diff_mv = {1e3 * measure.residual_rms(time, differential, *early):.4f}")
 
-    spur, spur_at = measure.spur_dbc(time, vectors["rfout"], plan["fc"], plan["t_rf"] + SPUR_START, float(time[-1]), HIGHEST)
+    spur, spur_at = measure.spur_dbc(time, vector(vectors, "rfout"), plan["fc"], plan["t_rf"] + SPUR_START, float(time[-1]), HIGHEST)
     print(f"spur_dbc = {spur:.2f}")
     print(f"spur_ghz = {spur_at / 1e9:.3f}")
 

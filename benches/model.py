@@ -12,11 +12,11 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from kotix import measure, model  # noqa: E402
+from kotix import kit, measure, model  # noqa: E402
+from kotix.kit import bench_deck, upper_levels  # noqa: E402
 
 RAMP_DECK = ROOT / "benches" / "ramp.sp"
 SPARAM_DECK = ROOT / "benches" / "sparam.sp"
-TOP = ROOT / "circuit" / "kotix.sp"
 
 CARRIER = 1.95e9
 BAND = (1.8e9, 2.05e9, 2.3e9)
@@ -35,42 +35,6 @@ FAILURES = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too sm
 
 class BenchError(RuntimeError):
     """A simulation of the model bench that failed or left nothing to read."""
-
-
-def defined_subcircuits(text):
-    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
-
-
-def upper_levels(netlist_text):
-    """circuit/kotix.sp with the blocks that the netlist brings left out and the rest included by path."""
-    given = defined_subcircuits(netlist_text)
-    lines = []
-    for line in TOP.read_text().splitlines():
-        found = re.match(r"(?i)^\s*\.include\s+(\S+)", line)
-        if found:
-            path = (TOP.parent / found[1]).resolve()
-            if defined_subcircuits(path.read_text()) & given:
-                continue
-            line = f".include {path}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def bench_deck(template, header, netlist, top, parameters, control):
-    """A bench deck with signoff's header and netlist in place of the circuit, parameters set, own control."""
-    text = template.read_text()
-    text, count = re.subn(r"(?im)^\.include\s+\.\./circuit/kotix\.sp\s*$",
-                          f".include {header}\n.include {netlist}\n.include {top}", text)
-    if count != 1:
-        raise BenchError(f"{template.name} does not include the circuit once")
-    for name, value in parameters.items():
-        text, count = re.subn(rf"(?im)^\.param\s+{name}\s*=.*$", f".param {name} = {value}", text)
-        if count != 1:
-            raise BenchError(f"{template.name} has no single .param {name}")
-    text, count = re.subn(r"(?is)^\.control\b.*?^\.endc\b", control.strip(), text, flags=re.M)
-    if count != 1:
-        raise BenchError(f"{template.name} has no single control section")
-    return text
 
 
 def simulate(folder, name, deck):
@@ -181,6 +145,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, model.ModelError, KeyError, OSError) as error:
+    except (BenchError, kit.SimulationError, measure.MeasureError, model.ModelError, KeyError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

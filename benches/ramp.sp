@@ -74,10 +74,24 @@ xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 drv_off m
 .tran 20p {t_stop} 0 20p
 
 .control
+* every MOS terminal for the stress figure, listed from the expanded netlist
+listing e > listing.txt
+shell python3 $ROOT/benches/save_terminals.py listing.txt terminals.sp
+
+* The project root is on signoff's sourcepath, where a stale terminals.sp would
+* stand in for a failed listing, so only the run folder is searched.
+unset sourcepath
+source terminals.sp
+
+* Saves made before a source are lost, so they follow it.
+save $mos_terminals
+* the post's own nodes, the main stage's as the extraction names them
+save v(rf_src) v(rfout) v(vdd_src) v(vddd_src) i(vvdd) i(vvddd) v(xkotix.tap_out) v(xkotix.outp) v(xkotix.outn)
+save v(xkotix.xcore.xmain_mid_p) v(xkotix.xcore.xmain_mid_n) v(xkotix.xcore.xmain_cgg_p) v(xkotix.xcore.xmain_cgg_n)
+
 run
 rusage trantime
 rusage tranpoints
-listing e > listing.txt
 print fc p_low p_high t_rf t_rise t_low t_up t_high t_down t_kick kick_edge kick_width i_kick > timing.txt
 write ramp.raw
 .endc

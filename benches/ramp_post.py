@@ -13,9 +13,26 @@ LOAD = 50.0
 SETTLED = 10e-9
 KICK_WINDOW_CYCLES = 8
 SPUR_DELAY = 8e-9
+OVERDRIVE_DB = 3.0
 HIGHEST = 10e9
 TIMING = ("fc", "p_low", "p_high", "t_rf", "t_rise", "t_low", "t_up", "t_high", "t_down", "t_kick", "kick_edge",
           "kick_width", "i_kick")
+
+
+def full_voltage(vectors, node):
+    if node in ("0", "gnd"):
+        return np.zeros(len(vectors["time"]))
+    if node not in vectors:
+        raise measure.MeasureError(f"node {node} is not in the raw file")
+    return vectors[node]
+
+
+def main_node(vectors, side):
+    """The main CS drain of one side: named mid on the extraction, a net inside xmain on the schematic."""
+    for node in (f"xkotix.xcore.xmain_mid_{side}", f"xkotix.xcore.xmain.mid_{side}"):
+        if node in vectors:
+            return vectors[node]
+    raise measure.MeasureError(f"the main CS drain of side {side} is not in the raw file")
 
 
 def main(folder):
@@ -63,6 +80,27 @@ def main(folder):
     ratios = measure.stress_ratios(devices, voltage)
     worst = max(ratios, key=ratios.get)
 
+    # overdrive: the worst ratio window by window along the up-ramp, against the input it answers
+    ramp_end = time <= plan["t_low"] + plan["t_up"]
+    trace = measure.stress_trace(devices, lambda node: full_voltage(vectors, node)[ramp_end])
+    stress = np.array([np.max(trace[(time[ramp_end] >= centre - period / 2) & (time[ramp_end] < centre + period / 2)])
+                       for centre in centres[up]])
+    past = p1db_in + OVERDRIVE_DB
+    if past > aligned[up].max():
+        raise measure.MeasureError(f"the ramp stops at {aligned[up].max():.2f} dBm, short of {past:.2f} dBm")
+    stress_past = float(np.max(stress[aligned[up] <= past]))
+    rating_in = measure.first_crossing(aligned[up], stress, 1.0)
+    reached = rating_in is not None
+    if not reached:
+        rating_in = float(aligned[up].max())
+
+    # main CS drains at rest and over the window at P1dB
+    rest = (time > plan["t_low"] - SETTLED) & (time <= plan["t_low"])
+    at = np.abs(time - at_p1db) <= period / 2
+    drains = [main_node(vectors, side) for side in "pn"]
+    drain_rest = min(float(np.mean(drain[rest])) for drain in drains)
+    drain_low = min(float(np.min(drain[at])) for drain in drains)
+
     print(f"gain_ss_db = {reference:.3f}")
     print(f"ref_settle_db = {settle:.4f}")
     print(f"envelope_delay_ns = {1e9 * delay:.3f}")
@@ -78,6 +116,14 @@ def main(folder):
         raise measure.MeasureError("no detector device among the rated ones")
     print(f"stress_detector = {max(detector):.4f}")
     print(f"* worst stress: {worst}")
+    print(f"stress_p1db_3db = {stress_past:.4f}")
+    print(f"rating_in_dbm = {rating_in:.3f}")
+    print(f"rating_reached = {int(reached)}")
+    print(f"overdrive_margin_db = {rating_in - p1db_in:.3f}")
+    if not reached:
+        print("* no device reaches its rating by the ramp's top, so the margin is a lower bound")
+    print(f"main_drain_rest_v = {drain_rest:.4f}")
+    print(f"main_drain_p1db_min_v = {drain_low:.4f}")
 
     if plan["i_kick"] == 0:
         return

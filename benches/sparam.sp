@@ -43,6 +43,9 @@ xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 drv_off m
 .control
 sp dec 40 0.1g 10g
 wrdata sparam.txt s_1_1 s_1_2 s_2_1 s_2_2
+
+* Only now: under a save list the sp analysis keeps no S-parameters.
+save v(vdd) v(vss) v(xkotix.vb_main) v(xkotix.vcas)
 alter vport1 ac=0
 alter iprobe_vdd ac=1
 ac dec 40 0.1g 10g

@@ -104,3 +104,79 @@ it: ``make interstage`` 1349 s of ngspice CPU, ``make crossings`` 1118 s of CPU
 in 935 s of wall time, ``make attempts`` 28 runs at four at once, and ``python3
 scripts/cw_check.py`` 415 to 460 s for the CW steps and 232 to 265 s for the
 ramp.
+
+Saved vectors
+-------------
+
+Each deck now saves only what its post script and its own measures read. The
+ramp's stress figure rates every MOS device, so its deck lists the expanded
+netlist before the run, benches/save_terminals.py reads every MOS terminal
+from that listing with the post's own parser, and the deck saves those nodes
+beside the post's named ones (the sources, RFOUT, the output tap and drains,
+and the main CS drains and cascode gates). The list follows whichever netlist
+runs, the extraction, the schematic or a planted fault, and if it can't be
+made ngspice stops before the run. The ramp's raw file holds 103 vectors in
+place of 1588. The function deck writes the three nodes its post reads, and
+the sparam deck saves the four nodes of its impedance runs once the
+S-parameters are written. The testmode, loops and detector decks already
+saved only what their measures read, and they, sparam and core_sparam write
+no raw file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall time, before and after (s)
+     - Run folder, before and after
+     - Raw file, before and after
+   * - sparam
+     - 7.8 and 7.9
+     - 78 kB and 78 kB
+     - none
+   * - function
+     - 107 and 115
+     - 4.3 MB and 0.78 MB
+     - 4.25 MB and 0.71 MB
+   * - ramp at 1.95, 1.8 and 2.3 GHz
+     - 263 and 279
+     - 1.92 GB and 142 MB for the three
+     - 606 to 668 MB and 39 to 43 MB a run
+   * - testmode, and 8 mismatch samples
+     - 104 and 62
+     - 73 kB a run, unchanged
+     - none
+   * - loops
+     - 14.7 and 16.2
+     - 70 kB, unchanged
+     - none
+   * - detector, 8 mismatch samples
+     - 61 and 62
+     - 28 kB a sample, unchanged
+     - none
+   * - core_sparam (signoff/kotix_core.toml)
+     - 7.0 and 7.1
+     - 47 kB, unchanged
+     - none
+
+Every figure that each bench prints is the same to the printed digit, and
+the ramp still rates 154 devices with the same worst device and ratio at each
+frequency. The ramp's figures were compared with the same post script run on
+both sides' raw files. By the vector count, the twelve ramps of a CI run
+should now write about 0.5 GB in place of 7.2 GB.
+
+The wall times above move with the machine's load rather than with the
+decks. Started together on the same machine, the ramp's old and new decks at
+tt took 248.7 and 250.0 s of transient analysis and 254 and 252 s of wall
+time, and ngspice's peak memory fell from 1.88 GB to 147 MB; the function's
+took 102.1 and 95.6 s. The ramp's post script now reads its raw file in 0.9 s
+and 134 MB in place of 4.4 s and 1.25 GB. The sparam deck's peak memory fell
+from 125 MB to 52 MB.
+
+Before: ``signoff sim signoff/kotix.toml BENCH --corner tt``, one bench at a
+time, on commit c60f5c4 (2026-12-22, 19:00 to 19:57 UTC, 8 cores), with
+the extracted core. A ``signoff run`` of another checkout shared the
+machine, with up to four ramp and four model runs at once (load average 2
+to 11). After: the same commands on commit c60f5c4 plus these changes
+(20:23 to 20:48 UTC), while a stepped CW check, a ramp and four model runs
+of other work shared the machine (load average 1 to 5). The paired runs
+were started at 20:34 (ramp) and 20:41 UTC (function).

@@ -10,7 +10,10 @@ import time
 import tomllib
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
-LIMITS = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "kotix.limits.toml"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "kotix.limits.toml"
+TOP = ROOT / "circuit" / "kotix.sp"
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "kotix_core_merged.spice"
 
 # ngspice goes on after some of these, so the log is read as well as the exit code
 FAILURES = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small|no such file|"
@@ -62,9 +65,67 @@ def corner_header(name="tt", temp=None, res=None, cap=None, hbt=None, process=No
     return "\n".join(lines) + "\n"
 
 
+# Decks around the whole circuit
+
+def defined_subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def upper_levels(netlist_text, top=TOP):
+    """circuit/kotix.sp with the blocks that the netlist brings left out and the rest included by path."""
+    top = pathlib.Path(top)
+    given = defined_subcircuits(netlist_text)
+    lines = []
+    for line in top.read_text().splitlines():
+        found = re.match(r"(?i)^\s*\.include\s+(\S+)", line)
+        if found:
+            path = (top.parent / found[1]).resolve()
+            if defined_subcircuits(path.read_text()) & given:
+                continue
+            line = f".include {path}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def circuit(core=None):
+    """Deck lines that bring in the whole circuit: circuit/kotix.sp, or a core netlist such as the
+    extraction with the levels above it."""
+    if core is None:
+        return f".include {TOP}\n"
+    core = pathlib.Path(core).resolve()
+    if not core.is_file():
+        raise SimulationError(f"{core} is missing (make extraction builds the extracted core)")
+    text = core.read_text()
+    if "kotix_core" not in defined_subcircuits(text):
+        raise SimulationError(f"{core} defines no kotix_core")
+    return f".include {core}\n" + upper_levels(text)
+
+
+def with_circuit(text, lines, name):
+    """A bench deck's text with its one .include of ../circuit/kotix.sp replaced by lines."""
+    text, count = re.subn(r"(?im)^\.include\s+\.\./circuit/kotix\.sp\s*$", lambda _: lines.rstrip("\n"), text)
+    if count != 1:
+        raise SimulationError(f"{name} does not include the circuit once")
+    return text
+
+
+def bench_deck(template, header, netlist, top, parameters, control):
+    """A bench deck with signoff's header and netlist in place of the circuit, parameters set, own control."""
+    text = with_circuit(template.read_text(), f".include {header}\n.include {netlist}\n.include {top}",
+                        template.name)
+    for name, value in parameters.items():
+        text, count = re.subn(rf"(?im)^\.param\s+{name}\s*=.*$", f".param {name} = {value}", text)
+        if count != 1:
+            raise SimulationError(f"{template.name} has no single .param {name}")
+    text, count = re.subn(r"(?is)^\.control\b.*?^\.endc\b", control.strip(), text, flags=re.M)
+    if count != 1:
+        raise SimulationError(f"{template.name} has no single control section")
+    return text
+
+
 def tree_copy(folder, built=()):
     """The project's tracked files as they are in the working tree, and the built files named, in folder."""
-    root = LIMITS.parent.parent
+    root = ROOT
     folder = pathlib.Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -102,9 +163,10 @@ def run(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log_path = folder / f"{name}.log"
+    # the benches reach the project's scripts through $ROOT, as they do under signoff
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+                                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "ROOT": str(ROOT)})
         _, status, usage = os.wait4(process.pid, 0)
     text = log_path.read_text(errors="replace")
     if found := FAILURES.search(text):

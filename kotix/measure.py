@@ -458,6 +458,45 @@ def stress_ratios(devices, voltage):
     return ratios
 
 
+def stress_trace(devices, voltage):
+    """Worst terminal-pair voltage over its rating at each time point, over every device and pair.
+
+    Takes the same arguments as stress_ratios; returns one ratio for each sample of the waveforms.
+    """
+    if not devices:
+        raise MeasureError("no devices to rate")
+    worst = None
+    for name, (model, length, nodes) in devices.items():
+        if len(nodes) != 4:
+            raise MeasureError(f"{name}: needs drain, gate, source and bulk")
+        oxide, junction = device_rating(model, length)
+        drain, gate, source, bulk = (np.asarray(voltage(node), dtype=float) for node in nodes)
+        if len({drain.shape, gate.shape, source.shape, bulk.shape} | ({worst.shape} if worst is not None else set())) != 1:
+            raise MeasureError(f"{name}: waveforms differ in length")
+        pairs = [(gate - drain, oxide), (gate - source, oxide), (drain - source, oxide), (gate - bulk, oxide),
+                 (drain - bulk, junction), (source - bulk, junction)]
+        for difference, rating in pairs:
+            ratio = np.abs(difference) / rating
+            worst = ratio if worst is None else np.maximum(worst, ratio)
+    return worst
+
+
+def first_crossing(levels, values, threshold):
+    """The level at which values, read in order, first reach threshold, interpolated; None if they never do."""
+    levels = _array(levels, "levels", 2)
+    values = _array(values, "values", 2)
+    if levels.size != values.size:
+        raise MeasureError("levels and values differ in length")
+    above = np.nonzero(values >= threshold)[0]
+    if above.size == 0:
+        return None
+    index = int(above[0])
+    if index == 0:
+        raise MeasureError(f"the values start at or past {threshold}")
+    share = (threshold - values[index - 1]) / (values[index] - values[index - 1])
+    return float(levels[index - 1] + share * (levels[index] - levels[index - 1]))
+
+
 _MOS_LINE = re.compile(r"^\s*(n\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", re.I)
 
 

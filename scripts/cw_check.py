@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import datetime
 import math
 import os
 import pathlib
@@ -43,7 +44,7 @@ def steps(start_dbm, stop_dbm):
     return plan
 
 
-def cw_deck(corner, plan, frequency):
+def cw_deck(corner, plan, frequency, core):
     points = [(0.0, 0.0)]
     for level, begin, _ in plan:
         points += [(begin, points[-1][1]), (begin + EDGE, emf(level))]
@@ -52,7 +53,7 @@ def cw_deck(corner, plan, frequency):
     lines = [
         f"* Kotix stepped CW at {frequency / 1e9:.4g} GHz, corner {corner}",
         kit.corner_header(corner),
-        f".include {ROOT / 'circuit' / 'kotix.sp'}",
+        kit.circuit(core).rstrip("\n"),
         "",
         "vvdd vdd_src 0 {vdd}",
         "rvdd vdd_src vdd_feed 0.2",
@@ -85,11 +86,11 @@ def cw_deck(corner, plan, frequency):
     return "\n".join(lines) + "\n"
 
 
-def ramp_deck(corner, frequency):
+def ramp_deck(corner, frequency, core):
     """The ramp bench's own deck behind the corner's header, with fc set as a row's at would set it."""
     body = (ROOT / "benches" / "ramp.sp").read_text()
     title, body = body.split("\n", 1)
-    body = body.replace(".include ../circuit/kotix.sp", f".include {ROOT / 'circuit' / 'kotix.sp'}")
+    body = kit.with_circuit(body, kit.circuit(core), "benches/ramp.sp")
     if not re.search(r"(?m)^\.end\s*$", body):
         raise kit.SimulationError("the ramp deck has no .end line")
     body = re.sub(r"(?m)^\.end\s*$", f".param fc={frequency:.6g}\n.end", body)
@@ -138,12 +139,17 @@ def main():
     parser.add_argument("--frequency", type=float, default=1.95e9)
     parser.add_argument("--start", type=int, default=-36, help="first CW level, dBm available")
     parser.add_argument("--stop", type=int, default=4, help="last CW level, dBm available")
+    parser.add_argument("--schematic", action="store_true", help="circuit/kotix_core.sp in place of the extracted core")
     arguments = parser.parse_args()
 
-    folder = ROOT / "build" / "cw_check" / f"{arguments.corner}_{arguments.frequency / 1e9:g}ghz"
+    core = None if arguments.schematic else kit.EXTRACTED_CORE
+    circuit = "schematic core" if core is None else f"extracted core {core.relative_to(ROOT)}"
+    folder = ROOT / "build" / "cw_check" / (f"{arguments.corner}_{arguments.frequency / 1e9:g}ghz"
+                                            + ("_schematic" if core is None else ""))
     plan = steps(arguments.start, arguments.stop)
-    jobs = {"cw": cw_deck(arguments.corner, plan, arguments.frequency),
-            "ramp": ramp_deck(arguments.corner, arguments.frequency)}
+    start = datetime.datetime.now(datetime.timezone.utc)
+    jobs = {"cw": cw_deck(arguments.corner, plan, arguments.frequency, core),
+            "ramp": ramp_deck(arguments.corner, arguments.frequency, core)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = {name: pool.submit(kit.run, deck, folder / name, name) for name, deck in jobs.items()}
         seconds = {name: run.result()[1] for name, run in runs.items()}
@@ -153,8 +159,12 @@ def main():
     figures["p1db_difference_db"] = figures["ramp_p1db_dbm"] - figures["cw_p1db_dbm"]
     figures["cw_cpu_s"], figures["ramp_cpu_s"] = seconds["cw"], seconds["ramp"]
 
-    print(f"corner {arguments.corner}, {arguments.frequency / 1e9:g} GHz, CW from {arguments.start} to "
+    end = datetime.datetime.now(datetime.timezone.utc)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                            check=True).stdout.strip()
+    print(f"corner {arguments.corner}, {arguments.frequency / 1e9:g} GHz, {circuit}, CW from {arguments.start} to "
           f"{arguments.stop} dBm in 1 dB steps of {STEP * 1e9:g} ns, runs in {folder}")
+    print(f"commit {commit}, {start:%Y-%m-%d %H:%M} to {end:%H:%M} UTC")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     return 0

@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -17,11 +18,6 @@ TARGET_DBM = 6.0
 TOLERANCE_DB = 0.5
 LOAD = 50.0
 
-# The cascode gate settles through 5 kohm and 8 pF (40 ns), so we wait three
-# tone-spacing periods and measure over the next two.
-SPACING_PERIOD = 1 / (HIGH - LOW)
-SETTLE = 3 * SPACING_PERIOD
-PERIODS = 2
 TIME_STEP = 10e-12
 GRID_STEP = 5e-12
 
@@ -29,6 +25,51 @@ SPICE_OPTIONS = ".option reltol=1e-4 method=gear"
 
 
 SimulationError = kit.SimulationError
+
+
+@dataclass(frozen=True)
+class Tones:
+    """Two tones spacing apart about centre, settling for whole spacing periods, then measured over more."""
+
+    centre: float = CENTRE
+    spacing: float = HIGH - LOW
+    settle_periods: int = 3
+    periods: int = 2
+
+    def __post_init__(self):
+        if not 0 < self.spacing < self.centre:
+            raise SimulationError(f"tones {self.spacing:g} Hz apart about {self.centre:g} Hz")
+        for name in ("settle_periods", "periods"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise SimulationError(f"{name} must be a whole number from 1, got {value!r}")
+
+    @property
+    def low(self):
+        return self.centre - self.spacing / 2
+
+    @property
+    def high(self):
+        return self.centre + self.spacing / 2
+
+    @property
+    def period(self):
+        return 1 / self.spacing
+
+    @property
+    def settle(self):
+        return self.settle_periods * self.period
+
+    @property
+    def stop(self):
+        return (self.settle_periods + self.periods) * self.period
+
+
+# The main stage's cascode gate settles through 5 kohm and 20 pF (100 ns), yet
+# three periods of the 100 MHz spacing (30 ns) read IMD3 within 0.1 dB of the
+# settled figure in make memory's 100 MHz run at tt. Narrower spacings wait
+# longer (scripts/memory.py).
+TONES = Tones()
 
 
 def prepare(folder):
@@ -47,9 +88,12 @@ def run_ngspice(folder, name, deck):
 
 # Bench around the whole circuit
 
-def bench(header, parameters=None):
-    """Supplies, bias reference, selects and the circuit, in the style of the project's benches."""
-    lines = [f".include {header}", f".include {CIRCUIT}"]
+def bench(header, parameters=None, core=None):
+    """Supplies, bias reference, selects and the circuit, in the style of the project's benches.
+
+    core is a core netlist, such as the extraction, in place of circuit/kotix_core.sp.
+    """
+    lines = [f".include {header}", kit.circuit(core).rstrip("\n")]
     if parameters:
         lines.append(".param " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items()))
     lines += [
@@ -65,6 +109,8 @@ def bench(header, parameters=None):
     ]
     lines += [f"rsel{index} sel_src sel{index} 1k" for index in range(6)]
     lines += [
+        "rdrv_off sel_src drv_off 1k",
+        "rmain_off sel_src main_off 1k",
         "ctest test 0 2p",
         "rload rfout 0 50",
         "xkotix rfin rfout vdd vddd vss iref test sel0 sel1 sel2 sel3 sel4 sel5 drv_off main_off 0 0 kotix",
@@ -78,9 +124,9 @@ def amplitude(available_dbm):
     return 2 * math.sqrt(2 * LOAD * 1e-3 * 10 ** (available_dbm / 10))
 
 
-def small_signal_gain(folder, name, header, parameters=None, frequency=CENTRE):
+def small_signal_gain(folder, name, header, parameters=None, frequency=CENTRE, core=None):
     """Transducer gain in dB of the whole circuit from an AC run; returns (gain, CPU seconds)."""
-    deck = "* Kotix small-signal gain\n" + bench(header, parameters) + f"""
+    deck = "* Kotix small-signal gain\n" + bench(header, parameters, core) + f"""
 vrf rf_src 0 dc 0 ac 1
 rrf rf_src rfin 50
 
@@ -98,13 +144,14 @@ wrdata {name}.txt gain_re gain_im
     return measure.db10(gain), seconds
 
 
-def two_tone(folder, name, header, pin_dbm, parameters=None):
+def two_tone(folder, name, header, pin_dbm, parameters=None, tones=TONES, core=None):
     """Two-tone transient at pin_dbm available per tone; returns figures and CPU seconds."""
     tone = amplitude(pin_dbm)
-    stop = SETTLE + PERIODS * SPACING_PERIOD
-    deck = "* Kotix two-tone at 1.9 and 2.0 GHz\n" + bench(header, parameters) + f"""
-vtone_low rf_src tone_mid dc 0 sin(0 {tone:.6g} {LOW:.6g})
-vtone_high tone_mid 0 dc 0 sin(0 {tone:.6g} {HIGH:.6g})
+    stop = tones.stop
+    title = f"* Kotix two-tone at {tones.low / 1e9:g} and {tones.high / 1e9:g} GHz\n"
+    deck = title + bench(header, parameters, core) + f"""
+vtone_low rf_src tone_mid dc 0 sin(0 {tone:.6g} {tones.low:.10g})
+vtone_high tone_mid 0 dc 0 sin(0 {tone:.6g} {tones.high:.10g})
 rrf rf_src rfin 50
 
 .save v(rfout) v(vdd_src) i(vvdd) v(vddd_src) i(vvddd)
@@ -125,43 +172,59 @@ write {name}.raw
     if time[-1] < stop * (1 - 1e-9):
         raise SimulationError(f"{name}: the transient stopped at {time[-1]:.4g} s")
     supply = -(vectors["vdd_src"] * vectors["i(vvdd)"] + vectors["vddd_src"] * vectors["i(vvddd)"])
-    figures = measure_two_tone(time, vectors["rfout"], supply, pin_dbm)
+    figures = measure_two_tone(time, vectors["rfout"], supply, pin_dbm, tones)
     return figures, seconds
 
 
-def measure_two_tone(time, output, supply_power, pin_dbm):
+def imd3_sides(time, signal, low, high):
+    """Lower (2 low - high) and upper (2 high - low) third-order products against the weaker tone, in dBc."""
+    powers = [measure.tone_power(time, signal, frequency) for frequency in (low, high, 2 * low - high, 2 * high - low)]
+    carrier = min(powers[:2])
+    if not carrier > 0:
+        raise measure.MeasureError("no tone in the record")
+    return tuple(measure.db10(max(product, 1e-30) / carrier) for product in powers[2:])
+
+
+def measure_two_tone(time, output, supply_power, pin_dbm, tones=TONES):
     """IMD3, output per tone and PAE over whole tone-spacing periods after settling."""
-    count = int(round(PERIODS * SPACING_PERIOD / GRID_STEP))
-    grid = SETTLE + np.arange(count) * GRID_STEP
+    count = int(round(tones.periods * tones.period / GRID_STEP))
+    grid = tones.settle + np.arange(count) * GRID_STEP
+    if grid[-1] > time[-1]:
+        raise measure.MeasureError(f"the record ends at {time[-1]:.4g} s, before {grid[-1]:.4g} s")
     signal = np.interp(grid, time, output)
-    imd3 = measure.imd3_dbc(grid, signal, LOW, HIGH)
+    imd3 = measure.imd3_dbc(grid, signal, tones.low, tones.high)
+    lower, upper = imd3_sides(grid, signal, tones.low, tones.high)
 
     # each period alone, to show that the record has settled
-    per_period = int(round(SPACING_PERIOD / GRID_STEP))
-    windows = [measure.imd3_dbc(grid[k:k + per_period], signal[k:k + per_period], LOW, HIGH)
+    per_period = int(round(tones.period / GRID_STEP))
+    windows = [measure.imd3_dbc(grid[k:k + per_period], signal[k:k + per_period], tones.low, tones.high)
                for k in range(0, count, per_period)]
 
-    tones = [measure.tone_power(grid, signal, frequency) / LOAD for frequency in (LOW, HIGH)]
+    outputs = [measure.tone_power(grid, signal, frequency) / LOAD for frequency in (tones.low, tones.high)]
     available = 2 * 1e-3 * 10 ** (pin_dbm / 10)
     supply = float(np.mean(np.interp(grid, time, supply_power)))
     return {
         "imd3_dbc": imd3,
+        "imd3_lower_dbc": lower,
+        "imd3_upper_dbc": upper,
         "imd3_drift_db": max(windows) - min(windows),
         "pin_dbm_per_tone": pin_dbm,
-        "pout_dbm_per_tone": measure.dbm(sum(tones) / 2),
-        "pae_pct": measure.pae_percent(sum(tones), available, supply),
+        "pout_dbm_per_tone": measure.dbm(sum(outputs) / 2),
+        "pout_lower_dbm": measure.dbm(outputs[0]),
+        "pout_upper_dbm": measure.dbm(outputs[1]),
+        "pae_pct": measure.pae_percent(sum(outputs), available, supply),
         "supply_mw": 1e3 * supply,
     }
 
 
-def two_tone_at_target(folder, name, header, gain_db, parameters=None):
+def two_tone_at_target(folder, name, header, gain_db, parameters=None, tones=TONES, core=None):
     """Two-tone run aimed at TARGET_DBM per tone, with one correction run if it misses."""
     pin = TARGET_DBM - gain_db
-    figures, seconds = two_tone(folder, name, header, pin, parameters)
+    figures, seconds = two_tone(folder, name, header, pin, parameters, tones, core)
     runs = 1
     miss = TARGET_DBM - figures["pout_dbm_per_tone"]
     if abs(miss) > TOLERANCE_DB:
-        figures, more = two_tone(folder, name + "_corrected", header, pin + miss, parameters)
+        figures, more = two_tone(folder, name + "_corrected", header, pin + miss, parameters, tones, core)
         seconds += more
         runs += 1
     figures["runs"] = runs

@@ -375,6 +375,34 @@ def test_stress_worst_pair_and_sign():
     assert measure.stress_ratios(devices, waves.__getitem__)["thick"] == pytest.approx(3.0 / 3.3)
 
 
+def test_stress_trace_takes_the_worst_device_at_each_time():
+    waves = {"d": np.array([0.0, 3.0, 1.0]), "g": np.array([1.0, 1.0, 1.65]), "s": np.zeros(3), "b": np.zeros(3)}
+    devices = {"thick": ("x:sg13g2_hv_nmos_psp", 0.6e-6, ("d", "g", "s", "b")),
+               "thin": ("x:sg13g2_lv_nmos_psp", 0.13e-6, ("g", "s", "s", "b"))}
+    trace = measure.stress_trace(devices, waves.__getitem__)
+    assert trace == pytest.approx([1.0 / 1.65, 3.0 / 3.3, 1.0])
+    # the same devices listed the other way round
+    assert measure.stress_trace(dict(reversed(devices.items())), waves.__getitem__) == pytest.approx(trace)
+    with pytest.raises(measure.MeasureError):
+        measure.stress_trace({}, waves.__getitem__)
+    waves["g"] = np.array([1.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.stress_trace(devices, waves.__getitem__)
+
+
+def test_first_crossing_interpolates_the_first_rise():
+    assert measure.first_crossing([0, 1, 2, 3], [0.2, 0.6, 1.4, 0.5], 1.0) == pytest.approx(1.5)
+    # a later, lower crossing does not count, and a rise that never arrives is None
+    assert measure.first_crossing([0, 1, 2, 3], [0.2, 1.2, 0.8, 2.0], 1.0) == pytest.approx(0.8)
+    assert measure.first_crossing([0, 1, 2], [0.2, 0.5, 0.9], 1.0) is None
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing([0, 1], [1.2, 1.3], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing([0, 1, 2], [0.1, float("nan"), 1.2], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing([0, 1, 2], [0.1, 1.2], 1.0)
+
+
 def test_mos_devices_from_listing():
     listing = ("   299 : n.xa.xcs.nsg13_lv_nmos xa.mid inp 0 0 xa.xcs:sg13g2_lv_nmos_psp w= 4e-05 l= 1.3e-07 nf= 8\n"
                "  1151 : n.xa.xrf.nr1 drvp 0 xa.fb xa.dt xa.xrf:rmod_rsil l= 8.6e-05 w= 2e-06\n")
