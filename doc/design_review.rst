@@ -323,7 +323,62 @@ review figures from ``python3 scripts/review.py`` on the same tree.
      - The input is held at -36 dBm for 40 ns and the reference is taken over
        its last 10 ns; each output window is compared with the input one
        envelope delay earlier
-     - ``python3 scripts/cw_check.py --corner tt`` and ``--corner ss_hot``,
-       run on the circuit of commit af86593 before the test mode changed the
-       bias: the ramp reads 14.29 dBm against 14.54 dBm from settled CW steps at tt
-       (-0.25 dB) and 8.61 against 8.77 dBm at ss_hot (-0.16 dB)
+     - ``python3 scripts/cw_check.py --corner tt`` and ``--corner ss_hot``
+       on the extracted core (commit c60f5c4 with the changes of commit
+       2eabdb9, 2026-12-22, ss_hot 20:37 to 20:44 and tt 21:02 to 21:10 UTC):
+       the ramp reads 14.92 dBm against 15.11 dBm from settled CW steps at tt
+       (-0.19 dB) and 9.37 against 9.55 dBm at ss_hot (-0.18 dB), with equal
+       small-signal gains (21.88 and 21.52 dB). Met
+   * - DR30
+     - Benches wrote every node: ramp.raw held 1,588 vectors, 627 MB a run
+       and 7.2 GB for a CI run's twelve ramps
+     - Risk for CI time and disk
+     - Each deck saves only what its post and measures read. The ramp saves
+       every MOS terminal from a list that benches/save_terminals.py writes
+       from the expanded netlist at run time, with the post's own parser
+     - ``signoff sim`` of every bench at tt before and after on the extracted
+       core (Simulation cost, Saved vectors): every printed figure equal,
+       154 devices rated with the same worst, ramp.raw 39 to 43 MB a run
+       with 103 vectors, function.raw 4.25 to 0.71 MB, no bench slower in
+       paired runs. Met
+   * - DR32
+     - The extraction named the main CS drains and cascode gates net_58_7
+       and the like, so no bench could probe them
+     - Risk
+     - Probe the named nets of the extraction
+     - The extraction that ``signoff extract`` now writes keeps the
+       schematic's names for these nets (xmain_mid_p, xmain_cgg_p,
+       xdriver_mid_p and their twins) without labels in the layout script,
+       which has none for them; should a later extraction lose them, the
+       ramp's post stops on the missing node. The ramp prints
+       main_drain_rest_v and main_drain_p1db_min_v at every corner: 0.221 V
+       at rest and 0.085 V at its lowest over the P1dB cycle at tt (the new
+       post run on the ramp of ``signoff sim signoff/kotix.toml ramp
+       --corner tt`` of 17:29 UTC, extracted core). Met at tt; the slow
+       corners' figures are printed in each sign-off run
+   * - DR33
+     - The model is memoryless and the stage has memory
+     - Risk for the model's rows
+     - Move the cascode gate's 5 kohm and 20 pF time constant if the
+       transistors' IMD3 depends on the spacing
+     - ``make memory`` (results/memory.md, 2026-12-22 20:48 to 21:01 UTC,
+       tt, extracted core), at 6 dBm a tone: lower and upper products
+       -32.47 and -34.16 dBc at 5 MHz, -31.12 and -33.80 at 20 MHz, -30.88
+       and -30.37 at 100 MHz, against the model's -30.88 dBc. The upper
+       product moves by 3.79 dB, over the 2 dB line, most of it at 100 MHz
+       where the band's gain slope leaves the tones 0.88 dB apart; at 5 and
+       20 MHz the transistors are 1.6 to 3.3 dB better than the model, so
+       the model is not optimistic at tt. The time constant has not been
+       moved and rerun yet (pending list). Open
+   * - DR34
+     - Overdrive passed the rating while the stress row read only the
+       up-ramp to P1dB
+     - Risk for reliability
+     - The ramp prints the stress 3 dB past the P1dB input and the
+       available input at which the first device reaches its rating
+     - ``ramp`` prints stress_p1db_3db, rating_in_dbm, rating_reached and
+       overdrive_margin_db at every corner and band frequency. At tt on the
+       extracted core (the same ramp as DR32's): 0.912 at 3 dB past the P1dB input, first device at
+       its rating at 2.65 dBm available, 8.6 dB past the P1dB input. The
+       other corners' figures are printed in each sign-off run and go into
+       the overdrive margin row with the power work. Met as a figure

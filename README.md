@@ -89,8 +89,8 @@ P1dB meets the specification at tt and ff_cold, misses by 0.02 dB at
 ss_cold and by 4.6 dB at ss_hot, and PAE misses at ss_hot alone, where the main stage's 2 mm cascode, under a gate that may not rise above
 1.18 V at rest, is weakest. doc/power_limit.rst gives the analysis, and the
 design failures note the attempts (`make attempts`, results/attempts.md). On
-the schematic, a settled stepped CW run agrees with the ramp within 0.25 dB at tt and 0.16 dB
-at ss_hot (`python3 scripts/cw_check.py --corner tt`, then `ss_hot`).
+the extracted core, a settled stepped CW run agrees with the ramp within 0.19 dB at tt and 0.18 dB
+at ss_hot (`python3 scripts/cw_check.py --corner tt`, then `ss_hot`, on the tree of commit 2eabdb9).
 
 ## Test mode
 
@@ -171,6 +171,7 @@ reading outside its limit at every corner. A DC screen cannot see:
 | `make layout` | draws the core (driver, main stage and C1) from the kit's PCells with scripts/layout_core.py, writes build/layout/kotix_core.gds and doc/kotix_core_layout.png (doc/layout.rst) |
 | `make extraction` | Magic's extraction of the drawn core (`signoff extract`, into build/magic) and its identical fingers merged by scripts/reduce_extraction.py into build/extracted/kotix_core_merged.spice, the netlist that every bench simulates |
 | `make aclr` | runs the model bench at every corner (`signoff sim`) and prints the model's ACLR at 1.8, 2.05 and 2.3 GHz, writes results/aclr.md |
+| `make memory` | runs the transistors' two-tone IMD3 at 6 dBm a tone at 5, 20 and 100 MHz spacing at tt on the extracted core beside the model's, writes results/memory.md |
 | `make datasheet` | redraws the datasheet's plots and its characteristics table (doc/datasheet_*.png, doc/datasheet_characteristics.rst) from the last `signoff run` of signoff/kotix.toml in build/signoff/kotix |
 | `make unit` | the unit tests of the measurement code, the model and the finger merge, in a few seconds |
 | `make check` | the test command: builds the Verilator model of the sequencer and the drawn core with its extraction, runs the unit tests, and runs `signoff run` on every configuration in signoff/ |
