@@ -354,8 +354,9 @@ review figures from ``python3 scripts/review.py`` on the same tree.
        main_drain_rest_v and main_drain_p1db_min_v at every corner: 0.221 V
        at rest and 0.085 V at its lowest over the P1dB cycle at tt (the new
        post run on the ramp of ``signoff sim signoff/kotix.toml ramp
-       --corner tt`` of 17:29 UTC, extracted core). Met at tt; the slow
-       corners' figures are printed in each sign-off run
+       --corner tt`` of 17:29 UTC, extracted core). In the clean-clone CI
+       run of commit 9f5b239 it rests at 0.159 V at ss_cold, 0.188 V at
+       ss_hot and 0.258 V at ff_cold. Met
    * - DR33
      - The model is memoryless and the stage has memory
      - Risk for the model's rows
@@ -379,6 +380,10 @@ review figures from ``python3 scripts/review.py`` on the same tree.
      - ``ramp`` prints stress_p1db_3db, rating_in_dbm, rating_reached and
        overdrive_margin_db at every corner and band frequency. At tt on the
        extracted core (the same ramp as DR32's): 0.912 at 3 dB past the P1dB input, first device at
-       its rating at 2.65 dBm available, 8.6 dB past the P1dB input. The
-       other corners' figures are printed in each sign-off run and go into
-       the overdrive margin row with the power work. Met as a figure
+       its rating at 2.65 dBm available, 8.6 dB past the P1dB input. In the
+       clean-clone CI run of commit 9f5b239 the margin over the P1dB input
+       is 0.4, 1.1 and 0.7 dB at ff_cold (1.95, 1.8 and 2.3 GHz) and 8.1 to
+       8.6 dB at tt below 2.3 GHz, and at ss_cold and ss_hot no device
+       reaches its rating by the ramp's top in most cases (13.2 dB or more).
+       The figures are printed; the ff_cold margin is under the 3 dB that
+       the power work's row will ask
