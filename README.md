@@ -83,7 +83,11 @@ fingers, cannot be caught while the imd3 row misses at ss_hot without it, and
 a second entry aimed at the stretch ACLR row judged nothing, since a fault
 run does not judge stretch rows. That entry is gone and the model fault is
 on the pending list; in a trial at ss_cold it moved the model's IMD3 from
--28.0 to -21.2 dBc.
+-28.0 to -21.2 dBc. `.ci/run` on a clean clone of commit 9f5b239 (with the
+lean benches and the ramp's new figures) took 22 min 47 s on 8 cores: the
+unit tests passed (104), `signoff run signoff/kotix.toml` ended SIGNOFF OPEN
+with every row's figure as above and every failing item on the pending list,
+and `signoff run signoff/kotix_core.toml` ended SIGNOFF PASS.
 
 P1dB meets the specification at tt and ff_cold, misses by 0.02 dB at
 ss_cold and by 4.6 dB at ss_hot, and PAE misses at ss_hot alone, where the main stage's 2 mm cascode, under a gate that may not rise above
