@@ -387,3 +387,50 @@ review figures from ``python3 scripts/review.py`` on the same tree.
        reaches its rating by the ramp's top in most cases (13.2 dB or more).
        The figures are printed; the ff_cold margin is under the 3 dB that
        the power work's row will ask
+   * - DR31
+     - The VCAS replica loop never regulates: its target lies above what 1.18
+       V allows, so it only sources 120 uA into the clamp, and its copy of
+       the main gate bias costs 219 uA
+     - Minor
+     - A plain source into the clamp at half its tail
+     - Open: not built yet. The loops bench's VCAS start-up and step rows are
+       met on the present bias (sign-off run of commit 9f5b239)
+   * - DR35
+     - No temperature law gives both slow corners their rest point: the main
+       CS rests in triode at ss_cold and ss_hot
+     - Blocks P1dB at ss_cold, or the stress row
+     - The main rest current trimmed from its replica's headroom, capped at
+       14 mA a side
+     - Open: not built yet. The ramp now prints the rest drain: 0.159 V at
+       ss_cold and 0.188 V at ss_hot against 0.221 V at tt and 0.258 V at
+       ff_cold (clean-clone CI run of commit 9f5b239, extracted core)
+   * - DR36
+     - Raising VCAS where ss_cold needs it puts it past 1.2 V at 105 C
+     - Blocks the test-mode limits and the specification
+     - Bandgap Ra at its zero-TC value, then VCAS near 1.175 V at every
+       temperature
+     - Open: not built yet; the vcas_rest row holds 1.15 to 1.18 V at every
+       corner on the present bias
+   * - DR37
+     - A slope on the shared reference costs gain at 2.3 GHz at ss_hot
+     - Blocks gain at 2.3 GHz
+     - Any change of current on the main branch alone
+     - Open: not built yet; gain_2300_db is 16.92 dB at ss_hot on the present
+       bias (sign-off run of commit c60f5c4)
+   * - DR38
+     - Retuning the transformer's capacitors alone trades one band edge for
+       the other
+     - Risk to the band-edge rows
+     - Windings changed together with the capacitors
+     - Open: not built yet; P1dB at 2.3 GHz is 12.83 dBm at tt and 13.15 at
+       ss_cold (sign-off run of commit c60f5c4)
+   * - DR39
+     - An absolute maximum input at the ff_cold part's own compression point
+     - Risk
+     - A project row holding the first device's rating at least 3 dB past the
+       P1dB input
+     - Open: the ramp prints the figure (DR34), and at ff_cold it is 0.4, 1.1
+       and 0.7 dB past the P1dB input at 1.95, 1.8 and 2.3 GHz (clean-clone
+       CI run of commit 9f5b239), so the fault stands; the row and the
+       flatter ff_cold gain come with the power work, and the pending list
+       carries it
