@@ -89,14 +89,26 @@ let vcas_step_band = 0.01*abs(vcas_step)
 let vcas_step_err = abs(v(xkotix.vcas) - vcas_stepped)
 meas tran t_vcas_step when vcas_step_err=$&vcas_step_band fall=last from=$&t_vcas to=$&t_a
 
-* VB_MAIN step, the replica diode's own loop
+* VB_MAIN step, the replica diode's own loop and the headroom trim
+* Where the trim is active it takes the step back out, so the step that stays is a few percent of the
+* excursion and 1 % of it is microvolts. There the band is 1 % of the excursion, and the overshoot is
+* the swing past the final value once VB_MAIN is on its way back, against the excursion.
 let t_b = t_vbmain - 50n
 let t_c = t_vbmain + 1.4u
 meas tran vbmain_before find v(xkotix.vb_main) at=$&t_b
 meas tran vbmain_stepped find v(xkotix.vb_main) at=$&t_c
 meas tran vbmain_step_peak max v(xkotix.vb_main) from=$&t_vbmain to=$&t_c
 let vbmain_step = vbmain_stepped - vbmain_before
+let vbmain_excursion = vbmain_step_peak - vbmain_before
 let vbmain_step_band = 0.01*abs(vbmain_step)
+let vbmain_step_swing = max(vbmain_step_peak - vbmain_stepped, 0)/abs(vbmain_step)
+if abs(vbmain_step) lt 0.5*vbmain_excursion
+  let vbmain_step_band = 0.01*vbmain_excursion
+  let vbmain_halfway = vbmain_before + 0.5*vbmain_excursion
+  meas tran t_vbmain_back when v(xkotix.vb_main)=$&vbmain_halfway fall=1 from=$&t_vbmain to=$&t_c
+  meas tran vbmain_back_min min v(xkotix.vb_main) from=$&t_vbmain_back to=$&t_c
+  let vbmain_step_swing = max(vbmain_stepped - vbmain_back_min, 0)/vbmain_excursion
+end
 let vbmain_step_err = abs(v(xkotix.vb_main) - vbmain_stepped)
 meas tran t_vbmain_step when vbmain_step_err=$&vbmain_step_band fall=last from=$&t_vbmain to=$&t_c
 
@@ -130,7 +142,7 @@ let vcas_step_settle_ns = 1e9*(t_vcas_step - t_vcas)
 let vcas_step_overshoot_pct = 100*max(vcas_step_peak - vcas_stepped, 0)/abs(vcas_step)
 let vbmain_step_mv = 1e3*vbmain_step
 let vbmain_step_settle_ns = 1e9*(t_vbmain_step - t_vbmain)
-let vbmain_step_overshoot_pct = 100*max(vbmain_step_peak - vbmain_stepped, 0)/abs(vbmain_step)
+let vbmain_step_overshoot_pct = 100*vbmain_step_swing
 let vbg_kick_peak_mv = 1e3*(vbg_kick_max - vbg_before)
 let vbg_kick_settle_ns = 1e9*(t_vbg_kick - t_vbg)
 let vbg_kick_undershoot_pct = 100*max(vbg_kicked - vbg_kick_min, 0)/(vbg_kick_max - vbg_kicked)

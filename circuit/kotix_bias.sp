@@ -21,17 +21,9 @@ xn_drv_cg vb_drv vcasd drv_mid vss sg13_hv_nmos w=12.5u l=0.6u ng=1 $ 1/32 of th
 xn_main_cs main_mid vb_main vss vss sg13_lv_nmos w=10u l=0.13u ng=1 $ 1/64 of the main CS, same finger
 xn_main_cg vb_main vcas main_mid vss sg13_hv_nmos w=31.25u l=0.6u ng=4 $ 1/64 of the main CG
 
-* the VCAS loop's own copy of the main gate bias
-* The test mode grounds VB_MAIN, so the loop compares a copy that keeps running.
-xp_loopref vb_loop pbias vdd vdd sg13_hv_pmos w=218.75u l=2u ng=22 $ as xp_main, so the copy sits at the stage's density
-xn_loopref_cs loop_mid vb_loop vss vss sg13_lv_nmos w=10u l=0.13u ng=1 $ as the main diode above
-xn_loopref_cg vb_loop vcas loop_mid vss sg13_hv_nmos w=31.25u l=0.6u ng=4
-xc_vb_loop vb_loop vss cap_cmim w=30u l=30u $ as xc_ref, keeps the loop's inputs quiet
-
 * bandgap core
-* VBG is VBE + 8.2 dVBE, about 1.26 V. The amplifier's offset comes out 9 times larger at VBG, hence the
-* wide pair. Ra sits a little above its zero-TC value, so VBG rises about 20 mV from -40 to 105 C and
-* VCAS is highest at ss_hot, where the main stage needs it most.
+* VBG is VBE + 7.6 dVBE, about 1.235 V, with Ra at its zero-TC value: VBG moves about 2 mV from -40 to
+* 105 C. The amplifier's offset comes out 9 times larger at VBG, hence the wide pair.
 xq1 vss vss bg_a pnpMPA
 xq2_1 vss vss bg_e pnpMPA
 xq2_2 vss vss bg_e pnpMPA
@@ -42,15 +34,16 @@ xq2_6 vss vss bg_e pnpMPA
 xq2_7 vss vss bg_e pnpMPA
 xq2_8 vss vss bg_e pnpMPA
 xr_ptat bg_b bg_e vss rsil w=0.5u l=400u $ 5.6 kohm, 10 uA a branch at tt
-xr_top_a vbg bg_a vss rsil w=0.5u l=3280u $ 8.2 R1
-xr_top_b vbg bg_b vss rsil w=0.5u l=3280u
+xr_top_a vbg bg_a vss rsil w=0.5u l=3050u $ Ra, 7.6 R1
+xr_top_b vbg bg_b vss rsil w=0.5u l=3050u
 xp_bgout vbg bg_g vdd vdd sg13_hv_pmos w=150u l=1u ng=15 $ 60 uA at the load's density
 xc_vbg vbg vss cap_cmim w=20u l=20u
 
 * VCAS reference
-* 0.92 of VBG. The divider's 40 uA is what keeps VCASD's current two-thirds constant and one third PTAT.
-xr_div_top vbg vref vss rsil w=0.5u l=173.5u
-xr_div_bot vref vss vss rsil w=0.5u l=2054.5u
+* 0.948 of VBG, 1.171 V. The divider's 40 uA is what keeps VCASD's current two-thirds constant and one
+* third PTAT.
+xr_div_top vbg vref vss rsil w=0.5u l=115.4u
+xr_div_bot vref vss vss rsil w=0.5u l=2112.6u
 xc_ref vref vss cap_cmim w=30u l=30u
 
 * bandgap amplifier
@@ -77,19 +70,11 @@ xp_stsrc bg_low pbias vdd vdd sg13_hv_pmos w=1u l=2u ng=1 $ 1 uA
 xn_stsense bg_low vbg vss vss sg13_hv_nmos w=4u l=1u ng=1 $ sinks far more than 1 uA once VBG is up, so bg_low sits near 0
 xn_stkick bg_g bg_low vss vss sg13_hv_nmos w=4u l=1u ng=1 $ as xn_kick
 
-* vcas loop
-* The loop pushes VCAS up until the replica CS drain reaches the replica's gate voltage. That is more
-* headroom than 1.18 V allows at any corner, so the loop delivers its full 120 uA and the clamp sets VCAS.
-xp_lptail lp_tail pbias vdd vdd sg13_hv_pmos w=120u l=2u ng=12 $ 2.4x, 120 uA
-xp_lpmid lp_n loop_mid lp_tail vdd sg13_hv_pmos w=300u l=1u ng=30 $ weak inversion, so the pair steers fully
-xp_lpgate vss vb_loop lp_tail vdd sg13_hv_pmos w=300u l=1u ng=30
-xn_lpd lp_n lp_n vss vss sg13_hv_nmos w=120u l=4u ng=12
-xn_lpo lp_p lp_n vss vss sg13_hv_nmos w=120u l=4u ng=12
-xp_lpd lp_p lp_p vdd vdd sg13_hv_pmos w=240u l=4u ng=24
-xp_lpo vcas lp_p vdd vdd sg13_hv_pmos w=240u l=4u ng=24
+* vcas source
+xp_vcas vcas pbias vdd vdd sg13_hv_pmos w=120u l=2u ng=12 $ 2.4x, 120 uA, half the clamp's tail
 
 * vcas clamp
-* A pair at twice the loop's current, its vcas side diode-connected. It balances with VCAS equal to VREF,
+* A pair at twice the source's current, its vcas side diode-connected. It balances with VCAS equal to VREF,
 * and both tails come from pbias legs of one length, so the balance holds within 2 mV from 1.65 to 1.95 V.
 * Cascodes at vcasd give both sides the same drain voltage.
 xp_clsrc cl_bias pbias vdd vdd sg13_hv_pmos w=60u l=2u ng=6 $ 1.2x, 60 uA
@@ -99,6 +84,24 @@ xn_clref cl_da vref cl_tail vss sg13_hv_nmos w=600u l=2u ng=60
 xn_clvcas cl_db vcas cl_tail vss sg13_hv_nmos w=600u l=2u ng=60
 xn_clcasa vdd vcasd cl_da vss sg13_hv_nmos w=120u l=1u ng=12
 xn_clcasb vcas vcasd cl_db vss sg13_hv_nmos w=120u l=1u ng=12
+
+* main headroom trim
+* The main CS rests in triode at the slow corners, where its VGS is high and the cascode's VGS leaves it
+* too little drain voltage. The amplifier compares the replica CS's drain with a target near its VDSAT
+* and, below it, sinks part of the main diode's current, so the stage's rest current only ever falls
+* from 14 mA. The target is a bandgap current in rsil: 0.18 V at 27 C, rising 0.2 mV/K with the third
+* of that current that is PTAT, as the CS's VDSAT does. The sink is limited to 60 uA (3.8 mA a side),
+* and the output's 0.2 pF sets the loop's dominant pole.
+xp_hdsrc head_ref bg_g vdd vdd sg13_hv_pmos w=12.5u l=1u ng=1 $ 5 uA from the bandgap
+xr_head head_ref vss vss rsil w=0.5u l=2600u $ 36 kohm
+xp_hdtail hd_tail pbias vdd vdd sg13_hv_pmos w=10u l=2u ng=1 $ 0.2x, 10 uA
+xp_hdmid hd_out main_mid hd_tail vdd sg13_hv_pmos w=100u l=2u ng=10
+xp_hdref hd_m head_ref hd_tail vdd sg13_hv_pmos w=100u l=2u ng=10
+xn_hdm hd_m hd_m vss vss sg13_hv_nmos w=10u l=2u ng=1
+xn_hdo hd_out hd_m vss vss sg13_hv_nmos w=10u l=2u ng=1
+xc_hd hd_out vss cap_cmim w=12u l=12u
+xn_hdsink vb_main hd_out hd_lim vss sg13_hv_nmos w=10u l=1u ng=1
+xn_hdlim hd_lim cl_bias vss vss sg13_hv_nmos w=120u l=4u ng=12 $ 60 uA at most, as the clamp's diode
 
 * driver cascode bias
 * VCASD is the driver CG's VGS at its own density plus a bandgap current in 7.8 kohm of rsil.
@@ -153,9 +156,9 @@ xc_casd1 vcasd vss cap_cmim w=74u l=74u
 xc_casd2 vcasd vss cap_cmim w=74u l=74u
 
 * operating point
-.nodeset v(iref)=0.8 v(vbg)=1.25 v(vcas)=1.17 v(vcasd)=1.5 v(vb_main)=0.64 v(vb_loop)=0.64 v(vb_drv)=0.72
-.nodeset v(ibdet)=0.46 v(cl_bias)=0.8 v(lp_n)=0.9
-.nodeset v(bg_g)={vdd-0.78} v(lp_p)={vdd-1.03} v(bg_low)=0
+.nodeset v(iref)=0.8 v(vbg)=1.235 v(vcas)=1.17 v(vcasd)=1.5 v(vb_main)=0.64 v(vb_drv)=0.72
+.nodeset v(ibdet)=0.46 v(cl_bias)=0.8 v(hd_out)=0
+.nodeset v(bg_g)={vdd-0.78} v(bg_low)=0
 .nodeset v(doff_shift)={vdd-0.01} v(doff_on)=0
 .nodeset v(moff_shift)={vdd-0.01} v(moff_on)=0
 
