@@ -4,11 +4,11 @@ Kotix testmode: co-simulated sequencer steps the stages and the mux, tester read
 * sigma of the mismatch samples at tt and ss_cold, and rounded out.
 * Currents in mA from VDD, or in uA into TEST at 0.9 V forced; voltages in V through 10 Mohm || 50 pF.
 * VDREF hangs a load drop below VDD, so its limit is on that drop.
-.param idd_off_min=39 idd_off_max=53
-.param drv_step_min=12 drv_step_max=21
-.param main_step_min=21 main_step_max=36
-.param iq_drv_min=240 iq_drv_max=400
-.param iq_main_min=95 iq_main_max=190
+.param idd_off_min=32 idd_off_max=56
+.param drv_step_min=11 drv_step_max=21
+.param main_step_min=17 main_step_max=36
+.param iq_drv_min=220 iq_drv_max=410
+.param iq_main_min=85 iq_main_max=190
 .param vcas_min=1.14 vcas_max=1.20
 .param vb_main_min=0.45 vb_main_max=0.75
 .param det_zero_min=-20 det_zero_max=20

@@ -92,8 +92,8 @@ xn_clcasb vcas vcasd cl_db vss sg13_hv_nmos w=120u l=1u ng=12
 * from 14 mA. The target is a bandgap current in rsil: 0.18 V at 27 C, rising 0.2 mV/K with the third
 * of that current that is PTAT, as the CS's VDSAT does. The sink is limited to 60 uA (3.8 mA a side),
 * and the output's 0.2 pF sets the loop's dominant pole.
-xp_hdsrc head_ref bg_g vdd vdd sg13_hv_pmos w=12.5u l=1u ng=1 $ 5 uA from the bandgap
-xr_head head_ref vss vss rsil w=0.5u l=2600u $ 36 kohm
+xp_hdsrc head_ref bg_g vdd vdd sg13_hv_pmos w=50u l=1u ng=5 $ 20 uA from the bandgap, wide for matching
+xr_head head_ref vss vss rsil w=0.5u l=650u $ 9.1 kohm
 xp_hdtail hd_tail pbias vdd vdd sg13_hv_pmos w=10u l=2u ng=1 $ 0.2x, 10 uA
 xp_hdmid hd_out main_mid hd_tail vdd sg13_hv_pmos w=100u l=2u ng=10
 xp_hdref hd_m head_ref hd_tail vdd sg13_hv_pmos w=100u l=2u ng=10

@@ -112,13 +112,15 @@ gates below 0.1 V. They sit behind the same level shifter as the mux
 channels: a weak pmos pull-up holds the switch open whenever its line is low
 or VDDD is missing, so VDD alone keeps both stages biased.
 
-VCAS comes from a clamp against 0.92 of the bandgap, and a replica loop
-pushes 120 uA into it. The loop's target lies above what 1.18 V allows at
-every corner, so it never regulates and the clamp alone sets VCAS in every
-state. The loop compares its own copy of the main gate bias, so grounding
-VB_MAIN in MAIN_OFF leaves it running. A first version kept one diode and
-cut the stage from it with a series switch instead, which barely conducted
-at ss_cold (see the design failures).
+VCAS comes from a clamp against 0.948 of the bandgap, fed by a plain 120 uA
+source, so it reads the same in every state. The main stage's rest current
+is trimmed down from 14 mA a side where the main replica's CS would rest in
+triode, at the slow corners. With VB_MAIN grounded in MAIN_OFF that replica
+carries no current, its drain rises, and the trim lets go, so turning the
+stage back on starts from the full current and settles within the state. A
+first version of the stage-off switch kept one diode and cut the stage from
+it with a series switch instead, which barely conducted at ss_cold (see the
+design failures).
 
 The replica stacks sit on the nets that the stages see. The driver replica's
 gate is VB_DRV and its cascode gate VCASD. The main replica's gate is VB_MAIN

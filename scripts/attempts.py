@@ -1,5 +1,6 @@
 """make attempts: the recorded P1dB attempts, each applied to a copy of the tree and run through the sign-off benches."""
 
+import argparse
 import concurrent.futures
 import datetime
 import pathlib
@@ -13,12 +14,11 @@ sys.path.insert(0, str(ROOT))
 from kotix import kit  # noqa: E402
 
 FOLDER = ROOT / "build" / "attempts"
-TABLE = ROOT / "results" / "attempts.md"
-CORNERS = ("tt", "ss_hot")
 BENCHES = ("sparam", "ramp")
 FIGURES = ("gain_1800_db", "gain_2050_db", "gain_2300_db", "k_min", "gain_ss_db", "p1db_dbm", "pae_p1db_pct",
            "stress_ratio")
-WORKERS = 4
+BAND_FIGURES = ("overdrive_margin_db", "main_drain_rest_v")
+WORKERS = 6
 
 
 def cascode_lines(side, count, first=1):
@@ -28,7 +28,7 @@ def cascode_lines(side, count, first=1):
 
 
 # Each attempt: a line for the table and its edits, (file, text in the design, text in the attempt).
-ATTEMPTS = {
+CASCODE = {
     "design": ("the circuit as it stands", []),
     "one_device": ("each cascode one 200-finger device, as the first cut drew it", [
         ("circuit/kotix_main.sp", cascode_lines("p", 20), "xcg_p outp cgg_p mid_p vss sg13_hv_nmos w=2000u l=0.6u ng=200"),
@@ -62,36 +62,51 @@ ATTEMPTS = {
     ]),
 }
 
+HEAD_TARGET = "xr_head head_ref vss vss rsil w=0.5u l=650u"
+BAND = {
+    "design": ("the circuit as it stands", []),
+    "no_trim": ("the main rest current at 14 mA a side at every corner, the headroom trim's sink removed", [
+        ("circuit/kotix_bias.sp", "xn_hdsink vb_main hd_out hd_lim vss", "xn_hdsink vss hd_out hd_lim vss"),
+    ]),
+    "deeper_trim": ("the headroom target 15 % higher (0.21 V at 27 C), so the slow corners rest at less current", [
+        ("circuit/kotix_bias.sp", HEAD_TARGET, "xr_head head_ref vss vss rsil w=0.5u l=750u"),
+    ]),
+}
 
-def copy_tree(name, edits):
+# Each set: its attempts, the table it writes, its corners and frequencies, and whether it runs on the
+# schematic. An attempt that edits the drawn core runs on the schematic, since with the core's layout key
+# signoff would simulate its unpatched extraction; the band set edits only the bias and the passives.
+SETS = {
+    "cascode": (CASCODE, ROOT / "results" / "attempts.md", ("tt", "ss_hot"), ("1.95g",), True),
+    "band": (BAND, ROOT / "results" / "attempts_band.md", ("tt", "ss_cold", "ss_hot"), ("1.95g", "2.3g"), False),
+}
+
+
+def copy_tree(folder, edits):
     """The committed tree with the attempt's edits, in its own folder; an edit that finds no text fails."""
-    tree = kit.tree_copy(FOLDER / name)
+    tree = kit.tree_copy(folder, built=["build/extracted/kotix_core_merged.spice", "build/layout/kotix_core.gds"])
     for relative, old, new in edits:
         path = tree / relative
         text = path.read_text()
-        if old is None:
-            text = new
-        elif text.count(old) != 1:
-            raise RuntimeError(f"{name}: '{old}' is not in {relative} exactly once")
-        else:
-            text = text.replace(old, new)
-        path.write_text(text)
+        if text.count(old) != 1:
+            raise RuntimeError(f"{folder.name}: '{old}' is not in {relative} exactly once")
+        path.write_text(text.replace(old, new))
     return tree
 
 
-def simulate(name, tree, bench, corner):
-    label = f"attempts: {name} {bench} at {corner}"
+def simulate(name, tree, bench, corner, frequency, schematic):
+    where = f" at {frequency}" if bench == "ramp" else ""
+    label = f"attempts: {name} {bench} at {corner}{where}"
     print(f"{label} started", flush=True)
     start = time.monotonic()
-    # The ramp's band-edge rows are left out: the attempts are compared at 1.95 GHz.
-    extra = ["--at", "fc=1.95g"] if bench == "ramp" else []
-    out = f"build/signoff/{bench}_{corner}"
-    # An attempt is a patch to the schematic, so it runs on the schematic: with the drawn core's
-    # layout key, signoff would simulate its unpatched extraction instead.
+    extra = ["--at", f"fc={frequency}"] if bench == "ramp" else []
+    extra += ["--schematic"] if schematic else []
+    out = f"build/signoff/{bench}_{corner}_{frequency}"
     result = subprocess.run(["signoff", "sim", "signoff/kotix.toml", bench, "--corner", corner, "--samples", "0", *extra,
-                             "--schematic", "--out", out], cwd=tree, capture_output=True, text=True)
+                             "--out", out], cwd=tree, capture_output=True, text=True)
     seconds = time.monotonic() - start
-    line = re.search(rf"(?m)^{bench} {corner}(?: fc=1.95g)?: (.*)$", result.stdout)
+    suffix = rf" fc={re.escape(frequency)}" if bench == "ramp" else ""
+    line = re.search(rf"(?m)^{bench} {corner}{suffix}: (.*)$", result.stdout)
     # signoff sim exits 1 when a row misses, which an attempt may well do; 2 is an error
     if result.returncode not in (0, 1) or not line:
         print(f"{label} failed after {seconds:.0f} s", flush=True)
@@ -101,35 +116,49 @@ def simulate(name, tree, bench, corner):
 
 
 def main():
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    trees = {name: copy_tree(name, edits) for name, (_, edits) in ATTEMPTS.items()}
-    jobs = [(name, bench, corner) for name in ATTEMPTS for corner in CORNERS for bench in BENCHES]
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("set", nargs="?", default="band", choices=SETS, help="which recorded attempts (default band)")
+    chosen = parser.parse_args().set
+    attempts, table, corners, frequencies, schematic = SETS[chosen]
+    trees = {name: copy_tree(FOLDER / chosen / name, edits) for name, (_, edits) in attempts.items()}
+    jobs = [(name, "sparam", corner, "-") for name in attempts for corner in corners]
+    jobs += [(name, "ramp", corner, frequency) for name in attempts for corner in corners for frequency in frequencies]
     figures = {}
     failed = []
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        futures = {pool.submit(simulate, name, trees[name], bench, corner): (name, corner) for name, bench, corner in jobs}
+        futures = {pool.submit(simulate, name, trees[name], bench, corner, frequency, schematic): (name, bench, corner, frequency)
+                   for name, bench, corner, frequency in jobs}
         for future in concurrent.futures.as_completed(futures):
-            name, corner = futures[future]
+            name, bench, corner, frequency = futures[future]
             try:
-                figures.setdefault((name, corner), {}).update(future.result())
+                values = future.result()
             except RuntimeError as error:
                 failed.append(str(error))
+                continue
+            # the sparam figures go on every frequency's row of that corner
+            for row in (frequencies if bench == "sparam" else (frequency,)):
+                figures.setdefault((name, corner, row), {}).update(values)
 
     commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     if subprocess.run(["git", "status", "--porcelain", "--", "circuit", "benches", "kotix", "signoff"], cwd=ROOT,
                       capture_output=True, text=True).stdout.strip():
         commit += " with uncommitted changes"
-    lines = [f"Generated by `make attempts` (scripts/attempts.py) on {datetime.date.today()} from commit {commit}; "
-             "schematic, `signoff sim` of each bench on a copy of the tree with the attempt applied.", "",
-             "| Attempt | Corner | " + " | ".join(FIGURES) + " |", "|---|---|" + "---|" * len(FIGURES)]
-    for name in ATTEMPTS:
-        for corner in CORNERS:
-            row = figures.get((name, corner), {})
-            cells = [f"{row[key]:.2f}" if key in row else "failed" for key in FIGURES]
-            lines.append(f"| {name} | {corner} | " + " | ".join(cells) + " |")
+    core = "schematic" if schematic else "extracted core"
+    figures_shown = FIGURES if chosen == "cascode" else FIGURES + BAND_FIGURES
+    lines = [f"Generated by `make attempts` (scripts/attempts.py {chosen}) on {datetime.date.today()} from commit {commit}; "
+             f"{core}, `signoff sim` of each bench on a copy of the tree with the attempt applied. The gain and K "
+             "columns are the sparam bench's, the same on each frequency's row.", "",
+             "| Attempt | Corner | Ramp at | " + " | ".join(figures_shown) + " |",
+             "|---|---|---|" + "---|" * len(figures_shown)]
+    for name in attempts:
+        for corner in corners:
+            for frequency in frequencies:
+                row = figures.get((name, corner, frequency), {})
+                cells = [f"{row[key]:.2f}" if key in row else "failed" for key in figures_shown]
+                lines.append(f"| {name} | {corner} | {frequency} | " + " | ".join(cells) + " |")
     lines += ["", "| Attempt | What it changes |", "|---|---|"]
-    lines += [f"| {name} | {words} |" for name, (words, _) in ATTEMPTS.items()]
-    TABLE.write_text("\n".join(lines) + "\n")
+    lines += [f"| {name} | {words} |" for name, (words, _) in attempts.items()]
+    table.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     if failed:
         print("\n".join(failed), file=sys.stderr)

@@ -1,9 +1,14 @@
-"""What holds the output below 14 dBm at each corner: cascode, stack, main stage, driver, transformer and chain runs."""
+"""What holds the output below 14 dBm at each corner: cascode, stack, main stage, driver, transformer and chain runs,
+and the chain at power on the sign-off ramps."""
 
 import argparse
 import concurrent.futures
 import datetime
+import hashlib
+import io
+import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -17,7 +22,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from kotix import kit, measure  # noqa: E402
+import ramp_post  # noqa: E402
 
 FOLDER = ROOT / "build" / "power"
 RESULTS = ROOT / "results" / "power_limit.md"
@@ -38,8 +45,6 @@ LOAD = 50.0
 IREF = 50e-6
 
 # bias points
-VCAS = 1.18
-REST_MA = 14.0
 DRIVER_REST_MA = 8.0
 THIN_RATING = 1.65
 THICK_RATING = 3.3
@@ -64,6 +69,22 @@ TIGHT_STEP = 5e-12
 TIGHT_CORNER = "ss_hot"
 CW_LOW_UNTIL = 100e-9
 CW_END = 250e-9
+
+# sign-off ramps
+RAMPS = ROOT / "build" / "signoff" / "kotix" / "spec" / "ramp"
+RAMP_RUNS = [("_fc_1.8g", 1.8e9), ("", 1.95e9), ("_fc_2.3g", 2.3e9)]
+RAMP_LEVELS_DBM = [0, 4, 8, 10, 12, 13, 14, 15]
+TAPS = [("rf_src",), ("xkotix.drvp", "xkotix.drvn"), ("xkotix.mainp", "xkotix.mainn"), ("xkotix.outp", "xkotix.outn"),
+        ("rfout",)]
+STAGES = ["driver, rf_src to drvp-drvn", "interstage, drvp-drvn to mainp-mainn",
+          "main stage, mainp-mainn to outp-outn", "transformer, outp-outn to rfout"]
+EXTRACTED_MARK = "* kotix_core, extracted by the project"
+AGREEMENT_DB = 0.002
+CHAIN_FIGURE = ROOT / "doc" / "power_chain.png"
+CHAIN_HEADING = "## Chain at power on the sign-off ramps"
+CHAIN_PLOT_FROM_DBM = -4.0
+CHAIN_PLOT_FLOOR_DB = -5.0
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -139,7 +160,7 @@ class Case:
 
 CASES = [
     Case("design", about="the design: twenty 100 um CG devices a side, CG gate tied to its own CS gate through "
-                         "10 pF, 0.45 pF cross-coupled neutralization"),
+                         "four 5 pF units, 0.45 pF cross-coupled neutralization"),
     Case("single", cascode="single", about="as the design, with each side's CG one 2 mm device of 200 fingers"),
     Case("divider", gate="divider", about="as the design, with the CG gate on 2 pF from its own CS gate and 6 pF to VSS"),
     Case("k1", gate="source", about="as the design, with the CG gate on an ideal source that follows its CS gate's "
@@ -166,20 +187,27 @@ def main_subckt(case):
             text = edit(text, rf"^xcg_{side}\d+ .*\n", "", count)
             extra.append(f"xcg_{side} out{side} cgg_{side} mid_{side} vss sg13_hv_nmos w={width:g}u l={length:g}u "
                          f"ng={fingers}")
+        ties = re.findall(rf"(?m)^xtie_{side}\d* {net} cgg_{side} .*$", text)
+        if not ties:
+            raise PowerError(f"{MAIN.name}: no tie from {net} to cgg_{side}")
         if case.gate == "source":
             text = edit(text, rf"^xrg_{side} .*\n", "")
-            text = edit(text, rf"^xtie_{side} .*\n", "")
+            for line in ties:
+                text = edit(text, rf"^{re.escape(line)}\n", "")
             other = "inn" if side == "p" else "inp"
             extra += [f"bcg_{side} cgsrc_{side} vss v='v(vcas) + {case.ratio:g}*(v({net}) - v({other}))/2'",
                       f"vcgs_{side} cgsrc_{side} cgg_{side} 0"]
             continue
-        text = edit(text, rf"^xtie_{side} cgg_{side} {net} ", f"vtie_{side} {net} tie_{side} 0\n"
-                                                              f"xtie_{side} cgg_{side} tie_{side} ")
+        extra.append(f"vtie_{side} {net} tie_{side} 0")
         if case.gate == "divider":
             up, down = cmim_side_um(DIVIDER_UP_PF), cmim_side_um(DIVIDER_DOWN_PF)
-            text = edit(text, rf"^(xtie_{side} cgg_{side} tie_{side} cap_cmim) w=\S+ l=\S+.*$",
-                        f"xtie_{side} cgg_{side} tie_{side} cap_cmim w={up:.1f}u l={up:.1f}u")
-            extra.append(f"xdown_{side} cgg_{side} vss cap_cmim w={down:.1f}u l={down:.1f}u")
+            for line in ties:
+                text = edit(text, rf"^{re.escape(line)}\n", "")
+            extra += [f"xtie_{side} tie_{side} cgg_{side} cap_cmim w={up:.1f}u l={up:.1f}u",
+                      f"xdown_{side} cgg_{side} vss cap_cmim w={down:.1f}u l={down:.1f}u"]
+        else:
+            for line in ties:
+                text = edit(text, rf"^{re.escape(line)}$", line.replace(f" {net} ", f" tie_{side} ", 1))
     return edit(text, rf"^\.ends {case.subckt}\b", "\n".join(extra) + f"\n.ends {case.subckt}")
 
 
@@ -271,10 +299,10 @@ def cg_lines(drain, gate, source, prefix, path=MAIN, single=False):
     return "\n".join(f"{prefix}{index + 1:02d} {drain} {gate} {source} 0 {sizes}" for index in range(count))
 
 
-def cascode_deck(corner):
+def bias_deck(corner):
     vdd = supply(corner)
-    cs, driver_cs = device(MAIN, "xcs_p"), device(DRIVER, "xcs_p")
-    return f"""* Kotix main side and driver side at DC, cascode at 1.95 GHz, bias block at its operating point
+    cs = device(MAIN, "xcs_p")
+    return f"""* Kotix bias block at its operating point, with one main side on its VB_MAIN and VCAS
 {header(corner)}.include {BIAS}
 
 * bias block from the reference
@@ -282,27 +310,48 @@ vbvdd bvdd 0 {vdd}
 ibref bvdd iref {IREF:g}
 xbias iref bvdd 0 0 0 bvb_drv bvb_main bvcas bvcasd bvcas bvcas bibdet brep_drv brep_main kotix_bias
 
+* main stack
+vsd sdrain 0 {vdd}
+xscs smid bvb_main 0 0 {cs}
+{cg_lines("sdrain", "bvcas", "smid", "xscg")}
+
+.control
+op
+echo "bias_vcasd = $&v(bvcasd)"
+echo "bias_vcas = $&v(bvcas)"
+echo "bias_vb_main = $&v(bvb_main)"
+echo "bias_vb_drv = $&v(bvb_drv)"
+let rest = -1e3*i(vsd)
+echo "main_rest_ma = $&rest"
+echo "main_mid_rest = $&v(smid)"
+.endc
+.end
+"""
+
+
+def bias_figures(log):
+    return echoed(log, ["bias_vcasd", "bias_vcas", "bias_vb_main", "bias_vb_drv", "main_rest_ma", "main_mid_rest"])
+
+
+def cascode_deck(corner, vcas, vcasd, rest_ma):
+    vdd = supply(corner)
+    cs, driver_cs = device(MAIN, "xcs_p"), device(DRIVER, "xcs_p")
+    return f"""* Kotix main side and driver side at DC, cascode at 1.95 GHz, on the bias block's VCAS and VCASD
+{header(corner)}
 * CS alone
 vcsg csg 0 0.6
 vcsd csd 0 0.2
 xcs csd csg 0 0 {cs}
 
 * CG alone at the rest current, which draws its source down
-vcgg cgg 0 {VCAS}
+vcgg cgg 0 {vcas:.6f}
 vcgd cgd 0 {vdd}
-icgs cgs 0 {REST_MA}m
+icgs cgs 0 {rest_ma:.6f}m
 {cg_lines("cgd", "cgg", "cgs", "xcg")}
-
-* main stack
-vsb sgate 0 0.6
-vsg scgg 0 {VCAS}
-vsd sdrain 0 {vdd}
-xscs smid sgate 0 0 {cs}
-{cg_lines("sdrain", "scgg", "smid", "xscg")}
 
 * driver stack under the bias block's VCASD
 vdb dgate 0 0.6
-vdcas dcas 0 1.5
+vdcas dcas 0 {vcasd:.6f}
 vdrd ddrain 0 {vdd}
 xdcs dmid dgate 0 0 {driver_cs}
 {cg_lines("ddrain", "dcas", "dmid", "xdcg", DRIVER)}
@@ -314,7 +363,7 @@ lah ahold amid 1
 iac 0 amid dc 0 ac 1
 vacs acsg 0 0.6
 xacs amid acsg 0 0 {cs}
-vacg acgg 0 {VCAS}
+vacg acgg 0 {vcas:.6f}
 vacd acd 0 {vdd}
 {cg_lines("acd", "acgg", "amid", "xacg")}
 vbh bhold 0 0.2
@@ -322,16 +371,16 @@ lbh bhold bmid 1
 ibc 0 bmid dc 0 ac 1
 vbcs bcsg 0 0.6
 xbcs bmid bcsg 0 0 {cs}
-vbcg bcgg 0 {VCAS}
+vbcg bcgg 0 {vcas:.6f}
 vbcd bcd 0 {vdd}
 {cg_lines("bcd", "bcgg", "bmid", "xbcg", single=True)}
 
 * gate impedances: CG drawn, CG as one device, CS
-vzg zg 0 {VCAS} ac 1
+vzg zg 0 {vcas:.6f} ac 1
 vzd zd 0 {vdd}
 vzs zs 0 0.2
 {cg_lines("zd", "zg", "zs", "xzcg")}
-vyg yg 0 {VCAS} ac 1
+vyg yg 0 {vcas:.6f} ac 1
 vyd yd 0 {vdd}
 vys ys 0 0.2
 {cg_lines("yd", "yg", "ys", "xycg", single=True)}
@@ -341,12 +390,6 @@ xxcs xd xg 0 0 {cs}
 
 .control
 op
-echo "bias_vcasd = $&v(bvcasd)"
-echo "bias_vcas = $&v(bvcas)"
-echo "bias_vb_main = $&v(bvb_main)"
-echo "bias_vb_drv = $&v(bvb_drv)"
-set vcasd = "$&v(bvcasd)"
-alter vdcas = $vcasd
 let cg_vs = v(cgs)
 let cg_fug = @n.xcg01.nsg13_hv_nmos[fug]
 let cg_gm = @n.xcg01.nsg13_hv_nmos[gm]
@@ -357,23 +400,17 @@ let cg_gmid = cg_gm/cg_ids
 echo "cg_gm_over_id_rest = $&cg_gmid"
 
 dc vcsg 0.3 1.3 0.5m
-meas dc vgs_first find v(csg) when i(vcsd)=-{REST_MA}m
+meas dc vgs_first find v(csg) when i(vcsd)=-{rest_ma:.6f}m
 alter vcsg = vgs_first
 op
 let vdsat_first = @n.xcs.nsg13_lv_nmos[vdss]
 set vdsat = "$&vdsat_first"
 alter vcsd = $vdsat
 dc vcsg 0.3 1.3 0.5m
-meas dc vgs_rest find v(csg) when i(vcsd)=-{REST_MA}m
+meas dc vgs_rest find v(csg) when i(vcsd)=-{rest_ma:.6f}m
 set vgs = "$&vgs_rest"
 echo "cs_vgs = $vgs"
 echo "cs_vdsat = $vdsat"
-
-dc vsb 0.3 {THIN_RATING} 1m
-meas dc vb_rest find v(sgate) when i(vsd)=-{REST_MA}m
-meas dc mid_rest find v(smid) when i(vsd)=-{REST_MA}m
-echo "main_vb = $&vb_rest"
-echo "main_mid_rest = $&mid_rest"
 
 dc vdb 0.3 1.2 0.5m
 meas dc vbd_rest find v(dgate) when i(vdrd)=-{DRIVER_REST_MA}m
@@ -398,15 +435,15 @@ wrdata gate_z.txt i(vzg) i(vyg) i(vxg)
 """
 
 
-def cascode_figures(folder, log):
-    names = ["bias_vcasd", "bias_vcas", "bias_vb_main", "bias_vb_drv", "cg_source_rest", "cg_fug_rest",
-             "cg_gm_over_id_rest", "cs_vgs", "cs_vdsat", "main_vb", "main_mid_rest", "driver_vb", "driver_mid_rest"]
+def cascode_figures(folder, log, vcas, rest_ma):
+    names = ["cg_source_rest", "cg_fug_rest", "cg_gm_over_id_rest", "cs_vgs", "cs_vdsat", "driver_vb",
+             "driver_mid_rest"]
     values = echoed(log, names)
     count, sizes = cascode(MAIN)
     width = count * microns(sizes, "w")
     figures = {name: values[name] for name in names if name not in ("cg_source_rest", "cg_fug_rest")}
-    figures["cg_density_rest_ua_um"] = 1e3 * REST_MA / width
-    figures["cg_vgs_rest_v"] = VCAS - values["cg_source_rest"]
+    figures["cg_density_rest_ua_um"] = 1e3 * rest_ma / width
+    figures["cg_vgs_rest_v"] = vcas - values["cg_source_rest"]
     figures["cg_source_rest_v"] = values["cg_source_rest"]
     figures["cg_ft_rest_ghz"] = 1e-9 * values["cg_fug_rest"]
 
@@ -487,9 +524,9 @@ def step_envelope(low, high):
     return f"benv env 0 v='time < {CW_LOW_UNTIL} ? {low} : {high:.6g}'"
 
 
-def stage_deck(corner, case, vb, envelope=None, stop=HOLD + RAMP, options=OPTIONS, step=STEP):
+def stage_deck(corner, case, vb, vcas, envelope=None, stop=HOLD + RAMP, options=OPTIONS, step=STEP):
     lines = [f"* Kotix main stage alone, {case.about}", header(corner), main_subckt(case),
-             "vvdd vdd 0 {vdd}", f"vvcas vcas 0 {VCAS}", f"vvb vb 0 {vb:.6f}",
+             "vvdd vdd 0 {vdd}", f"vvcas vcas 0 {vcas:.6f}", f"vvb vb 0 {vb:.6f}",
              envelope or ramp_envelope(STAGE_LOW_V, STAGE_HIGH_V),
              f"bsrc_p src_p 0 v='{vb:.6f} + v(env)*sin(2*3.141592654*{FREQUENCY:g}*time)'",
              f"bsrc_n src_n 0 v='{vb:.6f} - v(env)*sin(2*3.141592654*{FREQUENCY:g}*time)'",
@@ -601,7 +638,7 @@ def at(curves, moment, name):
     return float(np.interp(moment, curves["time"], curves[name]))
 
 
-def stage_figures(curves):
+def stage_figures(curves, vcas):
     ramp = (curves["time"] > HOLD + WINDOW_CYCLES / FREQUENCY) & (curves["time"] < HOLD + RAMP)
     hold = (curves["time"] > HOLD / 2) & (curves["time"] < HOLD)
     level_db = 20 * np.log10(curves["source_v"])
@@ -625,7 +662,7 @@ def stage_figures(curves):
         "mid_over_drain_p1db": at(curves, moment, "mid_swing_v") / at(curves, moment, "drain_swing_v"),
         "mid_dc_p1db_v": at(curves, moment, "mid_dc_v"),
         "mid_at_peak_p1db_v": at(curves, moment, "mid_at_peak_v"),
-        "cgg_over_vcas_p1db_v": at(curves, moment, "cgg_at_peak_v") - VCAS,
+        "cgg_over_vcas_p1db_v": at(curves, moment, "cgg_at_peak_v") - vcas,
         "drain_low_p1db_v": at(curves, moment, "drain_low_v"),
         "drain_peak_p1db_ma": at(curves, moment, "drain_peak_ma"),
         "cs_vgs_peak_p1db_v": at(curves, moment, "cs_vgs_peak_v"),
@@ -654,7 +691,7 @@ def stage_figures(curves):
             "drain_peak_14dbm_ma": at(curves, reached, "drain_peak_ma"),
             "drain_low_14dbm_v": at(curves, reached, "drain_low_v"),
             "mid_at_peak_14dbm_v": at(curves, reached, "mid_at_peak_v"),
-            "cgg_over_vcas_14dbm_v": at(curves, reached, "cgg_at_peak_v") - VCAS,
+            "cgg_over_vcas_14dbm_v": at(curves, reached, "cgg_at_peak_v") - vcas,
             "cgg_over_csg_14dbm": at(curves, reached, "cgg_swing_v") / at(curves, reached, "cs_gate_swing_v"),
             "cs_vgs_peak_14dbm_v": at(curves, reached, "cs_vgs_peak_v"),
             "cg_vds_peak_14dbm_v": at(curves, reached, "cg_vds_peak_v"),
@@ -678,11 +715,11 @@ def compression_check(curves):
 
 # Stack and cascode at the current peak
 
-def peak_deck(corner, vb, ratios, knee, peak_ma):
+def peak_deck(corner, vb, vcas, ratios, knee, peak_ma):
     """Stacks whose CG gate follows the CS gate at each ratio, and the CG alone lifted until it carries the peak."""
     cs = device(MAIN, "xcs_p")
     stacks = "\n".join(
-        f"bsg_{tag} cgg_{tag} 0 v='{VCAS} + {ratio:.6f}*(v(sgate) - {vb:.6f})'\n"
+        f"bsg_{tag} cgg_{tag} 0 v='{vcas:.6f} + {ratio:.6f}*(v(sgate) - {vb:.6f})'\n"
         f"vpd_{tag} sdrain drn_{tag} 0\n"
         f"xscs_{tag} mid_{tag} sgate 0 0 {cs}\n"
         f"{cg_lines(f'drn_{tag}', f'cgg_{tag}', f'mid_{tag}', f'xscg_{tag}_')}" for tag, ratio in ratios.items())
@@ -695,7 +732,7 @@ vsd sdrain 0 {knee:.6f}
 {stacks}
 
 * CG alone, its source at the floor
-vcgg cgg 0 {VCAS}
+vcgg cgg 0 {vcas:.6f}
 vcgd cgd 0 {knee:.6f}
 vcgs cgs 0 {MID_FLOOR}
 {cg_lines("cgd", "cgg", "cgs", "xcg")}
@@ -706,7 +743,7 @@ wrdata swing.txt {saved}
 alter vsb = {THIN_RATING}
 dc vsd 0 {supply(corner)} 2m
 wrdata knee.txt {saved}
-dc vcgg {VCAS} {THICK_RATING} 1m
+dc vcgg {vcas:.6f} {THICK_RATING} 1m
 wrdata cg_gate.txt i(vcgd)
 meas dc gate_peak find v(cgg) when i(vcgd)=-{peak_ma:.6f}m
 set gate = "$&gate_peak"
@@ -720,12 +757,12 @@ echo "cg_fug_peak = $&fug_peak"
 """
 
 
-def peak_figures(folder, log, vb, ratios, swing_p1db, peak_ma):
+def peak_figures(folder, log, vb, vcas, ratios, swing_p1db, peak_ma):
     count, sizes = cascode(MAIN)
     width = count * microns(sizes, "w")
     values = echoed(log, ["cg_gate_peak", "cg_fug_peak"])
     figures = {"cg_density_peak_ua_um": 1e3 * peak_ma / width,
-               "cg_gate_over_vcas_peak_v": values["cg_gate_peak"] - VCAS,
+               "cg_gate_over_vcas_peak_v": values["cg_gate_peak"] - vcas,
                "cg_ft_peak_ghz": 1e-9 * values["cg_fug_peak"]}
     tags = list(ratios)
     columns = [name for tag in tags for name in (f"i_{tag}", f"mid_{tag}")]
@@ -798,14 +835,14 @@ def driver_figures(folder):
 
 # Driver and main stage together
 
-def chain_deck(corner, vb_driver, vb_main, vcasd):
+def chain_deck(corner, vb_driver, vb_main, vcas, vcasd):
     low = 2 * math.sqrt(2 * LOAD * 1e-3 * 10 ** (CHAIN_LOW_DBM / 10))
     span = (CHAIN_HIGH_DBM - CHAIN_LOW_DBM) / 20
     saved = ["v(rf_src)", "v(rfout)", "i(vvdd)", "v(mainp)", "v(mainn)", "i(v.xcore.vc1_p)", "i(v.xcore.vc1_n)",
              "v(outp)", "v(xcore.xmain.mid_p)", "v(drv_inp)", "v(drvp)", "v(xcore.xdriver.mid_p)"]
     lines = ["* Kotix driver and main stage from 50 ohm to 50 ohm on ideal bias", header(corner),
              f".include {DRIVER}", f".include {MAIN}", core_subckt(),
-             "vvdd vdd 0 {vdd}", f"vvcas vcas 0 {VCAS}", f"vvcasd vcasd 0 {vcasd:.6f}",
+             "vvdd vdd 0 {vdd}", f"vvcas vcas 0 {vcas:.6f}", f"vvcasd vcasd 0 {vcasd:.6f}",
              f"vvbd vb_drv 0 {vb_driver:.6f}", f"vvbm vb_main 0 {vb_main:.6f}",
              f"benv env 0 v='{low:.6g}*pow(10, {span:g}*min(max((time - {HOLD})/{RAMP}, 0), 1))'",
              f"brf rf_src 0 v='v(env)*sin(2*3.141592654*{FREQUENCY:g}*time)'",
@@ -880,18 +917,21 @@ def corner_study(runner, corner):
     vdd = supply(corner)
     figures = {}
 
-    folder, log = runner.run(cascode_deck(corner), corner, "cascode")
-    figures.update(cascode_figures(folder, log))
+    _, log = runner.run(bias_deck(corner), corner, "bias")
+    figures.update(bias_figures(log))
+    vb, vcas, vcasd = figures["bias_vb_main"], figures["bias_vcas"], figures["bias_vcasd"]
+    folder, log = runner.run(cascode_deck(corner, vcas, vcasd, figures["main_rest_ma"]), corner, "cascode")
+    figures.update(cascode_figures(folder, log, vcas, figures["main_rest_ma"]))
     folder, _ = runner.run(transformer_deck(corner), corner, "transformer")
     figures.update(transformer_figures(folder, vdd))
-    vb, vb_driver, vcasd = figures["main_vb"], figures["driver_vb"], figures["bias_vcasd"]
+    vb_driver = figures["driver_vb"]
 
     def stage(case):
-        folder, _ = runner.run(stage_deck(corner, case, vb), corner, f"stage_{case.name}")
-        return stage_figures(stage_curves(folder, case, vdd))
+        folder, _ = runner.run(stage_deck(corner, case, vb, vcas), corner, f"stage_{case.name}")
+        return stage_figures(stage_curves(folder, case, vdd), vcas)
 
     def chain():
-        folder, _ = runner.run(chain_deck(corner, vb_driver, vb, vcasd), corner, "chain")
+        folder, _ = runner.run(chain_deck(corner, vb_driver, vb, vcas, vcasd), corner, "chain")
         return chain_figures(folder, vdd)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(CASES) + 1) as pool:
@@ -907,19 +947,19 @@ def corner_study(runner, corner):
 
         def peak():
             ratios = {"follow": 1.0, "tie": design["cgg_over_csg_p1db"]}
-            folder, log = runner.run(peak_deck(corner, vb, ratios, figures["need_knee_v"], figures["need_peak_ma"]),
-                                     corner, "peak")
-            return peak_figures(folder, log, vb, ratios, design["cs_gate_swing_p1db_v"], figures["need_peak_ma"])
+            folder, log = runner.run(peak_deck(corner, vb, vcas, ratios, figures["need_knee_v"],
+                                               figures["need_peak_ma"]), corner, "peak")
+            return peak_figures(folder, log, vb, vcas, ratios, design["cs_gate_swing_p1db_v"], figures["need_peak_ma"])
 
         def settled():
             envelope = step_envelope(STAGE_LOW_V, design["p1db_source_v"])
-            folder, _ = runner.run(stage_deck(corner, DESIGN, vb, envelope, CW_END), corner, "cw_design")
+            folder, _ = runner.run(stage_deck(corner, DESIGN, vb, vcas, envelope, CW_END), corner, "cw_design")
             return compression_check(stage_curves(folder, DESIGN, vdd))
 
         def tight():
-            folder, _ = runner.run(stage_deck(corner, DESIGN, vb, options=TIGHT_OPTIONS, step=TIGHT_STEP), corner,
-                                   "tight_design")
-            values, _ = stage_figures(stage_curves(folder, DESIGN, vdd))
+            folder, _ = runner.run(stage_deck(corner, DESIGN, vb, vcas, options=TIGHT_OPTIONS, step=TIGHT_STEP),
+                                   corner, "tight_design")
+            values, _ = stage_figures(stage_curves(folder, DESIGN, vdd), vcas)
             return {"tight_p1db_dbm": values["p1db_dbm"], "tight_gain_v_db": values["gain_v_db"],
                     "tight_p1db_change_db": values["p1db_dbm"] - design["p1db_dbm"]}
 
@@ -946,15 +986,197 @@ def corner_study(runner, corner):
     return figures
 
 
+# Chain on the sign-off ramps
+
+def gain_at_outputs(output_dbm, change_db, levels):
+    """Gain change where the output first reaches each level, nan where it never does."""
+    found = {}
+    for level in levels:
+        change = measure.first_crossing(change_db, output_dbm, level)
+        found[level] = math.nan if change is None else change
+    return found
+
+
+def compression_point(input_dbm, output_dbm, reference_db, drop_db):
+    """Output and input (dBm) where the gain first falls drop_db below reference_db; None if it never does."""
+    pin, pout = np.asarray(input_dbm, dtype=float), np.asarray(output_dbm, dtype=float)
+    sound = pin.shape == pout.shape and pin.size > 0 and np.all(np.isfinite(pout - pin)) and math.isfinite(reference_db)
+    if sound and np.max(reference_db - (pout - pin)) < drop_db:
+        return None
+    # p1db reads 1 dB below the reference it is given
+    output, input_point, _ = measure.p1db(pin, pout, reference_gain_db=reference_db + 1 - drop_db)
+    return output, input_point
+
+
+def chain_split(centres, taps, hold, settled, moment):
+    """Change in dB of the gain between each pair of consecutive taps at moment, from its value in the settled windows.
+
+    The taps are phasors along the chain, source first and output last; hold marks the windows from the drive's
+    start to the end of the low hold.
+    """
+    centres = np.asarray(centres, dtype=float)
+    if len(taps) < 2:
+        raise measure.MeasureError("a chain needs two taps at least")
+    for tap in taps:
+        if np.shape(tap) != centres.shape or not np.all(np.isfinite(tap)):
+            raise measure.MeasureError("each tap needs one finite phasor for each window")
+    count = int(np.sum(settled))
+    if count < 1 or np.any(settled & ~hold):
+        raise measure.MeasureError("the settled windows must lie in the hold")
+
+    # Each tap is read where it answers the input that the output answers at moment, so that the
+    # envelope's slope over the chain's delay does not show as compression.
+    delays = [measure.envelope_delay(centres[hold], taps[0][hold], tap[hold], count) for tap in taps]
+    instant = moment - delays[-1]
+    changes = []
+    for tap, delay in zip(taps, delays):
+        if not centres[0] <= instant + delay <= centres[-1]:
+            raise measure.MeasureError(f"{instant + delay:.4g} s is outside the windows")
+        level = 20 * np.log10(np.maximum(np.abs(tap), 1e-30))
+        changes.append(float(np.interp(instant + delay, centres, level)) - float(np.mean(level[settled])))
+    return [later - earlier for earlier, later in zip(changes, changes[1:])]
+
+
+def ramp_chain(folder, frequency):
+    """Gain change, largest output, compression points and the split along the chain, from one ramp run."""
+    if not folder.is_dir():
+        raise PowerError(f"{folder} is missing")
+    plan = measure.read_printed(folder / "timing.txt", ramp_post.TIMING)
+    if abs(plan["fc"] - frequency) > 1e6:
+        raise PowerError(f"{folder} ran at {plan['fc'] / 1e9:g} GHz, not at {frequency / 1e9:g} GHz")
+    printed = measure.read_printed(folder / "post.log", ["gain_ss_db", "p1db_dbm"])
+    netlist = "extracted core" if EXTRACTED_MARK in read(folder / "cells.spice").splitlines() else "schematic"
+
+    raw = folder / "ramp.raw"
+    vectors = measure.read_raw(raw)
+    missing = [name for name in ["time", *(node for tap in TAPS for node in tap)] if name not in vectors]
+    if missing:
+        raise PowerError(f"{raw} lacks {', '.join(missing)}")
+    # Copy the vectors out: the raw file's columns are strided views, slow to interpolate, that hold the
+    # whole file in memory.
+    time = np.array(vectors["time"])
+    waves = [vectors[tap[0]] - vectors[tap[1]] if len(tap) == 2 else np.array(vectors[tap[0]]) for tap in TAPS]
+    del vectors
+
+    ramp = measure.RampWindows(time, waves[0], waves[-1], plan["fc"], plan["t_low"], ramp_post.WINDOW_CYCLES,
+                               ramp_post.SETTLED, ramp_post.LOAD)
+    top = plan["t_low"] + plan["t_up"]
+    up = ramp.between(plan["t_low"], top)
+    pin, pout = ramp.pin[up], ramp.pout[up]
+    change = pout - pin - ramp.reference_db
+    figures = {"reference_db": ramp.reference_db, "netlist": netlist}
+    figures.update({f"change_{level:g}_db": value for level, value in
+                    gain_at_outputs(pout, change, RAMP_LEVELS_DBM).items()})
+
+    # The kick in the high hold lifts a few windows' output by half a dB at tt, so the hold counts until it.
+    end = top + (plan["t_kick"] if plan["i_kick"] else plan["t_high"])
+    held = (ramp.lag > plan["t_low"]) & (ramp.centres + ramp.period / 2 <= end)
+    figures["saturated_dbm"] = float(ramp.pout[held].max())
+
+    half = compression_point(pin, pout, ramp.reference_db, 0.5)
+    figures["half_db_dbm"] = math.nan if half is None else half[0]
+    point = compression_point(pin, pout, ramp.reference_db, 1.0)
+    if point is None:
+        figures["p1db_dbm"] = math.nan
+        figures.update({f"split_{index}_db": math.nan for index in range(len(STAGES))})
+    else:
+        figures["p1db_dbm"] = point[0]
+        moment = float(np.interp(point[1], pin, ramp.centres[up]))
+        inner = [measure.cycle_phasors(time, wave, plan["fc"], ramp_post.WINDOW_CYCLES)[1] for wave in waves[1:-1]]
+        hold = ramp.centres + ramp.period / 2 <= plan["t_low"]
+        settled = hold & (ramp.centres > plan["t_low"] - ramp_post.SETTLED)
+        split = chain_split(ramp.centres, [ramp.source, *inner, ramp.output], hold, settled, moment)
+        figures.update({f"split_{index}_db": value for index, value in enumerate(split)})
+
+    for name, key in (("gain_ss_db", "reference_db"), ("p1db_dbm", "p1db_dbm")):
+        if not abs(figures[key] - printed[name]) <= AGREEMENT_DB:
+            raise PowerError(f"{folder}: {key} {figures[key]:.3f} here, {name} {printed[name]:.3f} in post.log")
+    shown = pout >= CHAIN_PLOT_FROM_DBM
+    figures["curve"] = (pout[shown], change[shown])
+    return figures
+
+
+def git(*arguments):
+    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise PowerError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+    return result.stdout
+
+
+def run_commit(ramps):
+    """The commit whose files a sign-off run read, from the digests of its tracked inputs in its report."""
+    path = ramps.parent.parent / "report.json"
+    try:
+        inputs = json.loads(path.read_text())["inputs"]
+        named = {os.path.normpath(name): digest for name, digest in inputs.items()}
+    except OSError:
+        raise PowerError(f"{path} is missing, so the run's commit is unknown") from None
+    except (ValueError, KeyError, TypeError, AttributeError):
+        raise PowerError(f"{path} lists no inputs") from None
+    tracked = set(git("ls-files").splitlines())
+    digests = {name: digest for name, digest in named.items() if name in tracked}
+    if not digests:
+        raise PowerError(f"{path} names no tracked file")
+
+    commits = git("rev-list", "--all", "--date-order").split()
+    requests = "".join(f"{commit}:{name}\n" for commit in commits for name in digests)
+    blobs = subprocess.run(["git", "cat-file", "--batch"], cwd=ROOT, input=requests.encode(), capture_output=True,
+                           check=True).stdout
+    found, position = [], 0
+    for _ in range(len(commits) * len(digests)):
+        end = blobs.index(b"\n", position)
+        fields = blobs[position:end].split()
+        position = end + 1
+        if fields[-1] == b"missing":
+            found.append(None)
+            continue
+        size = int(fields[2])
+        found.append(hashlib.sha256(blobs[position:position + size]).hexdigest())
+        position += size + 1
+    wanted = list(digests.values())
+    for index, commit in enumerate(commits):
+        if found[index * len(wanted):(index + 1) * len(wanted)] == wanted:
+            return f"commit {commit[:12]}"
+
+    def unchanged(name, digest):
+        return (ROOT / name).is_file() and hashlib.sha256((ROOT / name).read_bytes()).hexdigest() == digest
+
+    if all(unchanged(name, digest) for name, digest in digests.items()):
+        return f"commit {git('rev-parse', 'HEAD')[:12]} with uncommitted changes"
+    return "no commit of this repository"
+
+
+def chain_study(ramps):
+    if not ramps.is_dir():
+        raise PowerError(f"{ramps} is missing: no sign-off ramp runs there (run signoff, or name a run with --ramps)")
+    folders = {(corner, frequency): ramps / f"{corner}{suffix}" for suffix, frequency in RAMP_RUNS
+               for corner in CORNERS}
+    missing = [str(folder) for folder in folders.values() if not folder.is_dir()]
+    if missing:
+        raise PowerError(f"no ramp run in {', '.join(missing)}")
+    commit = run_commit(ramps)
+
+    def one(key):
+        try:
+            return ramp_chain(folders[key], key[1])
+        except measure.MeasureError as error:
+            raise PowerError(f"{folders[key]}: {error}") from None
+
+    # two at once, since each holds a raw file of some 600 MB while it is read
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(zip(folders, pool.map(one, folders)))
+    return results, commit
+
+
 # Report
 
 ROWS = [
     ("VCASD from the bias block (V)", "bias_vcasd", ".3f"),
     ("VCAS from the bias block (V)", "bias_vcas", ".3f"),
     ("VB_MAIN from the bias block (V)", "bias_vb_main", ".3f"),
-    ("main CS gate for 14 mA, stack at VCAS 1.18 V (V)", "main_vb", ".3f"),
+    ("main stack's rest current a side on VB_MAIN and VCAS (mA)", "main_rest_ma", ".2f"),
     ("main CS drain at rest (V)", "main_mid_rest", ".3f"),
-    ("main CS VDSAT at 14 mA (V)", "cs_vdsat", ".3f"),
+    ("main CS VDSAT at its rest current (V)", "cs_vdsat", ".3f"),
     ("driver CS gate for 8 mA (V)", "driver_vb", ".3f"),
     ("driver CS drain at rest (V)", "driver_mid_rest", ".3f"),
     ("CG density at rest (uA/um)", "cg_density_rest_ua_um", ".2f"),
@@ -1061,6 +1283,14 @@ ROWS += [
 ROWS += [(f"transformer loss at {f / 1e9:g} GHz (dB)", f"xfmr_loss_{f / 1e6:.0f}_db", ".2f") for f in BAND]
 ROWS += [(f"drains see at {f / 1e9:g} GHz, R parallel (ohm)", f"xfmr_rpar_{f / 1e6:.0f}_ohm", ".1f") for f in BAND]
 ROWS += [(f"drains see at {f / 1e9:g} GHz, X parallel (ohm)", f"xfmr_xpar_{f / 1e6:.0f}_ohm", ".1f") for f in BAND]
+CHAIN_ROWS = [("reference gain, low hold (dB)", "reference_db", ".2f")]
+CHAIN_ROWS += [(f"gain change at {level:g} dBm out (dB)", f"change_{level:g}_db", ".2f") for level in RAMP_LEVELS_DBM]
+CHAIN_ROWS += [
+    ("largest output, up-ramp and high hold (dBm)", "saturated_dbm", ".2f"),
+    ("P1dB at RFOUT (dBm)", "p1db_dbm", ".2f"),
+    ("output at 0.5 dB compression (dBm)", "half_db_dbm", ".2f"),
+]
+CHAIN_ROWS += [(f"{stage}, change at P1dB (dB)", f"split_{index}_db", ".2f") for index, stage in enumerate(STAGES)]
 
 
 def text(value, form):
@@ -1082,31 +1312,119 @@ def tree_commit():
     return commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
+def table(rows, columns, value):
+    lines = ["| Figure | " + " | ".join(columns) + " |", "|---|" + "---|" * len(columns)]
+    for label, key, form in rows:
+        lines.append(f"| {label} | " + " | ".join(text(value(column, key), form) for column in columns) + " |")
+    return lines
+
+
+def update_results(stage=None, chain=None):
+    """Rewrite one part of the results file and keep the other as it was."""
+    old = RESULTS.read_text() if RESULTS.is_file() else ""
+    old_stage, heading, old_chain = old.partition(CHAIN_HEADING)
+    parts = [old_stage if stage is None else stage, heading + old_chain if chain is None else chain]
+    RESULTS.parent.mkdir(parents=True, exist_ok=True)
+    RESULTS.write_text("\n\n".join(part.strip("\n") for part in parts if part.strip()) + "\n")
+
+
 def write_results(results, date, commit, cpu, wall, count):
     lines = ["# Power limit", "",
              f"Generated by `make power` (scripts/power_limit.py) on {date}, tree at commit {commit}, {count} runs in "
              f"{cpu:.0f} s of CPU and {wall:.0f} s of wall time with {WORKERS} runs at once. Schematic with the "
-             "wire-load estimates, no mismatch. Drive, supply and bias come from ideal sources (VCAS 1.18 V, the "
-             "CS gates set for 14 mA and 8 mA a side at rest, VCASD from the bias block's operating point). A value "
-             "of none means that the run never reached the level.", "",
-             "| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for label, key, form in ROWS:
-        lines.append(f"| {label} | " + " | ".join(text(results[c].get(key), form) for c in CORNERS) + " |")
-    lines += ["", "Cases of the main stage:", ""] + [f"- {case.name}: {case.about}" for case in CASES] + [""]
-    RESULTS.parent.mkdir(parents=True, exist_ok=True)
-    RESULTS.write_text("\n".join(lines))
+             "wire-load estimates, no mismatch. Drive, supply and bias come from ideal sources. The bias is the "
+             "bias block's own operating point at each corner: VCAS, VCASD, and VB_MAIN on the main CS gates, "
+             "where the block's headroom trim sets the main stage's rest current; the driver CS gates are set for "
+             "8 mA a side at rest. A value of none means that the run never reached the level.", ""]
+    lines += table(ROWS, CORNERS, lambda corner, key: results[corner].get(key))
+    lines += ["", "Cases of the main stage:", ""] + [f"- {case.name}: {case.about}" for case in CASES]
+    update_results(stage="\n".join(lines))
+
+
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def chain_text(results, commit, ramps, date):
+    netlists = sorted({found["netlist"] for found in results.values()})
+    lines = [CHAIN_HEADING, "",
+             f"Read by scripts/power_limit.py on {date} from the ramp runs of the sign-off run in {shown(ramps)}, "
+             f"whose tracked inputs are those of {commit}, {' and '.join(netlists)}; not simulated here. Every "
+             "figure is from the up-ramp. A gain change is against the reference gain of the low hold, negative "
+             "where the chain compresses, and none where the ramp never reaches the level. The largest output "
+             "counts the up-ramp and the high hold up to the kick. The split gives the change of each stage's "
+             "voltage gain at the P1dB point from its value in the low hold, each node read one envelope delay "
+             "after the input that RFOUT answers, so that the four add up to the chain's 1 dB. The plot is "
+             f"{CHAIN_FIGURE.relative_to(ROOT)}."]
+    for _, frequency in RAMP_RUNS:
+        lines += ["", f"### {frequency / 1e9:g} GHz", ""]
+        lines += table(CHAIN_ROWS, CORNERS, lambda corner, key: results[(corner, frequency)][key])
+    return "\n".join(lines)
+
+
+def plot_chain(results, footer):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, panels = plt.subplots(1, len(RAMP_RUNS), figsize=(9, 3), dpi=100, sharey=True)
+    for axes, (_, frequency) in zip(panels, RAMP_RUNS):
+        for corner in CORNERS:
+            found = results[(corner, frequency)]
+            axes.plot(*found["curve"], color=COLOURS[corner], linewidth=1.1, label=corner)
+            if math.isfinite(found["p1db_dbm"]):
+                axes.plot(found["p1db_dbm"], -1.0, "o", color=COLOURS[corner], markersize=3.5)
+        axes.axhline(-1.0, color="0.6", linewidth=0.6, linestyle="--")
+        axes.set_title(f"{frequency / 1e9:g} GHz", fontsize=9)
+        axes.set_xlabel("output power (dBm)", fontsize=8)
+        axes.grid(True, linewidth=0.4, alpha=0.5)
+        axes.tick_params(labelsize=7)
+    panels[0].set_ylabel("gain change (dB)", fontsize=8)
+    panels[0].set_ylim(bottom=CHAIN_PLOT_FLOOR_DB)
+    panels[0].legend(fontsize=7, loc="lower left")
+    figure.text(0.01, 0.01, footer, fontsize=5.5, color="0.35")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    plt.close(figure)
+    CHAIN_FIGURE.parent.mkdir(parents=True, exist_ok=True)
+    CHAIN_FIGURE.write_bytes(buffer.getvalue())
+
+
+def chain_section(ramps, date):
+    results, commit = kit.timed("power: chain on the sign-off ramps", chain_study, ramps)
+    section = chain_text(results, commit, ramps, date)
+    print(f"\n{section}\n")
+    plot_chain(results, f"scripts/power_limit.py; sign-off ramps in {shown(ramps)}, {commit}")
+    update_results(chain=section)
+    print(f"wrote {CHAIN_FIGURE.relative_to(ROOT)} and the chain section of {RESULTS.relative_to(ROOT)}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", choices=CORNERS, help="run only these corners")
-    corners = parser.parse_args().corner or CORNERS
+    parser.add_argument("--ramps", type=Path, default=RAMPS,
+                        help="folder of the sign-off ramp runs, one folder a corner and frequency")
+    parser.add_argument("--chain-only", action="store_true",
+                        help="read the chain on the sign-off ramps alone, without the stage benches")
+    arguments = parser.parse_args()
+    corners = arguments.corner or CORNERS
+
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    failed = []
+    try:
+        chain_section(arguments.ramps.resolve(), date)
+    except (PowerError, measure.MeasureError, OSError) as error:
+        failed.append(f"chain on the sign-off ramps: {error}")
+    if arguments.chain_only:
+        for line in failed:
+            print(f"failed: {line}", file=sys.stderr)
+        return 1 if failed else 0
 
     start = time.monotonic()
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     commit = tree_commit()
     runner = Runner()
-    results, failed = {}, []
+    results = {}
     # at most WORKERS simulations run at once, whatever the number of threads
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
         jobs = {corner: pool.submit(corner_study, runner, corner) for corner in corners}
@@ -1132,9 +1450,9 @@ def main():
     print(f"\nCPU {runner.cpu:.0f} s in {runner.count} runs, wall {wall:.0f} s, {WORKERS} at once")
     for line in failed:
         print(f"failed: {line}", file=sys.stderr)
-    if not failed and corners == CORNERS:
+    if corners == CORNERS and all(results.values()):
         write_results(results, date, commit, runner.cpu, wall, runner.count)
-        print(f"wrote {RESULTS.relative_to(ROOT)}")
+        print(f"wrote the stage tables of {RESULTS.relative_to(ROOT)}")
     return 1 if failed else 0
 
 

@@ -22,8 +22,10 @@ voltages, replica currents and detector zero on one pin.
 The target is at least 14 dBm at 1 dB compression from 1.8 to 2.3 GHz, from a
 1.65 to 1.95 V supply over -40 to 105 C. The main stage's cascode gate is tied
 to its own CS gate through 20 pF and neutralized by 0.45 pF from each drain to
-the opposite cascode gate, VCAS sits at 1.15 to 1.18 V from a replica loop and
-a clamp against a bandgap, and both cascodes are drawn as 100 um devices
+the opposite cascode gate, VCAS sits at 1.17 V at every corner from a clamp
+against a bandgap at its zero-TC point, the main stage's rest current is
+trimmed down from 14 mA a side where its CS would rest in triode (the slow
+corners), and both cascodes are drawn as 100 um devices
 because the kit's hv model puts a fixed 35 ohm on the gate of every instance
 (The power limit). The balun's primary and the transformer's secondary return
 to their own ground pins beside RFIN and RFOUT.
