@@ -89,7 +89,7 @@ xn_clcasb vcas vcasd cl_db vss sg13_hv_nmos w=120u l=1u ng=12
 * The main CS rests in triode at the slow corners, where its VGS is high and the cascode's VGS leaves it
 * too little drain voltage. The amplifier compares the replica CS's drain with a target near its VDSAT
 * and, below it, sinks part of the main diode's current, so the stage's rest current only ever falls
-* from 14 mA. The target is a bandgap current in rsil: 0.18 V at 27 C, rising 0.2 mV/K with the third
+* from 14 mA. The target is a bandgap current in rsil: 0.185 V at 27 C, rising 0.2 mV/K with the third
 * of that current that is PTAT, as the CS's VDSAT does. The sink is limited to 60 uA (3.8 mA a side),
 * and the output's 0.2 pF sets the loop's dominant pole.
 xp_hdsrc head_ref bg_g vdd vdd sg13_hv_pmos w=50u l=1u ng=5 $ 20 uA from the bandgap, wide for matching

@@ -16,7 +16,7 @@
 .param balun_l = 2.21n
 .param l1_l = 12.2n
 * L2 at 2.8 nH puts the main gate's tank above the band, so the gate's swing grows with drive at
-* 2.3 GHz too; at 3.2 nH that growth ended near 2 GHz and P1dB at 2.3 GHz was 2 dB lower at tt.
+* 2.3 GHz too; at 3.2 nH that growth ended near 2 GHz and P1dB at 2.3 GHz was 1.4 dB lower at tt.
 * Below 2.8 nH the ff_cold stage expands further and its cascode passes its rating at P1dB.
 .param l2_l = 2.8n
 .param xfmr_l = 2.4n

@@ -170,12 +170,13 @@ review figures from ``python3 scripts/review.py`` on the same tree.
        rest and the cascode gate following its CS gate by only 0.02 V
      - Blocks P1dB, PAE
      - Cascode gate tied to its own CS gate through 20 pF with 0.45 pF of
-       cross-coupled neutralization, VCAS from the bias loop at 1.15 to 1.18 V,
-       and each cascode drawn as 100 um devices, because the kit's hv model
-       puts a fixed 35 ohm on the gate of every instance
-     - ``ramp``, P1dB 14.37 dBm at tt, 13.23 at ss_cold, 8.55 at ss_hot and
-       16.39 at ff_cold, against -2.93 and -4.52 dBm before; PAE 21.0, 20.0,
-       8.3 and 24.9 %. Open at ss_cold and ss_hot, listed with the analysis
+       cross-coupled neutralization, each cascode drawn as 100 um devices,
+       because the kit's hv model puts a fixed 35 ohm on the gate of every
+       instance, then VCAS flat at 1.17 V, the main rest current trimmed from
+       its replica's headroom (DR35) and L2 at 2.8 nH (DR38)
+     - ``ramp`` (``make signoff`` on commit c69f44d, extracted): P1dB 15.12 dBm at tt, 14.79 at ss_cold, 10.02 at
+       ss_hot and 16.99 at ff_cold, against -2.93 and -4.52 dBm before; PAE
+       24.4, 26.5, 11.8 and 27.8 %. Open at ss_hot, listed with the analysis
        in The power limit and the attempts in the design failures
    * - DR16
      - No test-mode state sees the RF stages
@@ -281,8 +282,9 @@ review figures from ``python3 scripts/review.py`` on the same tree.
      - Blocks P1dB at ss_hot
      - The cascode stays at 2 mm a side, tied to its CS gate. A 3 mm cascode
        raised P1dB at ss_hot by about 1.8 dB but cost the gain rows
-     - ``ramp`` P1dB at ss_hot 8.55 dBm. The ``wide_cascode`` attempt of
-       ``make attempts`` shows the 3 mm cascode (results/attempts.md). Open
+     - ``ramp`` P1dB at ss_hot 10.02 dBm (``make signoff`` on commit c69f44d, extracted). The ``wide_cascode``
+       attempt of ``python3 scripts/attempts.py cascode`` shows the 3 mm
+       cascode (results/attempts.md, on an earlier circuit). Open
    * - DR25
      - The gain budget still counted the old stage
      - Blocks gain at ss_hot
@@ -302,14 +304,14 @@ review figures from ``python3 scripts/review.py`` on the same tree.
      - The VCAS reading cannot see a missing clamp
      - Blocks the clamp screen
      - Read VCAS in the VCAS state, with the main stage still off from
-       MAIN_OFF. Our replica loop never regulates, since its target lies
-       above what 1.18 V allows at every corner, so it only pushes 120 uA
-       into VCAS and the clamp alone sets the level in every state; the VCAS
-       loop compares its own copy of the main gate bias, so grounding the
-       stage's gate net leaves it running
-     - ``make defects``: each missing clamp device moves VCAS outside 1.14 to
-       1.20 V at every corner (DR17). Good dies read 1.153 to 1.176 V over
-       the corners and samples
+       MAIN_OFF. VCAS comes from a plain 120 uA source into the clamp (DR31),
+       so the clamp alone sets the level in every state
+     - ``make defects`` on commit d908006: each missing clamp device moves
+       VCAS outside 1.14 to 1.20 V at every corner, and every other defect
+       but the single missing finger is caught at every corner with the
+       limits of the new bias. Good dies read 1.167 to 1.176 V over the
+       corners and the samples at tt and ss_cold (``signoff sim`` of the
+       testmode bench on a copy of that tree)
    * - DR28
      - A kick near P1dB would read as stress
      - Risk, a false stress figure
@@ -392,45 +394,61 @@ review figures from ``python3 scripts/review.py`` on the same tree.
        V allows, so it only sources 120 uA into the clamp, and its copy of
        the main gate bias costs 219 uA
      - Minor
-     - A plain source into the clamp at half its tail
-     - Open: not built yet. The loops bench's VCAS start-up and step rows are
-       met on the present bias (sign-off run of commit 9f5b239)
+     - A plain source into the clamp at half its tail; the loop and its copy
+       are gone
+     - ``loops`` (``make signoff`` on commit c69f44d, extracted): VCAS 1.171 to 1.174 V at rest, back within 1 % of a
+       4 uA step in 916 ns at worst (ss_hot) with no overshoot, start-up
+       within 1.27 us. ``make defects`` as in DR27
    * - DR35
      - No temperature law gives both slow corners their rest point: the main
        CS rests in triode at ss_cold and ss_hot
      - Blocks P1dB at ss_cold, or the stress row
      - The main rest current trimmed from its replica's headroom, capped at
-       14 mA a side
-     - Open: not built yet. The ramp now prints the rest drain: 0.159 V at
-       ss_cold and 0.188 V at ss_hot against 0.221 V at tt and 0.258 V at
-       ff_cold (clean-clone CI run of commit 9f5b239, extracted core)
+       14 mA a side: an amplifier compares the replica CS's drain with a
+       bandgap target near VDSAT (0.185 V at 27 C, +0.2 mV/K) and sinks up to
+       60 uA of the main diode's 219 uA
+     - ``make signoff`` on commit c69f44d, extracted: the main CS drain rests at 0.223 V at tt, 0.182 at ss_cold,
+       0.208 at ss_hot and 0.266 at ff_cold (0.159 and 0.188 at the slow
+       corners before); the stage rests at about 14.3, 11.9, 11.8 and 14.6 mA
+       a side (whole-circuit operating point, ``make power``). P1dB at
+       ss_cold 14.79 dBm. ``loops``: VB_MAIN back within 1 % of its
+       excursion in 572 ns at worst, 1.8 % swing past its final value. The
+       ``no_trim`` attempt of ``make attempts`` shows the circuit without it
    * - DR36
      - Raising VCAS where ss_cold needs it puts it past 1.2 V at 105 C
      - Blocks the test-mode limits and the specification
-     - Bandgap Ra at its zero-TC value, then VCAS near 1.175 V at every
-       temperature
-     - Open: not built yet; the vcas_rest row holds 1.15 to 1.18 V at every
-       corner on the present bias
+     - Bandgap Ra at its zero-TC value (7.6 dVBE), then VCAS at 0.948 of VBG
+     - ``loops`` (``make signoff`` on commit c69f44d, extracted): VCAS 1.1706 to 1.1735 V over the corners (1.160 to
+       1.175 V before). Over the mismatch samples at tt and ss_cold the
+       testmode bench reads 1.167 to 1.176 V with a standard deviation of
+       2.7 mV, inside the test mode's 1.14 to 1.20 V
    * - DR37
      - A slope on the shared reference costs gain at 2.3 GHz at ss_hot
      - Blocks gain at 2.3 GHz
-     - Any change of current on the main branch alone
-     - Open: not built yet; gain_2300_db is 16.92 dB at ss_hot on the present
-       bias (sign-off run of commit c60f5c4)
+     - Any change of current on the main branch alone; the driver and the
+       detector stay on the flat reference
+     - ``sparam`` (``make signoff`` on commit c69f44d, extracted): gain at 2.3 GHz 16.65 dB at ss_hot, the lowest
+       over band and corners (16.92 before the trim and L2's change)
    * - DR38
      - Retuning the transformer's capacitors alone trades one band edge for
        the other
      - Risk to the band-edge rows
-     - Windings changed together with the capacitors
-     - Open: not built yet; P1dB at 2.3 GHz is 12.83 dBm at tt and 13.15 at
-       ss_cold (sign-off run of commit c60f5c4)
+     - Windings changed together with the capacitors. The windings and
+       capacitors tried did not lift 2.3 GHz without costing 1.8 GHz or the
+       ff_cold stress, and the lever that did is L2: at 2.8 nH the main gate's
+       tank sits above the band, so its swing grows with drive at 2.3 GHz too
+     - ``ramp`` (``make signoff`` on commit c69f44d, extracted): P1dB at 1.8 / 1.95 / 2.3 GHz 15.25 / 15.12 / 14.18 dBm
+       at tt and 14.78 / 14.79 / 14.80 at ss_cold (12.83 and 13.15 at
+       2.3 GHz before). The transformer and L2 attempts are in results/
+       attempts_band.md
    * - DR39
      - An absolute maximum input at the ff_cold part's own compression point
      - Risk
      - A project row holding the first device's rating at least 3 dB past the
-       P1dB input
-     - Open: the ramp prints the figure (DR34), and at ff_cold it is 0.4, 1.1
-       and 0.7 dB past the P1dB input at 1.95, 1.8 and 2.3 GHz (clean-clone
-       CI run of commit 9f5b239), so the fault stands; the row and the
-       flatter ff_cold gain come with the power work, and the pending list
-       carries it
+       P1dB input, at every corner and band frequency
+     - Open: rows overdrive_margin, overdrive_margin_1800 and
+       overdrive_margin_2300 (``make signoff`` on commit c69f44d, extracted) are met at tt, ss_cold and ss_hot (5.2 dB
+       or more) and missed at ff_cold, 0.28 / -0.41 / 0.97 dB at 1.95 / 1.8 /
+       2.3 GHz, where the gain still expands by 0.6 dB before it compresses.
+       Listed in the pending list; the datasheet's absolute maximum is the
+       lowest of these inputs

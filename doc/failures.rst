@@ -432,6 +432,67 @@ The extraction step on a fresh build tree
    earlier builds had left the folder behind. The script now makes it, and the
    clean clone of the final CI run builds it from nothing.
 
+Power across the band
+---------------------
+
+Figures here are from the extracted core, ``make signoff`` on commit
+c69f44d, unless another run is named.
+
+The slow corners rested the main CS in triode
+   With VCAS at 0.92 of the bandgap (1.160 V at -40 C, 1.175 V at 105 C) the
+   cascode's VGS at 14 mA left the main CS drain at 0.159 V at ss_cold and
+   0.188 V at ss_hot, under its VDSAT of 0.18 and 0.21 V, and the gain
+   drooped from small signal. No temperature slope of the rest current
+   serves both slow corners and ff_cold. The bandgap now sits at its zero-TC
+   point, so VCAS is 1.171 V at every corner, and an amplifier trims the main
+   rest current down from 14 mA a side wherever the replica CS's drain falls
+   below a target near its VDSAT. The drain now rests at 0.182 V at ss_cold
+   and 0.208 V at ss_hot, and P1dB at ss_cold is 14.79 dBm (13.98 before,
+   with L2's change below as well). The ``no_trim`` attempt of ``make
+   attempts`` is the same circuit without the trim.
+
+The VB_MAIN step row read microvolts once the trim took the step out
+   The loops bench's VB_MAIN step row measured the settling to within 1 % of
+   the step that remains 1.4 us later. Where the trim acts, it returns
+   VB_MAIN to its level, so the remaining step was a few percent of the
+   excursion, and at ss_cold the row read 1378 ns and 7497 % of overshoot
+   for a clean, overdamped return (``signoff sim`` of the loops bench on a
+   copy of commit 3952d61). Where the step no longer holds half of its
+   excursion, the band is now 1 % of the excursion and the overshoot is the
+   swing past the final value on the way back, against the excursion. Where
+   the step holds, the row reads as before. The trim's 2 pF output capacitor
+   also made the return slow (about 0.3 us a time constant), and 0.2 pF
+   brings it within 572 ns at worst.
+
+The power-limit benches had stopped at the split tie
+   ``make power`` edits the main stage's file to probe its gate currents,
+   and its edits still looked for one tie capacitor a side after the tie
+   became four 5 pF units, so every stage bench failed before it ran. The
+   edits now take every unit of the tie. The bias block's own operating point
+   also replaces the ideal 1.18 V and 14 mA that the benches assumed.
+
+P1dB at the band's top
+   At 2.3 GHz P1dB was 12.83 dBm at tt and 13.15 at ss_cold. The main stage
+   compresses there about as at 1.95 GHz, but the interstage, whose gate
+   swing grows with drive and hides part of it at 1.95 GHz, gave much less
+   of that growth at 2.3 GHz. Retuning the output transformer's windings and
+   capacitors in exploration runs lifted 2.3 GHz at tt to at most 13.6 dBm,
+   and only with 1.8 GHz or the ff_cold stress given up (runs not kept in the
+   tree; the hand model's values are the ``transformer`` attempt). L2 at
+   2.8 nH instead of 3.2 nH puts the gate's tank above the band: P1dB is
+   14.18 dBm at tt and 14.80 at ss_cold at 2.3 GHz, and 14.78 to 15.25 at
+   1.8 and 1.95 GHz. Below 2.8 nH the ff_cold stage expands further and its
+   cascode passes its rating at P1dB (``l2_2.6`` attempt). The change also
+   moved the model's IMD3 by 1.5 to 2.2 dB toward the row at every corner,
+   to -28.99 dBc at tt and -23.23 at ss_hot.
+
+A main stage at 16 mA rested tt in triode
+   Raising the trim's cap to 16 mA a side gave ff_cold a flatter gain (stress
+   0.987 against 1.010 at P1dB with L2 at 2.6 nH), but at tt the stage then
+   rests with its CS drain at its VDSAT and P1dB fell to 14.48 dBm at
+   1.95 GHz and 13.60 at 2.3 GHz (``signoff sim`` of the ramp on copies of
+   the working tree with the cap raised, not kept). The cap stays at 14 mA.
+
 Model and faults
 ----------------
 

@@ -7,7 +7,7 @@ the sequencer through TCK with TEN high. The sequencer (rtl/kotix_seq.sv)
 does two things in each state: it closes at most one switch of the mux to
 TEST, and it can ground the gate bias of one stage. The second is what lets
 the tester see the RF stages themselves. Replica stacks alone only tell us
-that the bias chain works; a dead half of the main stage moves IDD by 14 mA
+that the bias chain works; a dead half of the main stage moves IDD by 12 to 15 mA
 and no replica at all.
 
 States and limits
@@ -29,15 +29,15 @@ state.
    * - OFF
      - both on
      - IDD
-     - 39 to 53 mA
+     - 32 to 56 mA
    * - DRV_OFF
      - driver off
      - IDD(OFF) - IDD
-     - 12 to 21 mA
+     - 11 to 21 mA
    * - MAIN_OFF
      - main off
      - IDD(OFF) - IDD
-     - 21 to 36 mA
+     - 17 to 36 mA
    * - VCAS
      - main off
      - VCAS on TEST, 10 Mohm and 50 pF
@@ -45,11 +45,11 @@ state.
    * - IQ_DRV
      - both on
      - current into TEST at 0.9 V
-     - 240 to 400 uA
+     - 220 to 410 uA
    * - IQ_MAIN
      - both on
      - current into TEST at 0.9 V
-     - 95 to 190 uA
+     - 85 to 190 uA
    * - VB_MAIN
      - both on
      - VB_MAIN on TEST
@@ -61,11 +61,12 @@ state.
 
 The limits come from the spread of good dies. The table below gives the
 nominal readings at the four corners and the standard deviation over the
-eight mismatch samples at tt and ss_cold, all from ``signoff run
-signoff/kotix.toml`` on commit 237af97 (schematic), and the extremes over
-the six crossings of ``make crossings`` where they lie further out. Each
-limit covers those readings widened by four standard deviations, rounded
-outward.
+eight mismatch samples at tt and ss_cold, all from ``make signoff`` on commit
+c69f44d (schematic bias), and the extremes over the six crossings of ``make
+crossings`` where they lie further out. Each limit covers those readings
+widened by four standard deviations, rounded outward. The crossings were
+last run on commit 237af97, before the main stage's rest current was
+trimmed at the slow corners, so their extremes below are from that bias.
 
 .. list-table::
    :header-rows: 1
@@ -74,33 +75,43 @@ outward.
      - Corners, nominal
      - Sigma at tt, ss_cold
    * - IDD in OFF
-     - 44.64 to 47.90 mA
-     - 1.08, 1.02 mA
+     - 40.52 to 47.46 mA
+     - 2.12, 1.94 mA
    * - Driver step
-     - 15.50 to 16.69 mA
-     - 0.67, 0.68 mA
+     - 15.51 to 16.69 mA
+     - 0.91, 0.94 mA
    * - Main step
-     - 27.31 to 29.18 mA
-     - 1.18, 1.11 mA
+     - 23.56 to 29.18 mA
+     - 1.63, 1.65 mA
    * - VCAS
-     - 1.160 to 1.175 V
-     - 4.7, 4.5 mV
+     - 1.170 to 1.173 V
+     - 2.7, 2.5 mV
    * - IQ_DRV
      - 302 to 326 uA
-     - 14.7, 14.8 uA
+     - 18.8, 19.1 uA
    * - IQ_MAIN
-     - 136 to 148 uA
-     - 9.6, 8.9 uA
+     - 118 to 148 uA
+     - 7.4, 6.1 uA
    * - VB_MAIN
-     - 0.571 to 0.678 V; 0.498 V with fast transistors at 105 C and 1.65 V
-     - 4.4, 4.4 mV
+     - 0.570 to 0.662 V; 0.498 V with fast transistors at 105 C and 1.65 V
+     - 5.1, 5.6 mV
    * - VDET - VDREF
      - -0.11 to 0.00 mV
-     - 0.91, 0.94 mV
+     - 1.37, 1.45 mV
    * - VDD - VDREF
-     - 0.398 to 0.723 V; 0.353 V with slow transistors and fast passives
+     - 0.398 to 0.722 V; 0.353 V with slow transistors and fast passives
        at -40 C
-     - 8.9, 8.6 mV
+     - 12.0, 11.5 mV
+
+The slow corners now rest the main stage at about 12 mA a side, so IDD and
+the main step read lower there than at tt, and the limits below 21 mA of
+main step and 39 mA of IDD follow. A dead main half still steps IDD by 11.8
+to 14.6 mA, under the 17 mA limit, and ``make defects`` catches every defect
+but the single missing finger at every corner (results/testmode_defects.md,
+on commit d908006). The mismatch samples draw each device anew once the
+netlist changes, and the new draw spreads IDD about twice as wide at tt as
+the old, where the trim does not act, so much of the wider limit is the
+eight-sample estimate and not the circuit.
 
 Circuits
 --------

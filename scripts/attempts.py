@@ -71,6 +71,17 @@ BAND = {
     "deeper_trim": ("the headroom target 15 % higher (0.21 V at 27 C), so the slow corners rest at less current", [
         ("circuit/kotix_bias.sp", HEAD_TARGET, "xr_head head_ref vss vss rsil w=0.5u l=750u"),
     ]),
+    "l2_3.2": ("L2 at 3.2 nH, as before the band work", [
+        ("circuit/kotix_passives.sp", ".param l2_l = 2.8n", ".param l2_l = 3.2n"),
+    ]),
+    "l2_2.6": ("L2 at 2.6 nH", [
+        ("circuit/kotix_passives.sp", ".param l2_l = 2.8n", ".param l2_l = 2.6n"),
+    ]),
+    "transformer": ("windings at 3.3 nH with 0.4 pF across the drains and 0.5 pF at RFOUT, the hand model's values", [
+        ("circuit/kotix_passives.sp", ".param xfmr_l = 2.4n", ".param xfmr_l = 3.3n"),
+        ("circuit/kotix_passives.sp", "xcxf_s rfout rfout_gnd cap_cmim w=16.3u l=16.3u", "xcxf_s rfout rfout_gnd cap_cmim w=18.1u l=18.1u"),
+        ("circuit/kotix_passives.sp", "xcxf_p outp outn cap_cmim w=30u l=30u", "xcxf_p outp outn cap_cmim w=16.3u l=16.3u"),
+    ]),
 }
 
 # Each set: its attempts, the table it writes, its corners and frequencies, and whether it runs on the
