@@ -449,6 +449,7 @@ review figures from ``python3 scripts/review.py`` on the same tree.
      - Open: rows overdrive_margin, overdrive_margin_1800 and
        overdrive_margin_2300 (``make signoff`` on commit c69f44d, extracted) are met at tt, ss_cold and ss_hot (5.2 dB
        or more) and missed at ff_cold, 0.28 / -0.41 / 0.97 dB at 1.95 / 1.8 /
-       2.3 GHz, where the gain still expands by 0.6 dB before it compresses.
+       2.3 GHz, where the gain still expands by 0.7 dB (1.5 dB at 1.8 GHz) before it
+       compresses.
        Listed in the pending list; the datasheet's absolute maximum is the
        lowest of these inputs

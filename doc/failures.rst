@@ -476,9 +476,15 @@ P1dB at the band's top
    compresses there about as at 1.95 GHz, but the interstage, whose gate
    swing grows with drive and hides part of it at 1.95 GHz, gave much less
    of that growth at 2.3 GHz. Retuning the output transformer's windings and
-   capacitors in exploration runs lifted 2.3 GHz at tt to at most 13.6 dBm,
-   and only with 1.8 GHz or the ff_cold stress given up (runs not kept in the
-   tree; the hand model's values are the ``transformer`` attempt). L2 at
+   capacitors in 27 exploration runs (``signoff sim`` of the ramp and sparam
+   benches on the bias and L2 of commit 144c9a2, not kept in the tree) lifted
+   2.3 GHz at tt to at most 13.65 dBm, and every tuning that lifted it put
+   the ff_cold stress over 1 at 1.8 or 1.95 GHz (1.003 to 1.060) or the
+   ff_cold gain at 1.8 GHz under 16 dB. The primary's inductance is also what
+   the drains' 2f0 common mode sees (a sixth of it a side): 0.1 nH added at
+   the centre tap alone took 2.3 GHz at tt from 12.83 to 11.98 dBm, which is
+   why the hand model's 3.3 nH windings gave 12.45 dBm although they show
+   69 ohm at 2.3 GHz (the ``transformer`` attempt). L2 at
    2.8 nH instead of 3.2 nH puts the gate's tank above the band: P1dB is
    14.18 dBm at tt and 14.80 at ss_cold at 2.3 GHz, and 14.78 to 15.25 at
    1.8 and 1.95 GHz. Below 2.8 nH the ff_cold stage expands further and its

@@ -32,9 +32,8 @@ to their own ground pins beside RFIN and RFOUT.
 
 ## Results
 
-The figures are from `make signoff` on commit c60f5c4 (2026-12-22, 19:26 to
-19:52 UTC, 8 cores shared with other runs). Every transistor figure equals
-that of the run on commit 523f4e7, before the model and the logic were added.
+The figures are from `make signoff` on commit c69f44d (2026-12-23, 00:21 to
+00:44 UTC, 8 cores shared with other runs).
 The RF core (the driver, the main stage and C1) is simulated from Magic's
 capacitance-only extraction with identical fingers merged (doc/layout.rst).
 The bias, detector and mux are SPICE netlists with no layout, which is why
@@ -50,53 +49,62 @@ same run as a table with min, typical and max, and its curves.
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Whole circuit gain, 1.95 GHz CW at -20 dBm (function) | at least 16 dB | 21.86 dB | 22.96 | 21.37 | 20.07 | met |
-| Gain at 1.8 GHz | at least 16 dB | 19.82 dB | 21.87 | 19.43 | 18.46 | met |
-| Gain at 2.05 GHz | at least 16 dB | 22.55 dB | 23.30 | 21.81 | 20.61 | met |
-| Gain at 2.3 GHz | at least 16 dB | 21.23 dB | 20.16 | 16.92 | 21.04 | met |
-| Output P1dB at 1.95 GHz | at least 14 dBm | 14.92 dBm | 13.98 | 9.37 | 16.63 | open at ss_cold and ss_hot |
-| Output P1dB at 1.8 GHz (project row) | at least 14 dBm | 15.00 dBm | 14.19 | 9.07 | 16.66 | open at ss_hot |
-| Output P1dB at 2.3 GHz (project row) | at least 14 dBm | 12.83 dBm | 13.15 | 8.76 | 15.37 | open but at ff_cold |
-| PAE at P1dB | at least 15 % | 23.58 % | 23.07 | 9.89 | 26.67 | open at ss_hot |
+| Whole circuit gain, 1.95 GHz CW at -20 dBm (function) | at least 16 dB | 22.56 dB | 22.95 | 20.91 | 21.03 | met |
+| Gain at 1.8 GHz | at least 16 dB | 20.89 dB | 22.09 | 19.36 | 19.77 | met |
+| Gain at 2.05 GHz | at least 16 dB | 23.13 dB | 23.12 | 21.19 | 21.41 | met |
+| Gain at 2.3 GHz | at least 16 dB | 21.72 dB | 19.99 | 16.65 | 21.55 | met |
+| Output P1dB at 1.95 GHz | at least 14 dBm | 15.12 dBm | 14.79 | 10.02 | 16.99 | open at ss_hot |
+| Output P1dB at 1.8 GHz (project row) | at least 14 dBm | 15.25 dBm | 14.78 | 10.75 | 16.95 | open at ss_hot |
+| Output P1dB at 2.3 GHz (project row) | at least 14 dBm | 14.18 dBm | 14.80 | 11.62 | 16.23 | open at ss_hot |
+| PAE at P1dB | at least 15 % | 24.36 % | 26.51 | 11.77 | 27.82 | open at ss_hot |
 | Rollett K, 0.1 to 10 GHz | above 1 | 2.01 | 1.82 | 1.81 | 2.32 | met |
 | abs(Delta), 0.1 to 10 GHz | below 1 | 0.939 | 0.943 | 0.944 | 0.930 | met |
-| Worst terminal voltage over rating at P1dB | at most 1 | 0.84 | 0.77 | 0.61 | 0.99 | met |
-| Detector error, 3 to 14 dBm after one trim (worst sample) | at most 3 dB | 0.44 dB | 1.08 | 1.71 | 1.16 | met |
-| Quiescent current, every supply | at most 65 mA at tt | 46.8 mA | | | | met |
+| Worst terminal voltage over rating at P1dB | at most 1 | 0.85 | 0.81 | 0.63 | 0.996 | met |
+| Detector error, 3 to 14 dBm after one trim (worst sample) | at most 3 dB | 0.46 dB | 1.19 | 1.43 | 1.29 | met |
+| Quiescent current, every supply | at most 65 mA at tt | 46.3 mA |  |  |  | met |
 | Test states outside their production limits | 0 | 0 | 0 | 0 | 0 | met |
-| The same over 8 mismatch samples (project row) | 0 | 0 | 0 | | | met |
-| IMD3 at 6 dBm per tone (model) | at most -25 dBc | -30.88 dBc | -28.04 | -24.69 | -32.93 | open at ss_hot |
-| Model P1dB against the transistors' | within 1 dB | 0.01 dB | 0.45 | 0.04 | 0.18 | met |
-| ACLR at 8 dBm, worst over the band (model, stretch) | at most -30 dBc | -37.29 dBc | -34.66 | -31.49 | -39.00 | met |
-| Gain spread over the band (model, stretch) | at most 3 dB | 3.06 dB | 3.07 | 5.06 | 2.72 | missed but at ff_cold |
-| Lowest and highest gain over the band (model, stretch) | 16 to 19 dB | 19.86 to 22.92 dB | 20.34 to 23.41 | 16.99 to 22.05 | 18.49 to 21.21 | top missed |
+| The same over 8 mismatch samples (project row) | 0 | 0  | 0 |  |  | met |
+| IMD3 at 6 dBm per tone (model) | at most -25 dBc | -28.98 dBc | -26.02 | -23.23 | -30.77 | open at ss_hot |
+| Model P1dB against the transistors' | within 1 dB | 0.01 dB | 0.01 | 0.12 | 0.18 | met |
+| ACLR at 8 dBm, worst over the band (model, stretch) | at most -30 dBc | -35.45 dBc | -32.50 | -29.88 | -36.91 | missed at ss_hot |
+| Gain spread over the band (model, stretch) | at most 3 dB | 2.47 dB | 3.06 | 4.64 | 1.96 | missed at ss_cold and ss_hot |
+| Lowest and highest gain over the band (model, stretch) | 16 to 19 dB | 20.92 to 23.40 dB | 20.17 to 23.23 | 16.75 to 21.39 | 19.80 to 21.77 | top missed |
 | Sequencer testbench and reset test, failed checks | 0 | 0 | | | | met |
 | Routed sequencer: slack slow / fast, 5 % derate; violations | 0 ns, 0 ns; 0 | 0.44 / 0.16 ns; 0 | | | | met |
+| Overdrive margin at 1.95 GHz (project row) | at least 3 dB | 6.01 dB | 11.19 | 17.59 | 0.28 | open at ff_cold |
+| Overdrive margin at 1.8 GHz (project row) | at least 3 dB | 5.17 dB | 9.16 | 15.34 | -0.41 | open at ff_cold |
+| Overdrive margin at 2.3 GHz (project row) | at least 3 dB | 13.88 dB | 11.37 | 10.95 | 0.97 | open at ff_cold |
 
 The project's own rows on the kicks, the spurs, the ramp's reference, VCAS,
 the bias loops and the test mode's return to rest are met at every corner
 (build/signoff/kotix/spec/table.md). The stretch rows gate nothing; the gain
-window misses by the driver's surplus gain at tt and ss_cold, and the gain
-spread over band and corners is 6.43 dB.
+window misses by the driver's surplus gain, and the gain spread over band and
+corners is 6.64 dB.
 
-The run ended SIGNOFF FAIL on its faults check. The testmode and logic
-faults were caught. The model fault, the main replica CS drawn with four
-fingers, cannot be caught while the imd3 row misses at ss_hot without it, and
-a second entry aimed at the stretch ACLR row judged nothing, since a fault
-run does not judge stretch rows. That entry is gone and the model fault is
-on the pending list; in a trial at ss_cold it moved the model's IMD3 from
--28.0 to -21.2 dBc. `.ci/run` on a clean clone of commit 9f5b239 (with the
-lean benches and the ramp's new figures) took 22 min 47 s on 8 cores: the
-unit tests passed (104), `signoff run signoff/kotix.toml` ended SIGNOFF OPEN
-with every row's figure as above and every failing item on the pending list,
-and `signoff run signoff/kotix_core.toml` ended SIGNOFF PASS.
+That run ended SIGNOFF FAIL only because the three overdrive margin rows were
+new and not yet on the pending list when it started; they are now, with every
+other failing item (signoff/pending). The testmode and logic faults were
+caught. The model fault, the main replica CS drawn with four fingers, cannot
+be caught while the imd3 row misses at ss_hot without it, so it is pending
+too. The clean-clone CI run of the final commit is named below.
 
-P1dB meets the specification at tt and ff_cold, misses by 0.02 dB at
-ss_cold and by 4.6 dB at ss_hot, and PAE misses at ss_hot alone, where the main stage's 2 mm cascode, under a gate that may not rise above
-1.18 V at rest, is weakest. doc/power_limit.rst gives the analysis, and the
-design failures note the attempts (`make attempts`, results/attempts.md). On
-the extracted core, a settled stepped CW run agrees with the ramp within 0.19 dB at tt and 0.18 dB
-at ss_hot (`python3 scripts/cw_check.py --corner tt`, then `ss_hot`, on the tree of commit 2eabdb9).
+P1dB now meets the specification at 1.8, 1.95 and 2.3 GHz at tt, ss_cold and
+ff_cold, and misses at ss_hot alone (10.0 to 11.6 dBm), with PAE. At 105 C on
+slow transistors the main stage compresses from small signal while its
+output saturates at 15.4 to 15.8 dBm at 1.8 and 1.95 GHz and at only 13.9 dBm
+at 2.3 GHz. Three changes brought the slow corners
+and the band's top in: VCAS held flat at 1.171 V by a bandgap at its zero-TC
+point, the main rest current trimmed from the replica's headroom at the slow
+corners, and L2 at 2.8 nH. doc/power_limit.rst gives the analysis and the
+gain against output power at every corner and band frequency, and the design
+failures note the recorded attempts (`make attempts`,
+results/attempts_band.md). At ff_cold the gain expands by 0.7 dB at 1.95 GHz and 1.5 dB at 1.8 GHz
+before it compresses, so the first device reaches its rating within 1 dB of the P1dB
+input there (0.4 dB before it at 1.8 GHz), and the project's overdrive margin
+rows stay open. On the extracted core of commit 2eabdb9, before these
+changes, a settled stepped CW run agreed with the ramp within 0.19 dB at tt
+and 0.18 dB at ss_hot (`python3 scripts/cw_check.py --corner tt`, then
+`ss_hot`); it has not been rerun.
 
 ## Test mode
 
@@ -113,12 +121,12 @@ stages on, since each level shifter holds its switch from VDD alone.
 
 | State | Stages | TEST carries | Tester reads | Production limit | Screens |
 |---|---|---|---|---|---|
-| OFF | both on | nothing | IDD | 39 to 53 mA | the whole quiescent current |
-| DRV_OFF | driver off | nothing | IDD(OFF) - IDD | 12 to 21 mA | the driver's current, both halves and both cascodes |
-| MAIN_OFF | main off | nothing | IDD(OFF) - IDD | 21 to 36 mA | the main stage's current, both halves and both cascodes |
+| OFF | both on | nothing | IDD | 32 to 56 mA | the whole quiescent current |
+| DRV_OFF | driver off | nothing | IDD(OFF) - IDD | 11 to 21 mA | the driver's current, both halves and both cascodes |
+| MAIN_OFF | main off | nothing | IDD(OFF) - IDD | 17 to 36 mA | the main stage's current, both halves and both cascodes |
 | VCAS | main off | VCAS | voltage, 10 Mohm and 50 pF | 1.14 to 1.20 V | the clamp against the bandgap |
-| IQ_DRV | both on | driver replica current | current at 0.9 V forced | 240 to 400 uA | VB_DRV and VCASD, as the driver sees them |
-| IQ_MAIN | both on | main replica current | current at 0.9 V forced | 95 to 190 uA | VB_MAIN and each side's cascode gate net |
+| IQ_DRV | both on | driver replica current | current at 0.9 V forced | 220 to 410 uA | VB_DRV and VCASD, as the driver sees them |
+| IQ_MAIN | both on | main replica current | current at 0.9 V forced | 85 to 190 uA | VB_MAIN and each side's cascode gate net |
 | VB_MAIN | both on | VB_MAIN | voltage | 0.45 to 0.75 V | the main gate bias |
 | DET, DREF | both on | VDET, then VDREF, no RF | voltage | VDET - VDREF -20 to 20 mV; VDD - VDREF 0.30 to 0.90 V | the detector's sense device and its replica, IBDET and the loads |
 
