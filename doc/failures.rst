@@ -490,7 +490,10 @@ P1dB at the band's top
    1.8 and 1.95 GHz. Below 2.8 nH the ff_cold stage expands further and its
    cascode passes its rating at P1dB (``l2_2.6`` attempt). The change also
    moved the model's IMD3 by 1.5 to 2.2 dB toward the row at every corner,
-   to -28.99 dBc at tt and -23.23 at ss_hot.
+   to -28.99 dBc at tt and -23.23 at ss_hot, and on the interstage map
+   (``make interstage``, schematic at tt) the pairs beside the design went
+   from -27.64 and -24.91 dBc to -23.71 and -23.32 dBc, with no pair left at
+   -30 dBc. L1 has not been retuned for it; P1dB across the band came first.
 
 A main stage at 16 mA rested tt in triode
    Raising the trim's cap to 16 mA a side gave ff_cold a flatter gain (stress
