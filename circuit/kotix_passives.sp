@@ -19,6 +19,8 @@
 * 2.3 GHz too; at 3.2 nH that growth ended near 2 GHz and P1dB at 2.3 GHz was 1.4 dB lower at tt.
 * Below 2.8 nH the ff_cold stage expands further and its cascode passes its rating at P1dB.
 .param l2_l = 2.8n
+* Keep the primary near 2.4 nH: a sixth of it is all that the drains' 2f0 common mode sees, and
+* 0.6 nH more there cost 0.85 dB of P1dB at 2.3 GHz at tt.
 .param xfmr_l = 2.4n
 
 .subckt kotix_passives rfin drv_inp drv_inn vb_drv drvp drvn tap_drv mainp mainn vb_main

@@ -117,11 +117,11 @@ agreed in every printed digit.
 Results
 -------
 
-The figures below are from ``make crossings``, started on 2026-12-22 at 05:11 UTC on
-commit 50b81f3, the circuit of the test-mode work (results/crossings.md).
-The 24 runs took 1297 s of CPU and 675 s of wall time with two at once, on a
-machine shared with ``make defects`` for part of the time. A value marked
-"miss" is outside the specification's limit.
+The figures below are from ``make crossings``, started on 2026-12-23 at 01:04 UTC on
+commit c226043, the circuit of the band work (results/crossings.md).
+The 24 runs took 1236 s of CPU and 610 s of wall time with two at once, on a
+machine shared with ``make attempts``. A value marked "miss" is outside the
+specification's limit.
 
 .. list-table::
    :header-rows: 1
@@ -138,30 +138,30 @@ machine shared with ``make defects`` for part of the time. A value marked
    * - sparam
      - S21 at 1.8 GHz (dB)
      - min 16
-     - 19.74
-     - 21.46
-     - 15.53 miss
-     - 17.68
-     - 14.93 miss
-     - 22.12
+     - 20.13
+     - 21.62
+     - 16.64
+     - 18.26
+     - 15.19 miss
+     - 23.03
    * - sparam
      - S21 at 2.05 GHz (dB)
      - min 16
-     - 21.40
-     - 22.55
-     - 19.09
-     - 19.60
-     - 18.48
-     - 23.30
+     - 21.52
+     - 22.42
+     - 19.74
+     - 19.91
+     - 18.38
+     - 23.85
    * - sparam
      - S21 at 2.3 GHz (dB)
      - min 16
-     - 20.31
-     - 19.79
-     - 19.32
-     - 19.60
-     - 18.70
-     - 20.67
+     - 20.29
+     - 19.71
+     - 19.81
+     - 19.69
+     - 18.44
+     - 21.28
    * - sparam
      - K, least
      - min 1
@@ -172,9 +172,11 @@ machine shared with ``make defects`` for part of the time. A value marked
      - 2.248
      - 1.861
    * - sparam
-     - abs(Delta), greatest
+     - \
+     - Delta\
+     - , greatest
      - max 1
-     - 0.9382
+     - 0.9383
      - 0.9429
      - 0.9317
      - 0.9312
@@ -183,48 +185,48 @@ machine shared with ``make defects`` for part of the time. A value marked
    * - function
      - gain, 1.95 GHz at -20 dBm (dB)
      - min 16
-     - 21.00
+     - 21.24
      - 22.35
-     - 18.14
-     - 19.10
-     - 17.46
-     - 23.20
+     - 18.91
+     - 19.53
+     - 17.50
+     - 23.84
    * - function
      - quiescent current (mA)
-     -  
-     - 44.7
-     - 44.6
-     - 47.6
-     - 44.7
-     - 46.1
-     - 47.8
+     -
+     - 40.8
+     - 40.5
+     - 47.2
+     - 40.9
+     - 41.1
+     - 47.4
    * - function
      - VCAS shift at VDDD up (mV)
-     -  
-     - 0.03
-     - 0.13
-     - 0.04
+     -
      - 0.00
-     - 0.12
-     - 0.04
+     - 0.00
+     - 0.03
+     - 0.00
+     - 0.05
+     - 0.03
    * - function
      - VB_MAIN shift at VDDD up (mV)
-     -  
-     - 0.02
-     - 0.07
-     - 0.02
+     -
      - 0.00
-     - 0.07
+     - 0.00
+     - 0.01
+     - 0.00
+     - 0.01
      - 0.01
    * - detector
      - error, 3 to 14 dBm (dB)
      - max 3
      - 0.95
-     - 0.96
+     - 0.97
      - 1.16
-     - 0.95
+     - 0.94
      - 1.14
-     - 1.01
+     - 1.03
    * - testmode
      - states outside limits
      - max 0
@@ -238,13 +240,14 @@ machine shared with ``make defects`` for part of the time. A value marked
 Every run finished. Every block works at every crossing, and the detector,
 the test mode, K and abs(Delta) meet their limits everywhere.
 
-Two gain figures miss, both at 1.8 GHz with fast passives at 105 C: 14.93 dB
-with slow transistors (ss_hot_bcs) and 15.53 dB with fast ones at 1.65 V
-(ff_hot_low). Fast capacitors tune the balun, the interstage and the
-transformer higher, so the band moves up and its low edge loses gain, and at
-105 C the transistors leave too little gain to absorb that shift. The
-sign-off corner ss_hot has slow passives, which move the band down instead.
-Both cases are listed in the pending list.
+One gain figure misses: 15.19 dB at 1.8 GHz with slow transistors and fast
+passives at 105 C (ss_hot_bcs). Fast capacitors tune the balun, the
+interstage and the transformer higher, so the band moves up and its low edge
+loses gain, and at 105 C the slow transistors leave too little gain to absorb
+that shift. The sign-off corner ss_hot has slow passives, which move the band
+down instead. The case is listed in the pending list. With fast transistors
+at 1.65 V (ff_hot_low) the same edge read 15.53 dB before L2 went to 2.8 nH
+and the main stage's rest current was trimmed, and reads 16.64 dB now.
 
 The function bench now brings VDDD up 2 us after the supply ramp, once the
 bias has settled, and VCAS moves at most 0.13 mV when it does. An earlier run

@@ -265,7 +265,12 @@ review figures from ``python3 scripts/review.py`` on the same tree.
        wiring capacitance; no separate run has checked that reading. Open in part:
        the extraction holds capacitance only, so the wire resistance of the
        failing case is not simulated (core_wire_resistance in the pending
-       list), and P1dB stays open at ss_cold and ss_hot as in DR15
+       list), and P1dB stays open at ss_hot as in DR15. On the circuit of
+       commit c69f44d (``make signoff``, extracted) P1dB is 15.12 / 14.79 /
+       10.02 / 16.99 dBm at 1.95 GHz, 15.25 / 14.78 / 10.75 / 16.95 at
+       1.8 GHz and 14.18 / 14.80 / 11.62 / 16.23 at 2.3 GHz; the differences
+       against the schematic above are those of commit 523f4e7 and have not
+       been measured again
    * - DR23
      - Every operating point needed gmin stepping
      - Risk
@@ -439,8 +444,12 @@ review figures from ``python3 scripts/review.py`` on the same tree.
        tank sits above the band, so its swing grows with drive at 2.3 GHz too
      - ``ramp`` (``make signoff`` on commit c69f44d, extracted): P1dB at 1.8 / 1.95 / 2.3 GHz 15.25 / 15.12 / 14.18 dBm
        at tt and 14.78 / 14.79 / 14.80 at ss_cold (12.83 and 13.15 at
-       2.3 GHz before). The transformer and L2 attempts are in results/
-       attempts_band.md
+       2.3 GHz before). Stress at P1dB at ff_cold 0.977 at 2.3 GHz, 0.996
+       at 1.95 GHz and 1.018 at 1.8 GHz (DR39). In 27 exploration runs of
+       the windings and capacitors, 2.3 GHz at tt reached at most 13.65 dBm,
+       and the primary's inductance also sets what the drains' 2f0 common
+       mode sees (design failures). The transformer and L2 attempts are in
+       results/attempts_band.md
    * - DR39
      - An absolute maximum input at the ff_cold part's own compression point
      - Risk

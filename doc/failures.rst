@@ -502,6 +502,31 @@ A main stage at 16 mA rested tt in triode
    1.95 GHz and 13.60 at 2.3 GHz (``signoff sim`` of the ramp on copies of
    the working tree with the cap raised, not kept). The cap stays at 14 mA.
 
+P1dB at ss_hot after the band work
+   With the trim, VCAS flat and L2 at 2.8 nH, P1dB at ss_hot is 10.02 dBm at
+   1.95 GHz, 10.75 at 1.8 GHz and 11.62 at 2.3 GHz, and PAE 11.8 %. The
+   slow, hot main stage compresses from small signal, the interstage hides
+   less of it than at the other corners, and at 2.3 GHz the largest output
+   is 13.9 dBm (The power limit). ``make attempts`` (results/attempts_band.md,
+   extracted core, commit c226043) records the attempts on the whole circuit,
+   each at tt, ss_cold and ss_hot at 1.95 and 2.3 GHz. At ss_hot:
+
+   1. Without the trim (14 mA a side at every corner): 9.00 and 10.53 dBm,
+      PAE 9.3 %; ss_cold falls to 13.89 dBm at 1.95 GHz.
+   2. The trim's target 15 % higher: 10.36 and 11.76 dBm, PAE 12.6 %, gain
+      at 2.3 GHz 16.45 dB. It also trims tt, and the model's IMD3 then reads
+      -25.28 dBc at ss_cold and -28.69 at tt, 0.3 dB inside the row at
+      ss_cold (``signoff sim`` of the model bench on copies of the tree with
+      the target raised, not kept), so the target stays.
+   3. L2 at 3.2 nH: 10.25 and 9.32 dBm; tt falls to 12.65 dBm at 2.3 GHz.
+   4. L2 at 2.6 nH: 9.71 and 12.53 dBm; ff_cold's cascode passes its rating
+      at P1dB (1.010 at 1.95 GHz in an exploration run, not kept).
+   5. The transformer at the hand model's 3.3 nH, 0.4 pF and 0.5 pF: 9.27 and
+      11.49 dBm, and tt falls to 14.40 and 13.43 dBm.
+
+   None reaches 14 dBm at ss_hot. The rows stay in the pending list with the
+   best figures, which are the design's at 1.95 and 1.8 GHz.
+
 Model and faults
 ----------------
 

@@ -104,10 +104,9 @@ their 14 mA.
    CG current gain at 1.95 GHz, drawn               0.855  0.855    0.811   0.903
    ===============================================  =====  =======  ======  =======
 
-At ss_cold the trim brought P1dB from 13.98 to 14.7 dBm at 1.95 GHz before
-L2 changed. At ss_hot it gives about 0.9 dB, and a deeper trim gives a
-little more at the cost of gain at 2.3 GHz (the ``no_trim`` and
-``deeper_trim`` attempts).
+Without the trim (the ``no_trim`` attempt, results/attempts_band.md) P1dB
+at 1.95 GHz is 13.89 dBm at ss_cold and 9.00 dBm at ss_hot, against 14.79 and
+10.02 dBm with it, and the trim costs 0.9 dB of gain at 2.3 GHz at ss_hot.
 
 The stage benches
 -----------------
@@ -177,10 +176,13 @@ reasons that the runs above separate:
 
 The recorded attempts (results/attempts_band.md, and the cascode attempts of
 results/attempts.md on an earlier circuit) each move ss_hot by a fraction of
-that. The trim gives about 0.9 dB, a deeper trim about 0.3 dB more at the
-cost of gain at 2.3 GHz, L2 at 2.8 nH against 3.2 nH about 0.7 dB at 1.95
-GHz and 2.9 dB at 2.3 GHz, a 3 mm cascode about 0.6 dB with 2.3 GHz's gain
-under the row, and the transformer's retunes nothing measurable. Closing the
+that, at 1.95 GHz against the design's 10.02 dBm. The trim gives 1.0 dB
+(``no_trim``, 9.00 dBm), a target 15 % higher 0.3 dB more (``deeper_trim``,
+10.36 dBm, with 16.45 dB of gain left at 2.3 GHz), and L2 at 3.2 nH 0.2 dB
+more at 1.95 GHz but 2.3 dB less at 2.3 GHz (``l2_3.2``). The hand model's
+transformer loses 0.75 dB (``transformer``), and a 3 mm cascode gained about
+0.6 dB on an earlier circuit with 2.3 GHz's gain under the row
+(``wide_cascode``). Closing the
 4 dB would take a CG gate swinging well beyond its CS gate's in phase, with a
 driver able to deliver about 3 dB more into the gates, or a VCAS above the
 specification's 1.2 V. We hold the P1dB and PAE rows at ss_hot as out of
