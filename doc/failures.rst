@@ -524,8 +524,10 @@ P1dB at ss_hot after the band work
    5. The transformer at the hand model's 3.3 nH, 0.4 pF and 0.5 pF: 9.27 and
       11.49 dBm, and tt falls to 14.40 and 13.43 dBm.
 
-   None reaches 14 dBm at ss_hot. The rows stay in the pending list with the
-   best figures, which are the design's at 1.95 and 1.8 GHz.
+   None reaches 14 dBm at ss_hot. The best figures among them, 10.36 dBm at
+   1.95 GHz (target raised) and 12.53 dBm at 2.3 GHz (L2 at 2.6 nH), each
+   cost a row that the design meets, and the rows stay in the pending list
+   with them.
 
 Model and faults
 ----------------
