@@ -100,10 +100,13 @@ ramp runs up to 277 s extracted, 15 % over its 240 s target, at ss_cold and
 time.
 
 The make targets outside CI took, on the same machine while other runs shared
-it: ``make interstage`` 1349 s of ngspice CPU, ``make crossings`` 1118 s of CPU
-in 935 s of wall time, ``make attempts`` 28 runs at four at once, and ``python3
-scripts/cw_check.py`` 415 to 460 s for the CW steps and 232 to 265 s for the
-ramp.
+it: ``make interstage`` 1509 s of ngspice CPU, ``make crossings`` 1236 s of CPU
+in 610 s of wall time, ``make power`` 701 s of CPU in 379 s of wall time (and
+about 20 s to read the sign-off ramps), ``make attempts`` 54 runs at six at
+once in about 31 minutes of wall time, ``make defects`` 44 runs at five at
+once in about 5 minutes, and ``python3 scripts/cw_check.py`` 415 to 460 s for
+the CW steps and 232 to 265 s for the ramp. All of these but ``cw_check`` ran
+on the circuit of the band work (2026-12-23).
 
 Saved vectors
 -------------

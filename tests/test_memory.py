@@ -1,23 +1,13 @@
 """Known-answer tests of the two-tone measurement and the memory check (scripts/twotone.py, scripts/memory.py)."""
 
-import importlib.util
 import math
 import os
-import pathlib
 
 import numpy as np
 import pytest
 
 from kotix import kit, measure
-
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from tests.loader import load
 
 
 twotone = load("twotone")

@@ -1,22 +1,12 @@
 """Known-answer tests of the chain on the sign-off ramps (scripts/power_limit.py)."""
 
-import importlib.util
 import math
-import pathlib
 
 import numpy as np
 import pytest
 
 from kotix import measure
-
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from tests.loader import load
 
 
 power_limit = load("power_limit")
