@@ -311,12 +311,12 @@ review figures from ``python3 scripts/review.py`` on the same tree.
      - Read VCAS in the VCAS state, with the main stage still off from
        MAIN_OFF. VCAS comes from a plain 120 uA source into the clamp (DR31),
        so the clamp alone sets the level in every state
-     - ``make defects`` on commit d908006: each missing clamp device moves
+     - ``make defects`` on commit 2d881a4: each missing clamp device moves
        VCAS outside 1.14 to 1.20 V at every corner, and every other defect
        but the single missing finger is caught at every corner with the
        limits of the new bias. Good dies read 1.167 to 1.176 V over the
-       corners and the samples at tt and ss_cold (``signoff sim`` of the
-       testmode bench on a copy of that tree)
+       corners and the samples at tt and ss_cold (``make signoff`` on commit
+       c69f44d)
    * - DR28
      - A kick near P1dB would read as stress
      - Risk, a false stress figure

@@ -457,7 +457,8 @@ The VB_MAIN step row read microvolts once the trim took the step out
    VB_MAIN to its level, so the remaining step was a few percent of the
    excursion, and at ss_cold the row read 1378 ns and 7497 % of overshoot
    for a clean, overdamped return (``signoff sim`` of the loops bench on a
-   copy of commit 3952d61). Where the step no longer holds half of its
+   copy of the working tree before commit 3952d61, with the trim's output
+   capacitor at 2 pF). Where the step no longer holds half of its
    excursion, the band is now 1 % of the excursion and the overshoot is the
    swing past the final value on the way back, against the excursion. Where
    the step holds, the row reads as before. The trim's 2 pF output capacitor

@@ -108,7 +108,7 @@ the main step read lower there than at tt, and the limits below 21 mA of
 main step and 39 mA of IDD follow. A dead main half still steps IDD by 11.8
 to 14.6 mA, under the 17 mA limit, and ``make defects`` catches every defect
 but the single missing finger at every corner (results/testmode_defects.md,
-on commit d908006). The mismatch samples draw each device anew once the
+on commit 2d881a4). The mismatch samples draw each device anew once the
 netlist changes, and the new draw spreads IDD about twice as wide at tt as
 the old, where the trim does not act, so much of the wider limit is the
 eight-sample estimate and not the circuit.

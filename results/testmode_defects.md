@@ -1,6 +1,6 @@
 # Test mode against planted die defects
 
-Run by `make defects` on 2026-12-22 23:38 UTC from commit d908006-dirty (a -dirty suffix marks uncommitted changes outside results/), schematic. Each defect is a patch under tests/cases/defects applied to a copy of the project, and the testmode bench runs once at each corner with no mismatch. A defect is caught where at least one reading leaves its production limit.
+Run by `make defects` on 2026-12-23 01:29 UTC from commit 2d881a4 (a -dirty suffix marks uncommitted changes outside results/), schematic. Each defect is a patch under tests/cases/defects applied to a copy of the project, and the testmode bench runs once at each corner with no mismatch. A defect is caught where at least one reading leaves its production limit.
 
 | Defect | tt | ss_cold | ss_hot | ff_cold | Verdict |
 |---|---|---|---|---|---|
@@ -12,7 +12,7 @@ Run by `make defects` on 2026-12-22 23:38 UTC from commit d908006-dirty (a -dirt
 | detector_sense_missing | det_zero_mv 531 mV | det_zero_mv 455.6 mV | det_zero_mv 712.3 mV | det_zero_mv 388.2 mV | caught at every corner |
 | driver_cascode_gate_grounded | drv_step_ma 8.155 mA | drv_step_ma 7.757 mA | drv_step_ma 8.042 mA | drv_step_ma 8.343 mA | caught at every corner |
 | driver_cs_half_missing | drv_step_ma 8.155 mA | drv_step_ma 7.757 mA | drv_step_ma 8.042 mA | drv_step_ma 8.343 mA | caught at every corner |
-| main_cascode_gate_grounded | idd_off_ma 17.91 mA; main_step_ma 0.00879 mA; vcas_v 0.5755 V; iq_main_ua 0.6451 uA; vb_main_v 1.758 V | idd_off_ma 16.87 mA; main_step_ma -0.1616 mA; vcas_v 0.5003 V; iq_main_ua 0.000618 uA; vb_main_v 1.616 V | idd_off_ma 22.75 mA; main_step_ma 5.186 mA; vcas_v 0.7827 V; iq_main_ua 24.57 uA; vb_main_v 1.533 V | idd_off_ma 18.23 mA; main_step_ma -0.171 mA; vcas_v 0.4065 V; iq_main_ua 0.0009242 uA; vb_main_v 1.912 V | caught at every corner |
+| main_cascode_gate_grounded | idd_off_ma 17.91 mA; main_step_ma 0.00879 mA; vcas_v 0.5755 V; iq_main_ua 0.6451 uA; vb_main_v 1.758 V | idd_off_ma 16.87 mA; main_step_ma -0.1616 mA; vcas_v 0.5003 V; iq_main_ua 0.000618 uA; vb_main_v 1.616 V | idd_off_ma 22.75 mA; main_step_ma 5.186 mA; vcas_v 0.7828 V; iq_main_ua 24.57 uA; vb_main_v 1.533 V | idd_off_ma 18.23 mA; main_step_ma -0.171 mA; vcas_v 0.4065 V; iq_main_ua 0.0009242 uA; vb_main_v 1.912 V | caught at every corner |
 | main_cs_half_missing | main_step_ma 14.27 mA | idd_off_ma 28.72 mA; main_step_ma 11.8 mA | idd_off_ma 29.23 mA; main_step_ma 11.78 mA | main_step_ma 14.59 mA | caught at every corner |
 | main_cs_one_finger_missing | all within | all within | all within | all within | not seen, as expected of a DC screen |
 
