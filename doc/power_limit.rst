@@ -42,11 +42,11 @@ and every figure is in results/power_limit.md).
    largest output at 2.3 GHz        16.45  16.11    13.92   17.51
    ===============================  =====  =======  ======  =======
 
-At tt and ss_cold the gain stays within 0.4 dB of its small-signal value up
+At tt and ss_cold the gain stays within 0.5 dB of its small-signal value up
 to 13 dBm and then breaks, so P1dB lies 1.3 to 2.3 dB under the largest
 output at every band frequency. ff_cold first expands, by 0.7 dB at 1.95 GHz
-and 1.5 dB at 1.8 GHz, which pushes its 1 dB point to within 0.3 dB of its
-largest output. That is where the main cascode reaches its rated voltage, so
+and 1.5 dB at 1.8 GHz, which pushes its 1 dB point to within 0.9 to 1.3 dB
+of its largest output. That is where the main cascode reaches its rated voltage, so
 the input at which the first device reaches its rating lies only 0.3 dB past
 the P1dB input at 1.95 GHz and 0.4 dB before it at 1.8 GHz. ss_hot droops
 from small signal: 0.26 dB down at 4 dBm out, 0.66 dB at 8 dBm and 1.0 dB at
@@ -72,10 +72,11 @@ most of it: as the drive grows, the swing at the main gates grows faster than
 the driver's drain swing, by 2.6 to 5.0 dB at 1.95 GHz. That growth is what
 L2 sets. At 3.2 nH it ended near 2 GHz, and at 2.3 GHz P1dB was 12.83 dBm at
 tt and 13.15 dBm at ss_cold (``make signoff`` on commit c60f5c4). At 2.8 nH
-the interstage gives 3.1 to 4.2 dB at 2.3 GHz and P1dB there is 14.18 and
-14.80 dBm. Below 2.8 nH the same growth at ff_cold carries the 1 dB point
-further into saturation, and the cascode passes its rating at P1dB
-(``l2_2.6`` in results/attempts_band.md).
+the interstage gives 3.1 and 4.2 dB at 2.3 GHz at tt and ss_cold, and P1dB
+there is 14.18 and 14.80 dBm. Below 2.8 nH the same growth at ff_cold carries
+the 1 dB point further into saturation, and the cascode passes its rating at
+P1dB: 1.010 at 1.95 GHz with L2 at 2.6 nH (an exploration run, not kept; the
+``l2_2.6`` attempt in results/attempts_band.md gives the other corners).
 
 The main stage's rest point
 ---------------------------
@@ -138,8 +139,8 @@ at tt, 11.70 at ss_cold, 9.13 at ss_hot and 15.20 at ff_cold. At its P1dB the
 CS drain at the current peak is 0.12 to 0.17 V while the drain itself stays
 0.36 to 0.89 V above ground, and the CG gate has risen 0.13 to 0.19 V above
 VCAS. With an ideal source that moves the CG gate at 1.7 times the CS gate's
-swing, the stage gains 1.2 to 5.1 dB of P1dB (14.24 dBm at ss_hot), so the CG gate's drive is still
-the stage's own lever. A stepped CW run settles at 0.96 to 1.00 dB of
+swing, the stage gains 1.2 to 5.1 dB of P1dB (14.24 dBm at ss_hot), so the
+CG gate's drive is still the stage's own lever. A stepped CW run settles at 0.96 to 1.00 dB of
 compression at the ramp's P1dB, and at ss_hot trap integration at reltol
 1e-5 moves it by 0.01 dB.
 
@@ -160,8 +161,8 @@ At ss_hot the whole circuit compresses by 1 dB at 10.0 dBm at 1.95 GHz
 (10.75 at 1.8 GHz, 11.62 at 2.3 GHz), while its largest output is 15.8 dBm
 (15.4 and 13.9 dBm). At 2.3 GHz no drive reaches 14 dBm. At 1.8 and
 1.95 GHz, 14 dBm would need the 1 dB point within 1.4 to 1.8 dB of the
-largest output, which tt and ss_cold manage and ss_hot does not, for three
-reasons that the runs above separate:
+largest output, while ss_hot's lies 4.7 to 5.8 dB under it (1.3 to 2.3 dB at
+tt and ss_cold), for three reasons that the runs above separate:
 
 - The main stage compresses from small signal. Alone at 1.95 GHz it is
   3.2 dB into compression at 14 dBm at ss_hot, against 1.8 to 1.9 dB at tt
@@ -182,8 +183,8 @@ that, at 1.95 GHz against the design's 10.02 dBm. The trim gives 1.0 dB
 more at 1.95 GHz but 2.3 dB less at 2.3 GHz (``l2_3.2``). The hand model's
 transformer loses 0.75 dB (``transformer``), and a 3 mm cascode gained about
 0.6 dB on an earlier circuit with 2.3 GHz's gain under the row
-(``wide_cascode``). Closing the
-4 dB would take a CG gate swinging well beyond its CS gate's in phase, with a
-driver able to deliver about 3 dB more into the gates, or a VCAS above the
-specification's 1.2 V. We hold the P1dB and PAE rows at ss_hot as out of
+(``wide_cascode``). Closing the 4 dB would take a CG gate swinging well
+beyond its CS gate's in phase (the stage alone reaches 14.24 dBm at ss_hot
+with an ideal source at 1.7 times), and a driver able to deliver about 3 dB
+more into the gates than its 2.2 mW at its own 1 dB point there. We hold the P1dB and PAE rows at ss_hot as out of
 reach on this analysis and list them with their best figures.
