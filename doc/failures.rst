@@ -447,8 +447,8 @@ The slow corners rested the main CS in triode
    point, so VCAS is 1.171 V at every corner, and an amplifier trims the main
    rest current down from 14 mA a side wherever the replica CS's drain falls
    below a target near its VDSAT. The drain now rests at 0.182 V at ss_cold
-   and 0.208 V at ss_hot, and P1dB at ss_cold is 14.79 dBm (13.98 before,
-   with L2's change below as well). The ``no_trim`` attempt of ``make
+   and 0.208 V at ss_hot, and P1dB at ss_cold is 14.79 dBm (13.98 on commit
+   c60f5c4, with L2's change below as well). The ``no_trim`` attempt of ``make
    attempts`` is the same circuit without the trim.
 
 The VB_MAIN step row read microvolts once the trim took the step out
@@ -489,9 +489,11 @@ P1dB at the band's top
    2.8 nH instead of 3.2 nH puts the gate's tank above the band: P1dB is
    14.18 dBm at tt and 14.80 at ss_cold at 2.3 GHz, and 14.78 to 15.25 at
    1.8 and 1.95 GHz. Below 2.8 nH the ff_cold stage expands further and its
-   cascode passes its rating at P1dB (``l2_2.6`` attempt). The change also
-   moved the model's IMD3 by 1.5 to 2.2 dB toward the row at every corner,
-   to -28.99 dBc at tt and -23.23 at ss_hot, and on the interstage map
+   cascode passes its rating at P1dB (1.010 at 1.95 GHz with 2.6 nH, an
+   exploration run, not kept). The band work moved the model's IMD3 by 1.5
+   to 2.2 dB toward the row at every corner, to -28.99 dBc at tt and -23.23
+   at ss_hot, most of it with L2: the trim alone moved it by 0.2 to 0.4 dB
+   at the slow corners (exploration runs, not kept). On the interstage map
    (``make interstage``, schematic at tt) the pairs beside the design went
    from -27.64 and -24.91 dBc to -23.71 and -23.32 dBc, with no pair left at
    -30 dBc. L1 has not been retuned for it; P1dB across the band came first.
