@@ -93,6 +93,10 @@ Extracted: ``make signoff`` on commit 523f4e7 (2026-12-22, 08:23 to 08:37
 UTC, 8 cores, nothing else running), 13 min 48 s of wall time with the
 extraction, ``signoff run signoff/kotix.toml`` (spec check 743 s, faults
 check 52 s) and ``signoff run signoff/kotix_core.toml`` (under a minute).
+The clean-clone ``.ci/run`` of commit 04bf599 (2026-12-23, 01:30 to 01:50
+UTC, 8 cores, nothing else running, empty HOME) took 20 min 10 s with the
+builds, the unit tests, the spec check (841 s), the faults check (322 s) and
+``signoff run signoff/kotix_core.toml``.
 Schematic: ``signoff sim signoff/kotix.toml sparam function ramp testmode
 loops detector --schematic`` on the same commit (11:41 to 11:51 UTC). The
 ramp runs up to 277 s extracted, 15 % over its 240 s target, at ss_cold and
@@ -103,8 +107,8 @@ The make targets outside CI took, on the same machine while other runs shared
 it: ``make interstage`` 1509 s of ngspice CPU, ``make crossings`` 1236 s of CPU
 in 610 s of wall time, ``make power`` 701 s of CPU in 379 s of wall time (and
 about 20 s to read the sign-off ramps), ``make attempts`` 54 runs at six at
-once in about 31 minutes of wall time, ``make defects`` 44 runs at five at
-once in about 5 minutes, and ``python3 scripts/cw_check.py`` 415 to 460 s for
+once in about 31 minutes of wall time, ``make defects`` 44 runs at eight at
+once in about 4 minutes, and ``python3 scripts/cw_check.py`` 415 to 460 s for
 the CW steps and 232 to 265 s for the ramp. All of these but ``cw_check`` ran
 on the circuit of the band work (2026-12-23).
 
