@@ -95,12 +95,12 @@ xn_clcasb vcas vcasd cl_db vss sg13_hv_nmos w=120u l=1u ng=12
 xp_hdsrc head_ref bg_g vdd vdd sg13_hv_pmos w=50u l=1u ng=5 $ 20 uA from the bandgap, wide for matching
 xr_head head_ref vss vss rsil w=0.5u l=650u $ 9.1 kohm
 xp_hdtail hd_tail pbias vdd vdd sg13_hv_pmos w=10u l=2u ng=1 $ 0.2x, 10 uA
-xp_hdmid hd_out main_mid hd_tail vdd sg13_hv_pmos w=100u l=2u ng=10
-xp_hdref hd_m head_ref hd_tail vdd sg13_hv_pmos w=100u l=2u ng=10
-xn_hdm hd_m hd_m vss vss sg13_hv_nmos w=10u l=2u ng=1
-xn_hdo hd_out hd_m vss vss sg13_hv_nmos w=10u l=2u ng=1
-xc_hd hd_out vss cap_cmim w=12u l=12u
-xn_hdsink vb_main hd_out hd_lim vss sg13_hv_nmos w=10u l=1u ng=1
+xp_hdmid hd_out main_mid hd_tail vdd sg13_hv_pmos w=100u l=2u ng=10 $ weak inversion at 5 uA, 200 um2 for a small offset
+xp_hdref hd_m head_ref hd_tail vdd sg13_hv_pmos w=100u l=2u ng=10 $ as xp_hdmid
+xn_hdm hd_m hd_m vss vss sg13_hv_nmos w=10u l=2u ng=1 $ long for the amplifier's gain
+xn_hdo hd_out hd_m vss vss sg13_hv_nmos w=10u l=2u ng=1 $ as xn_hdm
+xc_hd hd_out vss cap_cmim w=12u l=12u $ 0.2 pF; 2 pF left VB_MAIN 1.4 us to settle at ss_cold
+xn_hdsink vb_main hd_out hd_lim vss sg13_hv_nmos w=10u l=1u ng=1 $ reaches the 60 uA limit with its gate at 1.4 V
 xn_hdlim hd_lim cl_bias vss vss sg13_hv_nmos w=120u l=4u ng=12 $ 60 uA at most, as the clamp's diode
 
 * driver cascode bias
