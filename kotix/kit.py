@@ -1,5 +1,6 @@
-"""Plain ngspice runs on the kit outside the sign-off tool: start-up file, corner headers."""
+"""Plain ngspice runs on the kit outside the sign-off tool (start-up file, corner headers), and the commit a sign-off run read."""
 
+import hashlib
 import os
 import pathlib
 import re
@@ -24,6 +25,10 @@ _PRINTING = threading.Lock()
 
 class SimulationError(RuntimeError):
     """An ngspice run that stopped, failed or left no usable output."""
+
+
+class ProvenanceError(RuntimeError):
+    """A sign-off run whose inputs match no commit of this history and not the working tree."""
 
 
 def corners():
@@ -174,3 +179,49 @@ def run(deck_text, folder, name):
     if os.waitstatus_to_exitcode(status) != 0:
         raise SimulationError(f"{name}: ngspice exited with {os.waitstatus_to_exitcode(status)}, see {log_path}")
     return text, usage.ru_utime + usage.ru_stime
+
+
+def run_commit(inputs):
+    """The commit whose files a sign-off run read, from the digests of the inputs that its report lists.
+
+    The newest commit on HEAD's history whose tracked inputs all match is named; where none does but the
+    working tree matches, HEAD with uncommitted changes.
+    """
+    if not isinstance(inputs, dict) or not inputs:
+        raise ProvenanceError("the run's report lists no inputs")
+
+    def git(*arguments, **options):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, **options)
+        if result.returncode != 0:
+            raise ProvenanceError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+        return result.stdout
+
+    tracked = set(git("ls-files", text=True).splitlines())
+    digests = {os.path.normpath(name): digest for name, digest in inputs.items()}
+    digests = {name: digest for name, digest in digests.items() if name in tracked}
+    if not digests:
+        raise ProvenanceError("the run's report names no tracked file")
+
+    commits = git("rev-list", "HEAD", text=True).split()
+    requests = "".join(f"{commit}:{name}\n" for commit in commits for name in digests)
+    blobs = git("cat-file", "--batch", input=requests.encode())
+    found, position = [], 0
+    for _ in range(len(commits) * len(digests)):
+        end = blobs.index(b"\n", position)
+        fields = blobs[position:end].split()
+        position = end + 1
+        if fields[-1] == b"missing":
+            found.append(None)
+            continue
+        size = int(fields[2])
+        found.append(hashlib.sha256(blobs[position:position + size]).hexdigest())
+        position += size + 1
+    wanted = list(digests.values())
+    for index, commit in enumerate(commits):
+        if found[index * len(wanted):(index + 1) * len(wanted)] == wanted:
+            return f"commit {commit[:12]}"
+
+    if all((ROOT / name).is_file() and hashlib.sha256((ROOT / name).read_bytes()).hexdigest() == digest
+           for name, digest in digests.items()):
+        return f"commit {commits[0][:12]} with uncommitted changes"
+    raise ProvenanceError("the run's inputs match no commit of this history and not the working tree; run signoff again")

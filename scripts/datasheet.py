@@ -3,13 +3,11 @@
 import argparse
 import csv
 import datetime
-import hashlib
 import io
 import json
 import math
 import pathlib
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -18,7 +16,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from kotix import measure  # noqa: E402
+from kotix import kit, measure  # noqa: E402
 import detector as detector_bench  # noqa: E402
 import ramp_post  # noqa: E402
 import sparam_post  # noqa: E402
@@ -96,37 +94,6 @@ def run_span(run):
         raise DatasheetError(f"{marker} is missing, so the run's start is unknown")
     start, end = (datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc) for path in (marker, report))
     return f"{start:%Y-%m-%d %H:%M} to {end:%H:%M} UTC"
-
-
-def check_inputs(report):
-    """Every file the run read is as it was then, so the run belongs to the tree we name."""
-    inputs = report.get("inputs")
-    if not isinstance(inputs, dict) or not inputs:
-        raise DatasheetError("report.json lists no inputs")
-    changed = []
-    for name, digest in inputs.items():
-        path = ROOT / name
-        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
-            changed.append(name)
-    if changed:
-        raise DatasheetError(f"the tree has changed since the run ({', '.join(changed)}); run signoff again")
-
-
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise DatasheetError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-    return result.stdout
-
-
-def commit_label(given=None):
-    if given:
-        return f"commit {git('rev-parse', '--short', given).strip()}"
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    # our own outputs do not count as local changes, since rewriting them is the point
-    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines()]
-    changed = [path for path in changed if path not in {f"doc/{name}" for name in OUTPUTS}]
-    return f"commit {commit}" + (" with local changes" if changed else "")
 
 
 def netlist_of(folder):
@@ -607,8 +574,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=pathlib.Path, default=DEFAULT_RUN, help="signoff run folder of signoff/kotix.toml")
     parser.add_argument("--out", type=pathlib.Path, default=DOC, help="folder for the PNGs and the table")
-    parser.add_argument("--commit", help="the commit that the run was made on, where HEAD has moved since "
-                        "(the run's inputs must still equal the tree's)")
     arguments = parser.parse_args()
     run = arguments.run.resolve()
     if not (run / "spec").is_dir():
@@ -618,9 +583,12 @@ def main():
     corners = config["corners"]
     rows = {row["name"]: row for row in config["rows"]}
     report = read_report(run)
-    check_inputs(report)
+    try:
+        commit = kit.run_commit(report.get("inputs"))
+    except kit.ProvenanceError as error:
+        raise DatasheetError(str(error)) from None
     values = read_values(run)
-    made = f"signoff run {run_span(run)}, {commit_label(arguments.commit)}"
+    made = f"signoff run {run_span(run)}, {commit}"
     shown = run.relative_to(ROOT) if run.is_relative_to(ROOT) else run
 
     # Everything is read and checked before anything is written, so that a

@@ -4,11 +4,9 @@ and the chain at power on the sign-off ramps."""
 import argparse
 import concurrent.futures
 import datetime
-import hashlib
 import io
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -1096,54 +1094,19 @@ def ramp_chain(folder, frequency):
     return figures
 
 
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise PowerError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-    return result.stdout
-
-
 def run_commit(ramps):
-    """The commit whose files a sign-off run read, from the digests of its tracked inputs in its report."""
+    """The commit whose files the sign-off run of these ramps read."""
     path = ramps.parent.parent / "report.json"
     try:
         inputs = json.loads(path.read_text())["inputs"]
-        named = {os.path.normpath(name): digest for name, digest in inputs.items()}
     except OSError:
         raise PowerError(f"{path} is missing, so the run's commit is unknown") from None
-    except (ValueError, KeyError, TypeError, AttributeError):
+    except (ValueError, KeyError, TypeError):
         raise PowerError(f"{path} lists no inputs") from None
-    tracked = set(git("ls-files").splitlines())
-    digests = {name: digest for name, digest in named.items() if name in tracked}
-    if not digests:
-        raise PowerError(f"{path} names no tracked file")
-
-    commits = git("rev-list", "--all", "--date-order").split()
-    requests = "".join(f"{commit}:{name}\n" for commit in commits for name in digests)
-    blobs = subprocess.run(["git", "cat-file", "--batch"], cwd=ROOT, input=requests.encode(), capture_output=True,
-                           check=True).stdout
-    found, position = [], 0
-    for _ in range(len(commits) * len(digests)):
-        end = blobs.index(b"\n", position)
-        fields = blobs[position:end].split()
-        position = end + 1
-        if fields[-1] == b"missing":
-            found.append(None)
-            continue
-        size = int(fields[2])
-        found.append(hashlib.sha256(blobs[position:position + size]).hexdigest())
-        position += size + 1
-    wanted = list(digests.values())
-    for index, commit in enumerate(commits):
-        if found[index * len(wanted):(index + 1) * len(wanted)] == wanted:
-            return f"commit {commit[:12]}"
-
-    def unchanged(name, digest):
-        return (ROOT / name).is_file() and hashlib.sha256((ROOT / name).read_bytes()).hexdigest() == digest
-
-    if all(unchanged(name, digest) for name, digest in digests.items()):
-        return f"commit {git('rev-parse', 'HEAD')[:12]} with uncommitted changes"
-    return "no commit of this repository"
+    try:
+        return kit.run_commit(inputs)
+    except kit.ProvenanceError as error:
+        raise PowerError(f"{path}: {error}") from None
 
 
 def chain_study(ramps):
