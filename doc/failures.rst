@@ -451,6 +451,25 @@ The slow corners rested the main CS in triode
    c60f5c4, with L2's change below as well). The ``no_trim`` attempt of ``make
    attempts`` is the same circuit without the trim.
 
+A flat headroom target cut ss_cold to the sink's limit
+   The first target was a 0.2 V tap on the VCAS divider, flat over
+   temperature. The CS's VDSAT rises with temperature (0.185 V at -40 C,
+   0.221 V at 105 C at tt), and at -40 C the cascode's VGS hardly moves with
+   current, so at ss_cold the trim ran into its 60 uA limit and left the stage
+   at 10.4 mA a side while its drain still sat under 0.2 V (whole-circuit
+   operating point on the working tree, not kept). The target is now a
+   bandgap current in rsil, a third of it PTAT, which rises 0.2 mV/K with
+   VDSAT, and ss_cold rests at 11.8 mA.
+
+The old production limits failed good dies after the trim
+   With the slow corners at about 12 mA a side, the testmode bench's
+   mismatch samples at ss_cold read IDD down to 38.2 mA and a main step of
+   21.0 mA, under the limits of 39 and 21 mA, and two of eight samples
+   failed (``signoff sim`` of the testmode bench on a copy of commit
+   3952d61's tree). The limits were derived again by their rule, the corners
+   widened by four sigma of the samples, and ``make defects`` still catches
+   every defect but the single missing finger (doc/test_mode.rst).
+
 The VB_MAIN step row read microvolts once the trim took the step out
    The loops bench's VB_MAIN step row measured the settling to within 1 % of
    the step that remains 1.4 us later. Where the trim acts, it returns

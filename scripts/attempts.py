@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 from kotix import kit  # noqa: E402
 
 FOLDER = ROOT / "build" / "attempts"
-BENCHES = ("sparam", "ramp")
 FIGURES = ("gain_1800_db", "gain_2050_db", "gain_2300_db", "k_min", "gain_ss_db", "p1db_dbm", "pae_p1db_pct",
            "stress_ratio")
 BAND_FIGURES = ("overdrive_margin_db", "main_drain_rest_v")
