@@ -86,11 +86,11 @@ new and not yet on the pending list when it started; they are now, with every
 other failing item (signoff/pending). The testmode and logic faults were
 caught. The model fault, the main replica CS drawn with four fingers, cannot
 be caught while the imd3 row misses at ss_hot without it, so it is pending
-too. `.ci/run` on a clean clone of commit 04bf599 (a copy of ../shared beside it,
-empty HOME) exited 0 in 20 min 10 s on 8 cores: the unit tests passed (117),
+too. `.ci/run` on a clean clone of commit 1a12455 (a copy of ../shared beside it,
+empty HOME) exited 0 in 18 min 50 s on 8 cores: the unit tests passed (123),
 `signoff run signoff/kotix.toml` ended SIGNOFF OPEN with the figures above and
 every failing item on the pending list, and `signoff run
-signoff/kotix_core.toml` ended SIGNOFF PASS. The commits after it change only
+signoff/kotix_core.toml` ended SIGNOFF PASS. The commit after it changes only
 documents.
 
 P1dB now meets the specification at 1.8, 1.95 and 2.3 GHz at tt, ss_cold and
