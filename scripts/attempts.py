@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from kotix import kit  # noqa: E402
 
 FOLDER = ROOT / "build" / "attempts"
+SPARAM_FIGURES = ("gain_1800_db", "gain_2050_db", "gain_2300_db", "k_min")
 FIGURES = ("gain_1800_db", "gain_2050_db", "gain_2300_db", "k_min", "gain_ss_db", "p1db_dbm", "pae_p1db_pct",
            "stress_ratio")
 BAND_FIGURES = ("overdrive_margin_db", "main_drain_rest_v")
@@ -83,12 +84,58 @@ BAND = {
     ]),
 }
 
-# Each set: its attempts, the table it writes, its corners and frequencies, and whether it runs on the
-# schematic. An attempt that edits the drawn core runs on the schematic, since with the core's layout key
-# signoff would simulate its unpatched extraction; the band set edits only the bias and the passives.
+
+def driver_cascode_lines(side, count):
+    return "\n".join(f"xcg_{side}{index} out{side} vcasd mid_{side} vss sg13_hv_nmos w=100u l=0.6u ng=10"
+                     for index in range(1, count + 1))
+
+
+def driver_cascode(count):
+    return [("circuit/kotix_driver.sp", driver_cascode_lines(side, 4), driver_cascode_lines(side, count)) for side in "pn"]
+
+
+def driver_cs(width, fingers):
+    return [("circuit/kotix_driver.sp", f"xcs_{side} mid_{side} in{side} vss vss sg13_lv_nmos w=160u l=0.13u ng=32",
+             f"xcs_{side} mid_{side} in{side} vss vss sg13_lv_nmos w={width}u l=0.13u ng={fingers}") for side in "pn"]
+
+
+def c1(side):
+    return [("circuit/kotix_core.sp", ".param c1_side = 22u", f".param c1_side = {side}u")]
+
+
+# The driver's replica diode sets its current density, so a wider CS carries more current at the same VDSAT.
+SCALED_DRIVER = driver_cs(240, 48) + driver_cascode(6)
+LOW_SUPPLY = {
+    "design": ("the circuit as it stands", []),
+    "c1_1.0": ("C1 at 1.0 pF, which asks less swing of the driver's drain for the same gate drive", c1(25.8)),
+    "driver_cascode": ("the driver's cascode 600 um a side (six devices), less drop in triode at the current peak",
+                       driver_cascode(6)),
+    "driver_current": ("the driver at 9.6 mA a side (its pmos source 6x the master)", [
+        ("circuit/kotix_bias.sp", "xp_drv vb_drv pbias vdd vdd sg13_hv_pmos w=250u l=2u ng=25",
+         "xp_drv vb_drv pbias vdd vdd sg13_hv_pmos w=300u l=2u ng=30"),
+    ]),
+    "scaled_driver": ("the driver scaled by 1.5 (CS 240 um, cascode 600 um, 12 mA a side)", SCALED_DRIVER),
+    "scaled_driver_c1_0.85": ("the scaled driver with C1 at 0.85 pF", SCALED_DRIVER + c1(23.8)),
+    "retuned": ("C1 at 1.0 pF, the driver's cascode 600 um, L2 at 2.6 nH and 1.8 pF across the driver gates", [
+        *c1(25.8), *driver_cascode(6),
+        ("circuit/kotix_passives.sp", ".param l2_l = 2.8n", ".param l2_l = 2.6n"),
+        ("circuit/kotix_passives.sp", "xcbal_s drv_inp drv_inn cap_cmim w=38.9u l=38.9u",
+         "xcbal_s drv_inp drv_inn cap_cmim w=34.4u l=34.4u"),
+    ]),
+}
+
+# Each set: its attempts, the table it writes, its ramp points (corner, frequency, and VDD and VDDD or None
+# for the corner's own), the corners of its sparam runs, and whether it runs on the schematic. An attempt that
+# edits the drawn core runs on the schematic, since with the core's layout key signoff would simulate its
+# unpatched extraction; the band set edits only the bias and the passives.
 SETS = {
-    "cascode": (CASCODE, ROOT / "results" / "attempts.md", ("tt", "ss_hot"), ("1.95g",), True),
-    "band": (BAND, ROOT / "results" / "attempts_band.md", ("tt", "ss_cold", "ss_hot"), ("1.95g", "2.3g"), False),
+    "cascode": (CASCODE, ROOT / "results" / "attempts.md",
+                [(corner, "1.95g", None) for corner in ("tt", "ss_hot")], ("tt", "ss_hot"), True),
+    "band": (BAND, ROOT / "results" / "attempts_band.md",
+             [(corner, frequency, None) for corner in ("tt", "ss_cold", "ss_hot") for frequency in ("1.95g", "2.3g")],
+             ("tt", "ss_cold", "ss_hot"), False),
+    "low_supply": (LOW_SUPPLY, ROOT / "results" / "attempts_low_supply.md",
+                   [("tt", "2.3g", (1.65, 1.08)), ("tt", "1.95g", None), ("ss_cold", "1.8g", None)], ("ss_hot",), True),
 }
 
 
@@ -104,18 +151,25 @@ def copy_tree(folder, edits):
     return tree
 
 
-def simulate(name, tree, bench, corner, frequency, schematic):
-    where = f" at {frequency}" if bench == "ramp" else ""
+def point_label(frequency, supply):
+    return frequency if supply is None else f"{frequency}, {supply[0]:g} V"
+
+
+def simulate(name, tree, bench, corner, frequency, supply, schematic):
+    where = f" at {point_label(frequency, supply)}" if bench == "ramp" else ""
     label = f"attempts: {name} {bench} at {corner}{where}"
     print(f"{label} started", flush=True)
     start = time.monotonic()
-    extra = ["--at", f"fc={frequency}"] if bench == "ramp" else []
+    # The supply is always given, so that a row with a supply of its own adds no second ramp to the run.
+    if supply is None:
+        supply = kit.corners()[corner][2], kit.corners()[corner][4]
+    extra = ["--at", f"fc={frequency}", "--at", f"vdd={supply[0]:g}", "--at", f"vddd={supply[1]:g}"] if bench == "ramp" else []
     extra += ["--schematic"] if schematic else []
-    out = f"build/signoff/{bench}_{corner}_{frequency}"
+    out = f"build/signoff/{bench}_{corner}_{frequency}_{supply[0]:g}"
     result = subprocess.run(["signoff", "sim", "signoff/kotix.toml", bench, "--corner", corner, "--samples", "0", *extra,
                              "--out", out], cwd=tree, capture_output=True, text=True)
     seconds = time.monotonic() - start
-    suffix = rf" fc={re.escape(frequency)}" if bench == "ramp" else ""
+    suffix = rf" fc={re.escape(frequency)} vdd={supply[0]:g} vddd={supply[1]:g}" if bench == "ramp" else ""
     line = re.search(rf"(?m)^{bench} {corner}{suffix}: (.*)$", result.stdout)
     # signoff sim exits 1 when a row misses, which an attempt may well do; 2 is an error
     if result.returncode not in (0, 1) or not line:
@@ -129,25 +183,23 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("set", nargs="?", default="band", choices=SETS, help="which recorded attempts (default band)")
     chosen = parser.parse_args().set
-    attempts, table, corners, frequencies, schematic = SETS[chosen]
+    attempts, table, points, sparam_corners, schematic = SETS[chosen]
     trees = {name: copy_tree(FOLDER / chosen / name, edits) for name, (_, edits) in attempts.items()}
-    jobs = [(name, "sparam", corner, "-") for name in attempts for corner in corners]
-    jobs += [(name, "ramp", corner, frequency) for name in attempts for corner in corners for frequency in frequencies]
+    jobs = [(name, "sparam", corner, "-", None) for name in attempts for corner in sparam_corners]
+    jobs += [(name, "ramp", corner, frequency, supply) for name in attempts for corner, frequency, supply in points]
     figures = {}
     failed = []
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        futures = {pool.submit(simulate, name, trees[name], bench, corner, frequency, schematic): (name, bench, corner, frequency)
-                   for name, bench, corner, frequency in jobs}
+        futures = {pool.submit(simulate, name, trees[name], bench, corner, frequency, supply, schematic): (name, bench, corner, frequency, supply)
+                   for name, bench, corner, frequency, supply in jobs}
         for future in concurrent.futures.as_completed(futures):
-            name, bench, corner, frequency = futures[future]
+            name, bench, corner, frequency, supply = futures[future]
             try:
                 values = future.result()
             except RuntimeError as error:
                 failed.append(str(error))
                 continue
-            # the sparam figures go on every frequency's row of that corner
-            for row in (frequencies if bench == "sparam" else (frequency,)):
-                figures.setdefault((name, corner, row), {}).update(values)
+            figures[(name, bench, corner, frequency, supply)] = values
 
     commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     if subprocess.run(["git", "status", "--porcelain", "--", "circuit", "benches", "kotix", "signoff"], cwd=ROOT,
@@ -160,12 +212,23 @@ def main():
              "columns are the sparam bench's, the same on each frequency's row.", "",
              "| Attempt | Corner | Ramp at | " + " | ".join(figures_shown) + " |",
              "|---|---|---|" + "---|" * len(figures_shown)]
+    # the sparam figures go on every ramp row of their corner, or on a row of their own
+    rows = list(points) + [(corner, "-", None) for corner in sparam_corners if corner not in {point[0] for point in points}]
+
+    def cell(name, corner, frequency, supply, key):
+        if key in SPARAM_FIGURES:
+            source, planned = (name, "sparam", corner, "-", None), corner in sparam_corners
+        else:
+            source, planned = (name, "ramp", corner, frequency, supply), frequency != "-"
+        if not planned:
+            return "-"
+        value = figures.get(source, {}).get(key)
+        return "failed" if value is None else f"{value:.2f}"
+
     for name in attempts:
-        for corner in corners:
-            for frequency in frequencies:
-                row = figures.get((name, corner, frequency), {})
-                cells = [f"{row[key]:.2f}" if key in row else "failed" for key in figures_shown]
-                lines.append(f"| {name} | {corner} | {frequency} | " + " | ".join(cells) + " |")
+        for corner, frequency, supply in rows:
+            cells = [cell(name, corner, frequency, supply, key) for key in figures_shown]
+            lines.append(f"| {name} | {corner} | {point_label(frequency, supply)} | " + " | ".join(cells) + " |")
     lines += ["", "| Attempt | What it changes |", "|---|---|"]
     lines += [f"| {name} | {words} |" for name, (words, _) in attempts.items()]
     table.write_text("\n".join(lines) + "\n")

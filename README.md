@@ -185,7 +185,7 @@ reading outside its limit at every corner. A DC screen cannot see:
 | `make testmode` | steps the tester sequence with the co-simulated sequencer and prints each state's reading |
 | `make defects` | runs the testmode bench at every corner on copies of the tree, each with one die defect from tests/cases/defects, writes results/testmode_defects.md |
 | `make crossings` | runs the sparam, function, detector and testmode benches once at each corner crossing (doc/crossings.rst), writes results/crossings.md |
-| `make attempts` | applies each recorded P1dB attempt of the band work to a copy of the tree and runs the sparam bench and the ramp at 1.95 and 2.3 GHz at tt, ss_cold and ss_hot on the extracted core, writes results/attempts_band.md; `python3 scripts/attempts.py cascode` reruns the cascode attempts on the schematic at tt and ss_hot (results/attempts.md) |
+| `make attempts` | applies each recorded P1dB attempt of the band work to a copy of the tree and runs the sparam bench and the ramp at 1.95 and 2.3 GHz at tt, ss_cold and ss_hot on the extracted core, writes results/attempts_band.md; `python3 scripts/attempts.py cascode` reruns the cascode attempts on the schematic at tt and ss_hot (results/attempts.md), and `python3 scripts/attempts.py low_supply` the attempts at 2.3 GHz with typical transistors at 1.65 V, on the schematic, beside tt at 1.95 GHz, ss_cold at 1.8 GHz and the sparam bench at ss_hot (results/attempts_low_supply.md) |
 | `make power` | runs the power-limit analysis of the main stage, its cascode, the driver, the transformer and the whole chain on the bias block's own operating point at every corner, then reads the last `make signoff` run's ramps for the gain against output power, the saturated power and the compression of each stage (doc/power_limit.rst); writes results/power_limit.md and doc/power_chain.png. `python3 scripts/power_limit.py --chain-only` reads the ramps alone |
 | `make layout` | draws the core (driver, main stage and C1) from the kit's PCells with scripts/layout_core.py, writes build/layout/kotix_core.gds and doc/kotix_core_layout.png (doc/layout.rst) |
 | `make extraction` | Magic's extraction of the drawn core (`signoff extract`, into build/magic) and its identical fingers merged by scripts/reduce_extraction.py into build/extracted/kotix_core_merged.spice, the netlist that every bench simulates |
@@ -196,7 +196,7 @@ reading outside its limit at every corner. A DC screen cannot see:
 | `make check` | the test command: builds the Verilator model of the sequencer and the drawn core with its extraction, runs the unit tests, and runs `signoff run` on every configuration in signoff/ |
 
 The long targets print a line as each run
-starts and ends. `make defects` and the cascode attempts patch the schematic,
+starts and ends. `make defects`, the cascode attempts and the low-supply attempts patch the schematic,
 so they run `signoff sim --schematic`; the band attempts edit only the bias
 and the passives and run on the extracted core. `make crossings`, `make typ`
 and `make testmode` run the schematic.
