@@ -4,6 +4,7 @@ import argparse
 import csv
 import datetime
 import io
+import itertools
 import json
 import math
 import pathlib
@@ -393,13 +394,16 @@ def places(row, config):
     """The (where, corner) pairs at which values.csv must hold the row."""
     bench = config["benches"][row["figure"].split(".")[0]]
     corners = ["tt"] if "no_corners" in bench else row.get("corners", config["corners"])
-    suffix = " ".join(f"{name}={value}" for name, value in row.get("at", {}).items())
+    at = row.get("at", {})
+    # a list in at is swept, and the row holds at every combination
+    choices = [[(name, value) for value in (values if isinstance(values, list) else [values])] for name, values in at.items()]
+    suffixes = [" ".join(f"{name}={value}" for name, value in combination) for combination in itertools.product(*choices)]
     found = []
     for corner in corners:
         if "samples" in row:
             found += [(f"{corner} sample {sample}", corner) for sample in range(1, row["samples"] + 1)]
         else:
-            found.append((f"{corner} {suffix}".strip(), corner))
+            found += [(f"{corner} {suffix}".strip(), corner) for suffix in suffixes]
     return found
 
 
@@ -442,19 +446,28 @@ def condition_text(row, config):
     if "no_corners" in bench:
         return "no transistor corner"
     corners = row.get("corners", config["corners"])
+    at = dict(row.get("at", {}))
+    unworded = set(at) - {"fc", "vdd", "vddd"}
+    if unworded or ("vdd" in at and len(corners) != 1):
+        raise DatasheetError(f"row {row['name']}: no wording for at {', '.join(sorted(unworded or {'vdd'}))}")
     if corners == config["corners"]:
         text = "all corners"
     elif len(corners) == 1:
         entry = config["corner"][corners[0]]
-        text = f"{corners[0]} ({entry['vdd']:g} V, {entry['temp']:g} C)"
+        text = f"{corners[0]} ({at.get('vdd', entry['vdd']):g} V, {entry['temp']:g} C)"
     else:
         text = ", ".join(corners[:-1]) + " and " + corners[-1]
+    if "vddd" in at:
+        text += f", VDDD {at['vddd']:g} V"
     if "samples" in row:
         text += f", {row['samples']} mismatch samples each (typ: median at tt)"
-    for name, value in row.get("at", {}).items():
-        if name != "fc" or not re.fullmatch(r"[0-9.]+g", str(value)):
-            raise DatasheetError(f"row {row['name']}: no wording for at {name} = {value}")
-        text = f"{float(value[:-1]):g} GHz, {text}"
+    if "fc" in at:
+        frequencies = at["fc"] if isinstance(at["fc"], list) else [at["fc"]]
+        if not all(re.fullmatch(r"[0-9.]+g", str(value)) for value in frequencies):
+            raise DatasheetError(f"row {row['name']}: no wording for at fc = {at['fc']}")
+        numbers = [f"{float(value[:-1]):g}" for value in frequencies]
+        spoken = numbers[0] if len(numbers) == 1 else ", ".join(numbers[:-1]) + " and " + numbers[-1]
+        text = f"{spoken} GHz, {text}"
     return text
 
 
