@@ -87,7 +87,9 @@ Each block is covered by its shortest sign-off bench:
      - ``testmode``
      - test states outside their production limits
 
-The P1dB ramp is not a short bench and is left out.
+The P1dB ramp is not a short bench and is left out. P1dB fails the
+specification's 14 dBm at the fast, hot, low-supply crossing (ff_hot_low)
+and with typical transistors at 105 C and 1.65 V.
 
 Running it
 ----------
@@ -237,8 +239,9 @@ specification's limit.
      - 0
      - 0
 
-Every run finished. Every block works at every crossing, and the detector,
-the test mode, K and abs(Delta) meet their limits everywhere.
+Every run finished. Every block works at every crossing in the benches of
+the table, and the detector, the test mode, K and abs(Delta) meet their
+limits everywhere.
 
 One gain figure misses: 15.19 dB at 1.8 GHz with slow transistors and fast
 passives at 105 C (ss_hot_bcs). Fast capacitors tune the balun, the

@@ -462,3 +462,10 @@ review figures from ``python3 scripts/review.py`` on the same tree.
        compresses.
        Listed in the pending list; the datasheet's absolute maximum is the
        lowest of these inputs
+   * - DR40
+     - Typical transistors at 1.65 V: P1dB 12.54 dBm at 2.3 GHz
+     - Blocks P1dB
+     - None found: a larger C1 spares the driver's drain but loses the band's
+       low edge
+     - Open: row p1db_low_supply, ``python3 scripts/attempts.py low_supply``;
+       pending

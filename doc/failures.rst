@@ -551,6 +551,40 @@ P1dB at ss_hot after the band work
    cost a row that the design meets, and the rows stay in the pending list
    with them.
 
+P1dB at 2.3 GHz with typical transistors at 1.65 V
+   No bench ran typical transistors at 1.65 V, since the locked corners take
+   1.65 V only with slow ones, and there P1dB at 2.3 GHz is 12.54 dBm on the
+   extracted core (``signoff sim`` of the ramp at tt with vdd=1.65 and
+   fc=2.3g on commit 7676cde). The driver's drains rest at VDD and swing to
+   0.43 V above ground at P1dB, where the driver's cascode is in triode at
+   the current peak. The project row p1db_low_supply now holds the case.
+   ``python3 scripts/attempts.py low_supply`` (results/attempts_low_supply.md,
+   schematic, where the design reads 12.73 dBm) records the attempts:
+
+   1. C1 at 1.0 pF, which asks less swing of the driver for the same gate
+      drive: 13.99 dBm, but 1.95 GHz at tt falls from 14.29 to 11.82 dBm,
+      1.8 GHz at ss_cold from 13.57 to 8.78 dBm, and the gain at 2.3 GHz at
+      ss_hot to 15.13 dB.
+   2. The driver's cascode at 600 um: 13.37 dBm, with 16.20 dB of gain at
+      2.3 GHz at ss_hot. In an exploration run with C1 at 1.0 pF (not kept)
+      it raised the stress at P1dB at ff_cold by 0.03, where the extracted
+      design reads 0.996.
+   3. The driver at 9.6 mA a side: 12.35 dBm, since more gain asks more
+      swing of the same drains.
+   4. The driver scaled by 1.5 (CS 240 um, cascode 600 um, 12 mA): 13.07 dBm,
+      and 13.89 dBm with C1 at 0.85 pF, which takes 1.8 GHz at ss_cold to
+      12.33 dBm.
+   5. C1 at 1.0 pF, the driver's cascode at 600 um, L2 at 2.6 nH and 1.8 pF
+      across the driver gates: 15.03 dBm, with 16.70 dB of gain at 2.3 GHz at
+      ss_hot, but 11.75 dBm at 1.95 GHz at tt and 7.80 dBm at 1.8 GHz at
+      ss_cold.
+
+   A larger C1 spares the driver at the band's top and takes away the
+   interstage's growth with drive that hides the main stage's compression at
+   its low edge (The power limit). None of the attempts reaches 14 dBm at
+   2.3 GHz without a larger loss elsewhere, so the circuit is unchanged and
+   the row stays in the pending list with its best figure.
+
 Model and faults
 ----------------
 

@@ -154,6 +154,65 @@ At the stage's P1dB the CS gate-source voltage peaks at about half its
 Ratings bind at ff_cold alone, and there in the whole circuit, which runs
 further into compression than the stage alone.
 
+Typical silicon at 1.65 V
+-------------------------
+
+With typical transistors at 1.65 V and 27 C the whole circuit's P1dB is
+14.24, 14.08 and 12.54 dBm at 1.8, 1.95 and 2.3 GHz (project row
+p1db_low_supply, ``make signoff`` on commit 1061da3, extracted core), so
+2.3 GHz misses the specification where it holds at 1.8 V by 0.18 dB. There
+the driver runs out of room before the main stage does. Its drains rest at VDD through L1's
+centre tap, and each swings down to where its cascode, whose gate is at
+VCASD, runs in triode at the current peak. The driver's compression follows
+the drains' absolute valley, so at 1.65 V it sets in at 0.15 V less swing.
+
+.. table:: The ramp at 2.3 GHz at tt, -8 dBm of available input, against its gain at -20 dBm (extracted core)
+
+   =====================================  ======  =======
+   Figure                                 1.8 V   1.65 V
+   =====================================  ======  =======
+   driver, drain swing against input      -1.01   -1.27
+   interstage, gate swing against drain   +2.33   +2.00
+   main stage, drain swing against gate   -1.86   -1.65
+   driver drains' valley (V)              0.53    0.47
+   driver CS drain at the valley (V)      0.22    0.20
+   VCASD (V)                              1.542   1.520
+   =====================================  ======  =======
+
+The 1.8 V column is the sign-off ramp of that run and the 1.65 V column the
+project row's ramp of the same run. Their saved node voltages were read in
+the ramp's own two-cycle windows (kotix.measure), each node one envelope
+delay after the input, by an analysis script that is not kept. The main
+stage compresses 0.21 dB less at 1.65 V, but the driver compresses 0.26 dB
+more and the interstage grows 0.33 dB less, so the chain is 0.38 dB further
+into compression at that input.
+Because it compresses gently near its 1 dB point at the band's top, that
+moves P1dB by 1.6 dB.
+
+The drains' swing is what the main gates need, multiplied by the step down
+of C1 against the gates' own capacitance, which at 2.3 GHz is about 5.7. A
+larger C1 asks less of the drains, but the attempts show that the same step
+down is what lets the gates' swing grow with drive at the band's low edge,
+where it hides the main stage's compression. The recorded attempts
+(``python3 scripts/attempts.py low_supply``, results/attempts_low_supply.md,
+on the schematic, where the design reads 12.73 dBm at 2.3 GHz, 14.29 dBm at
+1.95 GHz at tt and 13.57 dBm at 1.8 GHz at ss_cold) show the trade:
+
+- C1 at 1.0 pF gives 13.99 dBm at 2.3 GHz, and with the driver's cascode at
+  600 um, L2 at 2.6 nH and 1.8 pF across the driver gates 15.03 dBm, but
+  1.95 GHz at tt falls to 11.8 dBm and 1.8 GHz at ss_cold to 7.8 to
+  8.8 dBm.
+- The driver scaled by 1.5 (12 mA a side) gives 13.07 dBm with C1 as drawn
+  and 13.89 dBm with C1 at 0.85 pF, where 1.8 GHz at ss_cold falls to
+  12.33 dBm.
+- A 600 um driver cascode alone gives 13.37 dBm and costs 0.44 dB of gain at
+  2.3 GHz at ss_hot, and a driver at 9.6 mA a side alone gives 12.35 dBm,
+  since its extra gain asks still more of the same drains.
+
+One interstage network does not spare the driver at the band's top at 1.65 V
+and keep the growth that carries the band's low edge, so the row stays
+listed as unmet with this analysis and its best figure.
+
 What still separates ss_hot from 14 dBm
 ---------------------------------------
 

@@ -32,8 +32,9 @@ to their own ground pins beside RFIN and RFOUT.
 
 ## Results
 
-The figures are from `make signoff` on commit c69f44d (2026-12-23, 00:21 to
-00:44 UTC, 8 cores shared with other runs).
+The figures are from `make signoff` on commit 1061da3 (2026-12-23, 17:28 to
+18:06 UTC, 8 cores). Every row that the run of commit c69f44d also had reads
+the same there, as the circuit is unchanged between the two.
 The RF core (the driver, the main stage and C1) is simulated from Magic's
 capacitance-only extraction with identical fingers merged (doc/layout.rst).
 The bias, detector and mux are SPICE netlists with no layout, which is why
@@ -56,6 +57,7 @@ same run as a table with min, typical and max, and its curves.
 | Output P1dB at 1.95 GHz | at least 14 dBm | 15.12 dBm | 14.79 | 10.02 | 16.99 | open at ss_hot |
 | Output P1dB at 1.8 GHz (project row) | at least 14 dBm | 15.25 dBm | 14.78 | 10.75 | 16.95 | open at ss_hot |
 | Output P1dB at 2.3 GHz (project row) | at least 14 dBm | 14.18 dBm | 14.80 | 11.62 | 16.23 | open at ss_hot |
+| Output P1dB at 1.8 / 1.95 / 2.3 GHz, typical transistors at 1.65 V and 27 C (project row) | at least 14 dBm | 14.24 / 14.08 / 12.54 dBm |  |  |  | open at 2.3 GHz |
 | PAE at P1dB | at least 15 % | 24.36 % | 26.51 | 11.77 | 27.82 | open at ss_hot |
 | Rollett K, 0.1 to 10 GHz | above 1 | 2.01 | 1.82 | 1.81 | 2.32 | met |
 | abs(Delta), 0.1 to 10 GHz | below 1 | 0.939 | 0.943 | 0.944 | 0.930 | met |
@@ -93,12 +95,20 @@ every failing item on the pending list, and `signoff run
 signoff/kotix_core.toml` ended SIGNOFF PASS. The commit after it changes only
 documents.
 
-P1dB now meets the specification at 1.8, 1.95 and 2.3 GHz at tt, ss_cold and
-ff_cold, and misses at ss_hot alone (10.0 to 11.6 dBm), with PAE. At 105 C on
-slow transistors the main stage compresses from small signal while its
+P1dB meets the specification at 1.8, 1.95 and 2.3 GHz at tt, ss_cold and
+ff_cold, and of the sign-off corners misses at ss_hot alone (10.0 to
+11.6 dBm), with PAE. At 105 C and 1.65 V it also fails with typical and with
+fast transistors, so the hot miss is not confined to slow silicon. At 105 C
+on slow transistors the main stage compresses from small signal while its
 output saturates at 15.4 to 15.8 dBm at 1.8 and 1.95 GHz and at only 13.9 dBm
-at 2.3 GHz. Three changes brought the slow corners
-and the band's top in: VCAS held flat at 1.171 V by a bandgap at its zero-TC
+at 2.3 GHz. P1dB also misses at 1.65 V with typical transistors at 27 C: at
+2.3 GHz it is 12.54 dBm, where the driver's drains swing down to their
+cascode's knee, while 1.8 and 1.95 GHz hold by 0.24 and 0.08 dB. A larger C1
+would spare the driver there but takes away the interstage's growth that
+carries the band's low edge, and the recorded attempts (`python3
+scripts/attempts.py low_supply`, results/attempts_low_supply.md) reach
+14 dBm at 2.3 GHz only at that cost (The power limit). Three changes brought the slow corners
+and the band's top in at the sign-off corners: VCAS held flat at 1.171 V by a bandgap at its zero-TC
 point, the main rest current trimmed from the replica's headroom at the slow
 corners, and L2 at 2.8 nH. doc/power_limit.rst gives the analysis and the
 gain against output power at every corner and band frequency, and the design
