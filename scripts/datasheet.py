@@ -448,6 +448,7 @@ def condition_text(row, config):
     corners = row.get("corners", config["corners"])
     at = dict(row.get("at", {}))
     unworded = set(at) - {"fc", "vdd", "vddd"}
+    unworded |= {name for name in ("vdd", "vddd") if isinstance(at.get(name), list)}
     if unworded or ("vdd" in at and len(corners) != 1):
         raise DatasheetError(f"row {row['name']}: no wording for at {', '.join(sorted(unworded or {'vdd'}))}")
     if corners == config["corners"]:
