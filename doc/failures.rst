@@ -426,6 +426,13 @@ Slit and latch-up rules
    one 4.5 um strip a row on a 28 um spine, and tap strips cross the ring
    beside the CS and beyond the cascode rows.
 
+The middle of the inner cascode rows far from a tap
+   The middle of the second and the third cascode row of the main stage was
+   up to 27 um from the nearest tap, against the 20 um of LU.b. The kit's deck as the sign-off runs it flags
+   only an N+ region no part of which is within 20 um of a tap, so it passed.
+   A third tap strip now runs across the rows between those two rows' gate
+   bars.
+
 The extraction step on a fresh build tree
    ``make extraction`` failed on a tree with no build/extracted folder, since
    scripts/reduce_extraction.py opened its output without making the folder;

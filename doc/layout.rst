@@ -109,8 +109,14 @@ Taps and ports
 
 A ptap1 ring surrounds each stage, tied to the VSS spine (Metal1 and Metal5
 along the axis, joined by via stacks away from the crossings). Two tap strips
-cross the main stage's ring, between the CS and the cascode rows and beyond
-the rows, so every N+ region is within 20 um of a tap (LU.b). Every port is
+cross the main stage's ring from bottom to top, between the CS and the
+cascode rows and beyond the rows, and a third runs across the cascode rows
+between the second and the third row's gate bars, so every part of every N+
+region outside NWell is within 20 um of a tap (LU.b, read as the kit's
+rule text words it). The farthest part, the middle of the main CS, is 19.1 um
+from the strips beside it; that was measured on the drawn GDS with a short
+KLayout region script (N+ Activ outside NWell less the taps grown by 19 and
+20 um), which is not kept. Every port is
 labelled on metal in the top cell, in the schematic's port order: inp, inn,
 drvp, drvn (TopMetal2, lower edge), mainp, mainn (TopMetal1, outer edges),
 outp, outn (TopMetal2, top edge), vcasd (Metal2) and vcas (Metal3) on the
@@ -123,7 +129,7 @@ Extraction
 ``signoff run signoff/kotix_core.toml`` checks the drawn core: zero errors in
 the kit's KLayout DRC deck (density and antenna rules are not run by it, as its
 notes say), an LVS match of 72 devices and 13 ports (Magic extracts, netgen
-compares), and Magic's capacitance-only extraction, 3,662 fF of wiring. Its one
+compares), and Magic's capacitance-only extraction, 3,667 fF of wiring. Its one
 row, core_gain, is the gain at 2.05 GHz of the core with its lumped passives
 and bench bias (benches/core_sparam.sp).
 
