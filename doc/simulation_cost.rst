@@ -97,7 +97,11 @@ The clean-clone ``.ci/run`` of commit 04bf599 (2026-12-23, 01:30 to 01:50
 UTC, 8 cores, nothing else running, empty HOME) took 20 min 10 s with the
 builds, the unit tests, the spec check (841 s), the faults check (322 s) and
 ``signoff run signoff/kotix_core.toml``. The clean-clone run of commit 1a12455
-took 18 min 50 s (spec check 773 s, faults check 315 s).
+took 18 min 50 s (spec check 773 s, faults check 315 s). The clean-clone run
+of commit fc9a84b (2026-12-24, 16:52 to 17:20 UTC, 8 cores, nothing else
+running, empty HOME), which adds the three ramps of the p1db_low_supply row
+at 1.65 V, took 27 min 37 s (spec check 1181 s, faults check 396 s), within
+the specification's 30-minute aim with 2.4 minutes to spare.
 Schematic: ``signoff sim signoff/kotix.toml sparam function ramp testmode
 loops detector --schematic`` on the same commit (11:41 to 11:51 UTC). The
 ramp runs up to 277 s extracted, 15 % over its 240 s target, at ss_cold and

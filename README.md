@@ -32,9 +32,12 @@ to their own ground pins beside RFIN and RFOUT.
 
 ## Results
 
-The figures are from `make signoff` on commit 1061da3 (2026-12-23, 17:28 to
-18:06 UTC, 8 cores). Every row that the run of commit c69f44d also had reads
-the same there, as the circuit is unchanged between the two.
+The figures are from the `make signoff` inside the clean-clone `.ci/run` of
+commit fc9a84b (2026-12-24, 16:53 to 17:19 UTC, 8 cores). That commit's
+layout adds one substrate tap strip across the main cascode rows to the
+layout of commit 1061da3, whose `make signoff` read every figure of the table
+within 0.02 of these (the overdrive margin at ss_cold moved most, from 11.19
+to 11.21 dB).
 The RF core (the driver, the main stage and C1) is simulated from Magic's
 capacitance-only extraction with identical fingers merged (doc/layout.rst).
 The bias, detector and mux are SPICE netlists with no layout, which is why
@@ -51,12 +54,12 @@ same run as a table with min, typical and max, and its curves.
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Whole circuit gain, 1.95 GHz CW at -20 dBm (function) | at least 16 dB | 22.56 dB | 22.95 | 20.91 | 21.03 | met |
-| Gain at 1.8 GHz | at least 16 dB | 20.89 dB | 22.09 | 19.36 | 19.77 | met |
+| Gain at 1.8 GHz | at least 16 dB | 20.88 dB | 22.09 | 19.36 | 19.77 | met |
 | Gain at 2.05 GHz | at least 16 dB | 23.13 dB | 23.12 | 21.19 | 21.41 | met |
 | Gain at 2.3 GHz | at least 16 dB | 21.72 dB | 19.99 | 16.65 | 21.55 | met |
 | Output P1dB at 1.95 GHz | at least 14 dBm | 15.12 dBm | 14.79 | 10.02 | 16.99 | open at ss_hot |
-| Output P1dB at 1.8 GHz (project row) | at least 14 dBm | 15.25 dBm | 14.78 | 10.75 | 16.95 | open at ss_hot |
-| Output P1dB at 2.3 GHz (project row) | at least 14 dBm | 14.18 dBm | 14.80 | 11.62 | 16.23 | open at ss_hot |
+| Output P1dB at 1.8 GHz (project row) | at least 14 dBm | 15.25 dBm | 14.77 | 10.75 | 16.95 | open at ss_hot |
+| Output P1dB at 2.3 GHz (project row) | at least 14 dBm | 14.18 dBm | 14.80 | 11.61 | 16.23 | open at ss_hot |
 | Output P1dB at 1.8 / 1.95 / 2.3 GHz, typical transistors at 1.65 V and 27 C (project row) | at least 14 dBm | 14.24 / 14.08 / 12.54 dBm |  |  |  | open at 2.3 GHz |
 | PAE at P1dB | at least 15 % | 24.36 % | 26.51 | 11.77 | 27.82 | open at ss_hot |
 | Rollett K, 0.1 to 10 GHz | above 1 | 2.01 | 1.82 | 1.81 | 2.32 | met |
@@ -68,14 +71,14 @@ same run as a table with min, typical and max, and its curves.
 | The same over 8 mismatch samples (project row) | 0 | 0  | 0 |  |  | met |
 | IMD3 at 6 dBm per tone (model) | at most -25 dBc | -28.98 dBc | -26.02 | -23.23 | -30.77 | open at ss_hot |
 | Model P1dB against the transistors' | within 1 dB | 0.01 dB | 0.01 | 0.12 | 0.18 | met |
-| ACLR at 8 dBm, worst over the band (model, stretch) | at most -30 dBc | -35.45 dBc | -32.50 | -29.88 | -36.91 | missed at ss_hot |
-| Gain spread over the band (model, stretch) | at most 3 dB | 2.47 dB | 3.06 | 4.64 | 1.96 | missed at ss_cold and ss_hot |
+| ACLR at 8 dBm, worst over the band (model, stretch) | at most -30 dBc | -35.44 dBc | -32.51 | -29.88 | -36.91 | missed at ss_hot |
+| Gain spread over the band (model, stretch) | at most 3 dB | 2.48 dB | 3.06 | 4.64 | 1.96 | missed at ss_cold and ss_hot |
 | Lowest and highest gain over the band (model, stretch) | 16 to 19 dB | 20.92 to 23.40 dB | 20.17 to 23.23 | 16.75 to 21.39 | 19.80 to 21.77 | top missed |
 | Sequencer testbench and reset test, failed checks | 0 | 0 | | | | met |
 | Routed sequencer: slack slow / fast, 5 % derate; violations | 0 ns, 0 ns; 0 | 0.44 / 0.16 ns; 0 | | | | met |
-| Overdrive margin at 1.95 GHz (project row) | at least 3 dB | 6.01 dB | 11.19 | 17.59 | 0.28 | open at ff_cold |
-| Overdrive margin at 1.8 GHz (project row) | at least 3 dB | 5.17 dB | 9.16 | 15.34 | -0.41 | open at ff_cold |
-| Overdrive margin at 2.3 GHz (project row) | at least 3 dB | 13.88 dB | 11.37 | 10.95 | 0.97 | open at ff_cold |
+| Overdrive margin at 1.95 GHz (project row) | at least 3 dB | 6.02 dB | 11.21 | 17.59 | 0.27 | open at ff_cold |
+| Overdrive margin at 1.8 GHz (project row) | at least 3 dB | 5.17 dB | 9.17 | 15.34 | -0.40 | open at ff_cold |
+| Overdrive margin at 2.3 GHz (project row) | at least 3 dB | 13.89 dB | 11.37 | 10.95 | 0.97 | open at ff_cold |
 
 The project's own rows on the kicks, the spurs, the ramp's reference, VCAS,
 the bias loops and the test mode's return to rest are met at every corner
@@ -83,17 +86,15 @@ the bias loops and the test mode's return to rest are met at every corner
 window misses by the driver's surplus gain, and the gain spread over band and
 corners is 6.64 dB.
 
-That run ended SIGNOFF FAIL only because the three overdrive margin rows were
-new and not yet on the pending list when it started; they are now, with every
-other failing item (signoff/pending). The testmode and logic faults were
-caught. The model fault, the main replica CS drawn with four fingers, cannot
-be caught while the imd3 row misses at ss_hot without it, so it is pending
-too. `.ci/run` on a clean clone of commit 1a12455 (a copy of ../shared beside it,
-empty HOME) exited 0 in 18 min 50 s on 8 cores: the unit tests passed (123),
-`signoff run signoff/kotix.toml` ended SIGNOFF OPEN with the figures above and
-every failing item on the pending list, and `signoff run
-signoff/kotix_core.toml` ended SIGNOFF PASS. The commit after it changes only
-documents.
+`.ci/run` on that clean clone of commit fc9a84b (a copy of ../shared beside
+it, empty HOME) exited 0 in 27 min 37 s on 8 cores: the unit tests passed
+(123), `signoff run signoff/kotix.toml` ended SIGNOFF OPEN with the figures
+above and every failing item on the pending list (signoff/pending), and
+`signoff run signoff/kotix_core.toml` ended SIGNOFF PASS. The testmode and
+logic faults were caught. The model fault, the main replica CS drawn with
+four fingers, cannot be caught while the imd3 row misses at ss_hot without
+it, so it is pending too. The commit after it changes only documents, the
+generated datasheet and the figures in the pending list's reasons.
 
 P1dB meets the specification at 1.8, 1.95 and 2.3 GHz at tt, ss_cold and
 ff_cold, and of the sign-off corners misses at ss_hot alone (10.0 to
