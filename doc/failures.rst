@@ -428,10 +428,10 @@ Slit and latch-up rules
 
 The middle of the inner cascode rows far from a tap
    The middle of the second and the third cascode row of the main stage was
-   up to 27 um from the nearest tap, against the 20 um of LU.b. The kit's deck as the sign-off runs it flags
-   only an N+ region no part of which is within 20 um of a tap, so it passed.
-   A third tap strip now runs across the rows between those two rows' gate
-   bars.
+   up to 27 um from the nearest tap, against the 20 um of LU.b. The kit's
+   deck as the sign-off runs it flags only an N+ region no part of which is
+   within 20 um of a tap, so the sign-off passed it. A third tap strip now
+   runs across the rows between those two rows' gate bars.
 
 The extraction step on a fresh build tree
    ``make extraction`` failed on a tree with no build/extracted folder, since

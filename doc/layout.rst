@@ -112,8 +112,8 @@ along the axis, joined by via stacks away from the crossings). Two tap strips
 cross the main stage's ring from bottom to top, between the CS and the
 cascode rows and beyond the rows, and a third runs across the cascode rows
 between the second and the third row's gate bars, so every part of every N+
-region outside NWell is within 20 um of a tap (LU.b, read as the kit's
-rule text words it). The farthest part, the middle of the main CS, is 19.1 um
+region outside NWell is within 20 um of a tap, as the kit's rule LU.b words
+it ("any portion of N+Activ"). The farthest part, the middle of the main CS, is 19.1 um
 from the strips beside it; that was measured on the drawn GDS with a short
 KLayout region script (N+ Activ outside NWell less the taps grown by 19 and
 20 um), which is not kept. Every port is
