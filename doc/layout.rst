@@ -113,10 +113,10 @@ cross the main stage's ring from bottom to top, between the CS and the
 cascode rows and beyond the rows, and a third runs across the cascode rows
 between the second and the third row's gate bars, so every part of every N+
 region outside NWell is within 20 um of a tap, as the kit's rule LU.b words
-it ("any portion of N+Activ"). The farthest part, the middle of the main CS, is 19.1 um
-from the strips beside it; that was measured on the drawn GDS with a short
-KLayout region script (N+ Activ outside NWell less the taps grown by 19 and
-20 um), which is not kept. Every port is
+it ("any portion of N+Activ"). The farthest part, the middle of the main CS,
+is 19.1 um from the strips beside it; that was measured on the drawn GDS with
+a short KLayout region script (N+ Activ outside NWell less the taps grown by
+19 and 20 um), which is not kept. Every port is
 labelled on metal in the top cell, in the schematic's port order: inp, inn,
 drvp, drvn (TopMetal2, lower edge), mainp, mainn (TopMetal1, outer edges),
 outp, outn (TopMetal2, top edge), vcasd (Metal2) and vcas (Metal3) on the

@@ -380,7 +380,8 @@ def draw_half(d, kit):
     ring(d, kit, 3.0, 64.0, 130.0, 122.28)
     # tap strips across the ring between the CS and the cascodes and beyond the cascodes:
     # the CS's far end is within 20 um of a tap (LU.b), and the rows' dummies tie to them
-    for xs in (42.0, 99.3):
+    tap_xs = (42.0, 99.3)
+    for xs in tap_xs:
         place(d, kit.cell('ptap1', w=f'{RING_W}u', l=f'{122.28 - 64.0 - 2 * RING_W:.2f}u'), xs, 64.0 + RING_W)
         d.box('M1', xs + 0.14, 64.14, xs + RING_W - 0.14, 122.14)
     # and one across the cascode rows, in the gap between the second and the third row's
@@ -388,8 +389,9 @@ def draw_half(d, kit):
     # the ring and the strips beside the rows alone leave the middle of the two inner
     # rows up to 27 um from one
     ys = (rows[1].y1 + rows[2].y0 - RING_W) / 2
-    place(d, kit.cell('ptap1', w=f'{99.3 - 42.0 - RING_W:.2f}u', l=f'{RING_W}u'), 42.0 + RING_W, ys)
-    d.box('M1', 42.14, ys + 0.14, 99.3 + RING_W - 0.14, ys + RING_W - 0.14)
+    xa, xb = tap_xs[0] + RING_W, tap_xs[1]
+    place(d, kit.cell('ptap1', w=f'{xb - xa:.2f}u', l=f'{RING_W}u'), xa, ys)
+    d.box('M1', xa - 0.64, ys + 0.14, xb + 0.64, ys + RING_W - 0.14)
     # CS source bus to the axis on Metal4-5 and TopMetal1 (4.4 um: 17.6 mA on Metal4-5, 66 mA
     # on TopMetal1)
     d.stack(0, mcs.src_y[0], mcs.x1, mcs.src_y[1], 'M4', 'TM1')

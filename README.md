@@ -93,8 +93,10 @@ above and every failing item on the pending list (signoff/pending), and
 `signoff run signoff/kotix_core.toml` ended SIGNOFF PASS. The testmode and
 logic faults were caught. The model fault, the main replica CS drawn with
 four fingers, cannot be caught while the imd3 row misses at ss_hot without
-it, so it is pending too. The commit after it changes only documents, the
-generated datasheet and the figures in the pending list's reasons.
+it, so it is pending too. The commits after it change documents, the
+generated datasheet, the figures in the pending list's reasons and two names
+in the layout script, which draws the same shapes (a KLayout XOR of every
+layer of the two GDS files is empty).
 
 P1dB meets the specification at 1.8, 1.95 and 2.3 GHz at tt, ss_cold and
 ff_cold, and of the sign-off corners misses at ss_hot alone (10.0 to
